@@ -1,0 +1,75 @@
+# Wovix: `make` builds every view of every cell (cells in parallel); `make test` runs the
+# unit tests and then the whole `signoff run signoff/wovix.toml`, and fails when it fails.
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= python3
+NPROC := $(shell nproc)
+MAKEFLAGS += -j$(NPROC)
+
+CELLS := wo_inv_1 wo_xnor2tg_1 wo_tap wo_fill_1
+GDS := $(CELLS:%=build/gds/%.gds)
+CDL := $(CELLS:%=build/cdl/%.cdl)
+PEX := $(CELLS:%=build/pex/%.spice)
+CELL_LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all views props check-props lef test unit signoff clean
+all: views lef
+
+views: $(GDS) $(CDL) $(PEX) $(CELL_LEF)
+
+
+.SECONDEXPANSION:
+# One cell per Magic process, in build/work/NAME/ with its own copy of NAME.mag.
+define magic_view
+	@mkdir -p build/work/$*/$(1)
+	@cp cells/$*/$*.mag build/work/$*/$(1)/
+	@cd build/work/$*/$(1) && WOVIX_CELL=$* WOVIX_OUT=$(CURDIR)/$@ \
+	  $(MAGIC) $(CURDIR)/scripts/magic/$(1).tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; echo "magic $(1) failed for $*"; exit 1; }
+	@test -s $@ || { echo "magic $(1) wrote no $@"; exit 1; }
+endef
+
+build/gds/%.gds: cells/$$*/$$*.mag scripts/magic/gds.tcl scripts/magic/common.tcl
+	$(call magic_view,gds)
+build/cdl/%.cdl: cells/$$*/$$*.mag scripts/magic/cdl.tcl scripts/magic/common.tcl
+	$(call magic_view,cdl)
+build/pex/%.spice: cells/$$*/$$*.mag scripts/magic/pex.tcl scripts/magic/common.tcl
+	$(call magic_view,pex)
+build/lef/%.lef: cells/$$*/$$*.mag scripts/magic/lef.tcl scripts/magic/common.tcl
+	$(call magic_view,lef)
+
+# The library LEF: every cell's Magic `lef write`, merged; committed as lef/wovix.lef.
+build/lef/wovix.lef: $(CELL_LEF) scripts/merge_lef.py
+	$(PYTHON) scripts/merge_lef.py -o $@ $(CELL_LEF)
+build/lef/wovix_site.lef: template/wovix_template.json scripts/gen_site_lef.py scripts/wovix_template.py
+	$(PYTHON) scripts/gen_site_lef.py -o $@
+
+lef: build/lef/wovix.lef build/lef/wovix_site.lef
+	cp build/lef/wovix.lef lef/wovix.lef
+	cp build/lef/wovix_site.lef lef/wovix_site.lef
+
+# Write the template properties (FIXED_BBOX, MASKHINTS_PSD, LEF class/site/symmetry) into
+# each committed .mag; check-props fails if any committed .mag differs from that.
+props:
+	tclsh scripts/magic/props.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
+check-props:
+	@rm -rf build/props && mkdir -p build/props
+	@for c in $(CELLS); do cp cells/$$c/$$c.mag build/props/; done
+	@tclsh scripts/magic/props.tcl $(foreach c,$(CELLS),build/props/$(c).mag)
+	@for c in $(CELLS); do diff -u cells/$$c/$$c.mag build/props/$$c.mag \
+	  || { echo "cells/$$c/$$c.mag: template properties are stale (run make props)"; exit 1; }; done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/wovix.toml
+
+test: unit check-props
+	$(MAKE) all
+	signoff run signoff/wovix.toml
+
+clean:
+	rm -rf build
