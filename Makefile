@@ -14,7 +14,7 @@ CDL := $(CELLS:%=build/cdl/%.cdl)
 PEX := $(CELLS:%=build/pex/%.spice)
 CELL_LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views props check-props lef test unit signoff clean
+.PHONY: all views props check-props lef update-lef test unit signoff clean
 all: views lef
 
 views: $(GDS) $(CDL) $(PEX) $(CELL_LEF)
@@ -47,6 +47,10 @@ build/lef/wovix_site.lef: template/wovix_template.json scripts/gen_site_lef.py s
 	$(PYTHON) scripts/gen_site_lef.py -o $@
 
 lef: build/lef/wovix.lef build/lef/wovix_site.lef
+
+# Copy the rebuilt LEFs over the committed ones (run by hand after a layout change;
+# `signoff run` compares the committed files with build/lef/ in its check rebuilt).
+update-lef: lef
 	cp build/lef/wovix.lef lef/wovix.lef
 	cp build/lef/wovix_site.lef lef/wovix_site.lef
 
