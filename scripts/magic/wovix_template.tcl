@@ -1,5 +1,6 @@
 # Wovix template procedures (Tcl, tcllib json), for tclsh and for Magic's Tcl.
-# Reads template/wovix_template.json and writes each cell's template properties into
+# Reads template/wovix_template.json (or the file named by the environment variable
+# WOVIX_TEMPLATE, when set and not empty) and writes each cell's template properties into
 # its .mag: FIXED_BBOX, MASKHINTS_PSD (the template's pSD strip), LEFclass, LEFsite and
 # LEFsymmetry. No template number is typed here.
 #
@@ -18,6 +19,9 @@ namespace eval wovix {
 proc wovix::load_template {{path ""}} {
     variable T
     variable root
+    if {$path eq "" && [info exists ::env(WOVIX_TEMPLATE)] && $::env(WOVIX_TEMPLATE) ne ""} {
+        set path $::env(WOVIX_TEMPLATE)
+    }
     if {$path eq ""} { set path [file join $root template wovix_template.json] }
     if {![file exists $path]} { error "wovix: template file $path is missing" }
     set fh [open $path r]

@@ -1,0 +1,79 @@
+# Wovix
+
+Wovix is a set of KLayout DRC, LVS and QA decks for transmission-gate (TG) cell libraries on
+IHP SG13G2 (kit `ihp-sg13g2` under `$PDK_ROOT`), proved on a small library of our own TG cells:
+hand-placed Magic layouts on an 8-track template, hand-written schematics, Verilog models, and
+(in later steps) characterised Liberty and a routed block. The checks a library designer does
+by eye in KLayout become decks that run every day.
+
+This is step 1 of the build-out: the 8-track template and its SITE, the Magic view scripts,
+`wo_inv_1`, `wo_xnor2tg_1` (the first TG cell), `wo_tap`, `wo_fill_1`, and the whole sign-off
+run in CI. What is not built yet is listed, a row each with its reason, in `signoff/pending`.
+
+## Set-up
+
+A machine of the `chip` kind: Magic, Netgen, KLayout (with `$PYTHON_EXE`, which has the
+`klayout` module), ngspice, `tclsh` with tcllib, Python 3 with pytest, GNU make, and the kit
+under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian and Python packages the
+project uses and checks that the rest is there.
+
+## Commands
+
+    make          # every view of every cell (GDS, CDL, extraction with R and C, LEF), cells in parallel
+    make test     # the unit tests (pytest), a check that each .mag holds the template's
+                  # properties, `make`, then the whole `signoff run signoff/wovix.toml`
+
+Other targets: `make props` writes the template properties into the .mag files after a layout
+edit; `make update-lef` copies the rebuilt LEFs over the committed ones; `make probe` runs the
+template's DRC probe (`docs/template_probe.md`).
+
+## Sign-off
+
+`signoff` is a tool this project needs: the machine's tested sign-off command. It judges the
+kit's DRC, abutment in rows, LVS with Magic and Netgen, parasitic extraction, LEF, originality
+against the kit's cells, logic in ngspice, Liberty and arcs, the specification's rows, and the
+faults. Its last line is the verdict, and **only a last line `SIGNOFF PASS` is signed off**.
+`SIGNOFF OPEN` means that everything that failed is on the pending list; it is not a pass.
+
+The specification is `signoff/wovix.limits.toml`, a locked copy that `signoff run` compares
+with the lock; its limits are the specification's, not the project's. The implementation's part
+is `signoff/wovix.toml`.
+
+Cells with no logic: `signoff`'s logic check notes that `wo_tap` and `wo_fill_1` have no
+output and so no logic to simulate, and passes; no stated bench is needed for that check. Their
+Liberty entries come with the characteriser (step 3), where `signoff help models` ("a cell with
+no logic": `bench` and `reason`) applies if the arcs check asks for one.
+
+## Cells
+
+| cell | function | devices | size (um) |
+|---|---|---|---|
+| wo_inv_1 | Y = !A | 2 | 1.44 x 3.36 |
+| wo_xnor2tg_1 | Y = !(A ^ B): local inverter on A, TG passing B while A = 0, an A/AB-powered inverter on B while A = 1, restoring inverter | 8 | 3.84 x 3.36 |
+| wo_tap | substrate tie and NWell tie (also the endcap) | 0 | 0.96 x 3.36 |
+| wo_fill_1 | rails, NWell and pSD only | 0 | 0.48 x 3.36 |
+
+Row cells hold no ties: `wo_tap` is placed every `D_tap` (template file) by OpenROAD's
+`tapcell` (step 2). The kit's cells carry their ties in every cell and have no tap cell.
+
+### Area beside the kit
+
+AREA_TABLE
+
+This kit version has no `sg13g2_fa_1`, so the standby-leakage study compares `wo_fa14tg_1` with
+a full adder built from kit cells instead.
+
+## Folders
+
+| folder | what |
+|---|---|
+| `template/` | `wovix_template.json`, the only place the template's numbers are typed; the DRC probe |
+| `cells/NAME/` | `NAME.mag` (hand-placed layout), `NAME.spice` (schematic), `NAME.v` (model) |
+| `scripts/magic/` | the template procedures (Tcl) and the batch scripts for GDS, CDL, extraction with parasitics, LEF |
+| `scripts/` | the template reader and site LEF generator (Python), the LEF merge |
+| `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
+| `signoff/` | the locked specification, the configuration, `pending` |
+| `docs/`, `doc/` | template rationale and probe, review tables, budget |
+| `tests/` | pytest tests; own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+
+Built files (GDS, extraction, LEF before it is copied, sign-off logs) stay in `build/`.
