@@ -4,11 +4,12 @@ Second review of the plan: cases
 
 A second review read the plan (architecture.md) once more, after the first design review
 (DR-1 to DR-11, tracked in ``docs/review.md``), and found five cases where a part would fail
-as planned. All five concern parts that do not exist yet, so the cases were found by reading
-the plan and working its numbers by hand; nothing was simulated, placed or run. Each case
-below gives the failing case, where it lands in the plan, why it holds, the rule the part
-must follow when it is built, and the row in ``signoff/pending`` that keeps it open until
-the part and its test exist.
+as planned. The cases were found by reading the plan and working its numbers by hand. Cases
+1, 2, 3 and 5 concern parts that do not exist yet, so nothing was simulated, placed or run for
+them. Case 4 also bears on wo_xnor2tg_1, built in this step, and was shown by one short
+simulation of that cell (below). Each case gives the failing case, where it lands in the plan,
+why it holds, the rule the part must follow when it is built, and the row in
+``signoff/pending`` that keeps it open until the part and its test exist.
 
 Steps are those of the build-out order, the plan (architecture.md §11).
 
@@ -158,6 +159,26 @@ The rule when built
    holds the power itself), in the leakage ratios and on the measured side of leak_agree.
    Test: a state of wo_xnor2tg_1 with current from an input pin, cross-checked by one
    hand-built ``.op`` run.
+
+Shortest run (wo_xnor2tg_1, slow corner)
+   ``benches/studies/case4_xnor2_leak_sources.sp``: one ``.op`` per static input state of
+   the extracted wo_xnor2tg_1 (``signoff extract``), ss, 1.08 V, 125 C, run with ngspice 45
+   on 2026-12-22 while step 1 was built. Currents in nA, delivered by each source:
+
+   ======  =====  ======  ======  =======  ================  ==============  ============
+   A B     VDD    A       B       VSS ret  supply only, nW   total, nW       supply share
+   ======  =====  ======  ======  =======  ================  ==============  ============
+   0 0     0.524  -0.081  -0.306  0.137    0.566             0.566           1.00
+   0 1     0.453  -0.311   0.233  0.376    0.490             0.741           0.66
+   1 0     0.685   0.371  -0.375  0.681    0.740             1.141           0.65
+   1 1     0.530   0.229   0.297  1.056    0.573             1.141           0.50
+   ======  =====  ======  ======  =======  ================  ==============  ============
+
+   In three of four states the VDD source shows 50 to 66 % of the static power; in state
+   1 1 half of it comes in through the pass inputs. The worst state also moves: by supply
+   current it is 1 0, by total static power 1 0 and 1 1 tie. The case holds for the cell
+   built in this step. The currents add up by Kirchhoff's law (state 1 1: 0.530 + 0.229 +
+   0.297 = 1.056 nA returned by VSS), which checks the signs of the table.
 
 Pending row
    ``own:case:leakage_from_all_sources`` (step 3 for the Liberty of wo_xnor2tg_1, step 14

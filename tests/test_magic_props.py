@@ -244,9 +244,6 @@ def test_one_bad_cell_fails_run_but_others_written(tmp_path):
     assert "MASKHINTS_PSD" in properties(good)
 
 
-@pytest.mark.xfail(strict=True, reason="psd_rects checks only the top bar: a hole that "
-                   "reaches past the strip's side edge gives an inverted rectangle, and a "
-                   "side piece under pSD.a is written without error")
 @pytest.mark.parametrize("name", ["tie_edge.mag", "tie_side.mag"])
 def test_tie_near_cell_side_fails(tmp_path, name):
     mag = case(tmp_path, name)
@@ -326,8 +323,6 @@ def test_template_missing_section(tmp_path, tpl):
     assert f"wovix: template file {path} has no 'psd'" in proc.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="props.tcl calls wovix::get outside its catch, so a "
-                   "template error ends tclsh with a Tcl stack trace instead of one line")
 def test_template_error_without_stack_trace(tmp_path):
     mag = case(tmp_path, "plain2.mag")
     proc = run_props(mag, env_template=tmp_path / "absent.json")
@@ -377,3 +372,17 @@ def test_check_props_finds_changed_maskhints(tmp_path):
     committed.write_text("\n".join(lines) + "\n", encoding="utf-8")
     diff = stale_diff(committed, tmp_path)
     assert diff == ["-" + lines[idx[0]], "+" + good]
+
+
+def test_hole_just_under_psd_b_fails(tmp_path):
+    mag = case(tmp_path, "hole_narrow.mag")
+    proc = run_props(mag)
+    assert proc.returncode == 1
+    assert "pSD.b" in proc.stderr and "width" in proc.stderr
+
+
+def test_hole_at_psd_b_passes(tmp_path):
+    mag = case(tmp_path, "hole_width_limit.mag")
+    proc = run_props(mag)
+    assert proc.returncode == 0, proc.stderr
+    assert "MASKHINTS_PSD" in properties(mag)

@@ -100,7 +100,8 @@ proc wovix::cell_width_um {mag} {
 # The template's pSD strip for a cell of width w. An NWell tie stays out of it by pSD.d1
 # in a closed hole, so the strip keeps a full-width bar at the top edge: a hole open to
 # the edge would meet another row's hole there and leave a pSD neck under pSD.a. The bar
-# must be at least pSD.a tall and the hole at least pSD.l in area, else this fails.
+# and the pieces beside and below the hole must be at least pSD.a wide, the hole at least
+# pSD.b wide and tall and pSD.l in area, else this fails.
 proc wovix::psd_rects {w {ntap {}}} {
     set h [get row height]
     set ov [get psd overhang_side]
@@ -114,8 +115,18 @@ proc wovix::psd_rects {w {ntap {}}} {
     set ty0 [expr {$ny0 - $d1}]
     set tx1 [expr {$nx1 + $d1}]
     set ty1 [expr {$ny1 + $d1}]
-    if {$h - $ty1 < [get kit_rules pSD.a] - 1e-9} {
-        error "wovix: the pSD bar above the NWell tie is [expr {$h - $ty1}] um, under pSD.a"
+    set a [get kit_rules pSD.a]
+    set b [get kit_rules pSD.b]
+    foreach {what size min rule} [list \
+            "the pSD piece left of the NWell tie" [expr {$tx0 - $x0}] $a pSD.a \
+            "the pSD piece right of the NWell tie" [expr {$x1 - $tx1}] $a pSD.a \
+            "the pSD piece below the NWell tie" [expr {$ty0 - $y0}] $a pSD.a \
+            "the pSD bar above the NWell tie" [expr {$h - $ty1}] $a pSD.a \
+            "the pSD hole's width around the NWell tie" [expr {$tx1 - $tx0}] $b pSD.b \
+            "the pSD hole's height around the NWell tie" [expr {$ty1 - $ty0}] $b pSD.b] {
+        if {$size < $min - 1e-9} {
+            error "wovix: $what is [format %.3f $size] um, under $rule ($min um)"
+        }
     }
     if {($tx1 - $tx0) * ($ty1 - $ty0) < [get kit_rules pSD.l] - 1e-9} {
         error "wovix: the pSD hole around the NWell tie is under pSD.l in area"
