@@ -5,6 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 NPROC := $(shell nproc)
 MAKEFLAGS += -j$(NPROC)
 
@@ -70,6 +71,22 @@ unit:
 
 signoff: all
 	signoff run signoff/wovix.toml
+
+# Probe each template value with the kit's DRC; writes docs/template_probe.md.
+.PHONY: probe
+probe: build/gds/wo_inv_1.gds build/gds/wo_tap.gds build/gds/wo_fill_1.gds
+	$(PYTHON_EXE) template/probe_drc.py
+
+# Second review, case 4: static current of wo_xnor2tg_1 by source (doc/design_review.rst).
+.PHONY: study-case4
+study-case4: all
+	signoff extract signoff/wovix.toml wo_xnor2tg_1
+	rm -rf build/studies/case4 && mkdir -p build/studies/case4
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/case4/
+	cd build/studies/case4 && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/studies/case4_xnor2_leak_sources.sp > run.out 2>&1 \
+	  || { tail -20 run.out; exit 1; }
+	@grep '^state' build/studies/case4/run.out | grep -q . || { echo "study-case4: no results"; exit 1; }
+	@grep '^state' build/studies/case4/run.out
 
 test: unit check-props
 	$(MAKE) all

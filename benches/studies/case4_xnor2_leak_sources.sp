@@ -2,10 +2,10 @@
 * Pass inputs (A drives the MPI source, B the TG) can deliver leakage that the supply current
 * does not show. One .op per static input state, slow corner (ss, 1.08 V, 125 C), on the netlist
 * from `signoff extract signoff/wovix.toml wo_xnor2tg_1` (build/extracted/wo_xnor2tg_1.spice).
-* Run from the repository root: ngspice -b benches/studies/case4_xnor2_leak_sources.sp
-* (needs the kit's .spiceinit beside the deck or in the current folder, and PDK_ROOT, PDK set).
+* Run: make study-case4 (from the repository root; it runs in build/studies/case4/ with the
+* kit's .spiceinit copied there and PDK set).
 .lib cornerMOSlv.lib mos_ss
-.include build/extracted/wo_xnor2tg_1.spice
+.include ../../build/extracted/wo_xnor2tg_1.spice
 .param vdd=1.08
 .temp 125
 .param va=0 vb=0

@@ -1,0 +1,253 @@
+"""Tests for template/probe_drc.py: marker database reading, expectations,
+run checks and probe planning.  No kit DRC is run."""
+
+import os
+import sys
+import textwrap
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "template"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import probe_drc as pd  # noqa: E402
+import wovix_template as wt  # noqa: E402
+
+
+def write_lyrdb(path, declared, markers):
+    """Write a .lyrdb in the layout the kit deck writes: categories by plain
+    name, markers referring to them by quoted name."""
+    cats = "".join(
+        "  <category>\n   <name>%s</name>\n   <description>%s</description>\n"
+        "   <categories>\n   </categories>\n  </category>\n" % (c, c) for c in declared)
+    items = "".join(
+        " <item>\n   <tags />\n   <category>'%s'</category>\n   <cell>probe</cell>\n"
+        "   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n"
+        "   <values>\n    <value>polygon: (0,0;0,1;1,1;1,0)</value>\n   </values>\n"
+        "  </item>\n" % m for m in markers)
+    path.write_text(
+        "<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n"
+        " <description>Main DRC Run Report at</description>\n <original-file />\n"
+        " <generator>drc</generator>\n <top-cell>probe</top-cell>\n <tags>\n </tags>\n"
+        " <categories>\n%s </categories>\n <cells>\n </cells>\n <items>\n%s </items>\n"
+        "</report-database>\n" % (cats, items), encoding="utf-8")
+    return path
+
+
+RULES = ["NW.c", "NW.d", "pSD.j", "LU.a"]
+
+
+def test_past_probe_with_expected_rule_is_met(tmp_path):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, ["NW.c", "LU.a"])
+    met, counts = pd.evaluate("past", ["NW.c"], rdb)
+    assert met
+    assert counts == {"NW.c": 1, "LU.a": 1}
+
+
+def test_past_probe_with_other_rule_is_not_met(tmp_path):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, ["NW.d", "LU.a", "LU.a"])
+    met, counts = pd.evaluate("past", ["NW.c"], rdb)
+    assert not met
+    assert counts == {"NW.d": 1, "LU.a": 2}
+
+
+def test_empty_report_at_value_is_met(tmp_path):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, [])
+    assert pd.evaluate("at", ["NW.c"], rdb) == (True, {})
+
+
+def test_empty_report_past_value_is_not_met(tmp_path):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, [])
+    assert pd.evaluate("past", ["NW.c"], rdb) == (False, {})
+
+
+def test_at_value_with_rule_in_question_is_not_met(tmp_path):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, ["pSD.j"])
+    assert pd.evaluate("at", ["pSD.j"], rdb)[0] is False
+
+
+def test_at_value_with_other_rule_only_is_met(tmp_path):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, ["LU.a"])
+    assert pd.evaluate("at", ["NW.c"], rdb) == (True, {"LU.a": 1})
+
+
+def test_any_of_several_rules(tmp_path):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, ["LU.a"])
+    with pytest.raises(pd.ReportError, match="LU.b"):
+        pd.evaluate("past", ["LU.a", "LU.b"], rdb)
+    rdb = write_lyrdb(tmp_path / "b.lyrdb", RULES + ["LU.b"], ["LU.a"])
+    assert pd.evaluate("past", ["LU.a", "LU.b"], rdb)[0] is True
+    assert pd.evaluate("at", ["LU.a", "LU.b"], rdb)[0] is False
+
+
+def test_missing_report_is_an_error(tmp_path):
+    with pytest.raises(pd.ReportError, match="no report"):
+        pd.evaluate("at", ["NW.c"], tmp_path / "none.lyrdb")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "not xml at all",
+    "<?xml version='1.0'?>\n<report-database>\n <categories>\n",
+    "<?xml version='1.0'?>\n<layout/>\n",
+    "<?xml version='1.0'?>\n<report-database><items/></report-database>\n",
+])
+def test_garbled_report_is_an_error(tmp_path, text):
+    rdb = tmp_path / "bad.lyrdb"
+    rdb.write_text(text, encoding="utf-8")
+    with pytest.raises(pd.ReportError):
+        pd.evaluate("at", ["NW.c"], rdb)
+
+
+def test_marker_of_undeclared_rule_is_an_error(tmp_path):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", ["NW.d"], ["NW.c"])
+    with pytest.raises(pd.ReportError, match="does not declare"):
+        pd.read_lyrdb(rdb)
+
+
+def test_rule_not_checked_is_an_error_not_a_pass(tmp_path):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", ["M1.b"], [])
+    with pytest.raises(pd.ReportError, match="not checked"):
+        pd.evaluate("at", ["NW.c"], rdb)
+
+
+def test_category_references():
+    assert pd._split_category_path("'NW.c'") == ["NW.c"]
+    assert pd._split_category_path("Act") == ["Act"]
+    assert pd._split_category_path("'a.b'.c") == ["a.b", "c"]
+    with pytest.raises(ValueError):
+        pd._split_category_path("'NW.c")
+
+
+def test_expectation_kind_is_checked():
+    with pytest.raises(ValueError):
+        pd.expectation_met("near", ["NW.c"], {})
+
+
+def test_format_counts():
+    assert pd.format_counts({}) == "none"
+    assert pd.format_counts({"pSD.c": 1, "LU.a": 2}) == "LU.a 2, pSD.c 1"
+
+
+def test_report_written_by_klayout_rdb(tmp_path):
+    rdb_mod = pytest.importorskip("klayout.rdb")
+    db_mod = pytest.importorskip("klayout.db")
+    rdb = rdb_mod.ReportDatabase("probe")
+    cell = rdb.create_cell("probe")
+    for name in ("NW.c", "pSD.j"):
+        rdb.create_category(name)
+    cat = rdb.category_by_path("'NW.c'")
+    item = rdb.create_item(cell.rdb_id(), cat.rdb_id())
+    item.add_value(db_mod.DBox(0, 0, 1, 1))
+    path = str(tmp_path / "k.lyrdb")
+    rdb.save(path)
+    declared, counts = pd.read_lyrdb(path)
+    assert {"NW.c", "pSD.j"} <= declared
+    assert counts == {"NW.c": 1}
+
+
+# A stand-in for the kit's run_drc.py: behaviour chosen by FAKE_MODE.
+FAKE_RUN_DRC = textwrap.dedent("""\
+    import os, sys
+    args = dict(a[2:].split("=", 1) for a in sys.argv[1:] if "=" in a)
+    run_dir = args["run_dir"]
+    os.makedirs(run_dir, exist_ok=True)
+    stem = os.path.splitext(os.path.basename(args["path"]))[0]
+    report = os.path.join(run_dir, "%s_%s_full.lyrdb" % (stem, args["topcell"]))
+    mode = os.environ["FAKE_MODE"]
+    body = open(os.environ["FAKE_REPORT"]).read() if mode.startswith(("clean", "dirty")) else None
+    if body is not None:
+        open(report, "w").write(body)
+    if mode.endswith("crash"):
+        raise RuntimeError("deck failed")
+    sys.exit({"clean_report": 0, "dirty_report": 1, "dirty_report_rc0": 0,
+              "clean_report_rc1": 1, "no_report": 0, "no_report_rc1": 1,
+              "rc2": 2}[mode])
+""")
+
+
+@pytest.fixture
+def fake_kit(tmp_path, monkeypatch):
+    script = tmp_path / "run_drc.py"
+    script.write_text(FAKE_RUN_DRC, encoding="utf-8")
+    gds = tmp_path / "probe.gds"
+    gds.write_bytes(b"")
+    clean = write_lyrdb(tmp_path / "clean.xml", RULES, [])
+    dirty = write_lyrdb(tmp_path / "dirty.xml", RULES, ["NW.c"])
+
+    def run(mode):
+        monkeypatch.setenv("FAKE_MODE", mode)
+        monkeypatch.setenv("FAKE_REPORT", str(dirty if "dirty" in mode else clean))
+        return pd.run_drc_probe(str(script), str(gds), "probe",
+                                str(tmp_path / "run" / "drc"), "maximal")
+    return run
+
+
+@pytest.mark.parametrize("mode", ["clean_report", "dirty_report"])
+def test_run_that_ran_gives_its_report(fake_kit, mode):
+    report, _ = fake_kit(mode)
+    assert os.path.basename(report) == "probe_probe_full.lyrdb"
+
+
+@pytest.mark.parametrize("mode", ["crash", "dirty_report_crash", "no_report",
+                                  "no_report_rc1", "rc2", "dirty_report_rc0",
+                                  "clean_report_rc1"])
+def test_run_that_did_not_run_is_an_error(fake_kit, mode):
+    with pytest.raises(pd.ReportError):
+        fake_kit(mode)
+
+
+def test_row_plan_fills_the_row():
+    plan = pd._row_plan(92, 2, 3, [0, 37, 74])
+    taps = [pos for key, pos in plan if key == "tap"]
+    assert taps == [0, 37, 74, 90]
+    widths = {"tap": 2, "inv": 3, "fill": 1}
+    pos = 0
+    for key, at in plan:
+        assert at == pos
+        pos += widths[key]
+    assert pos == 92
+    ends = pd._row_plan(92, 2, 3, [0])
+    assert [pos for key, pos in ends if key == "tap"] == [0, 90]
+
+
+def test_row_plan_rejects_overlapping_taps():
+    with pytest.raises(pd.ReportError):
+        pd._row_plan(10, 2, 3, [0, 9])
+
+
+KIT = {"Act_a": 0.15, "Act_c": 0.23, "Act_d": 0.122, "Gat_c": 0.18, "Gat_e": 0.09}
+
+
+def test_probes_are_one_grid_step_past_the_template():
+    t = wt.load()
+    g = t["grid"]
+    probes, checks, params = pd.plan_probes(t, KIT)
+    past = {(c.value, c.kind): c for c in checks}
+
+    def close(a, b):
+        return abs(a - b) < 1e-9
+
+    assert close(past[("nwell.y_low (PMOS side)", "past")].shown, t["nwell"]["y_low"] + g)
+    assert close(past[("nwell.y_low (NMOS side)", "past")].shown, t["nwell"]["y_low"] - g)
+    assert close(past[("psd.y_low", "past")].shown,
+                 t["placement"]["nmos_activ_top_max"] + t["kit_rules"]["pSD.j"] - g)
+    assert close(past[("nwell.overhang_top", "past")].shown,
+                 t["nwell"]["overhang_top"] - g)
+    assert close(past[("placement.pmos_activ_top_max", "past")].shown,
+                 t["placement"]["pmos_activ_top_max"] + g)
+    assert close(past[("rails.width", "past")].shown, t["rails"]["width"] + 2 * g)
+    for c in checks:
+        if c.kind == "at" and c.measure is not None:
+            assert c.probe.endswith("_template")
+        assert c.probe in probes
+    # Every AT measure meets its kit rule; every PAST measure misses it by a grid step.
+    for c in checks:
+        if c.measure is None:
+            continue
+        _, dist, rule = c.measure(params[c.probe])
+        if c.kind == "at":
+            assert dist >= t["kit_rules"][rule] - 1e-9
+        else:
+            assert close(dist, t["kit_rules"][rule] - g)
