@@ -58,7 +58,20 @@ Row cells hold no ties: `wo_tap` is placed every `D_tap` (template file) by Open
 
 ### Area beside the kit
 
-AREA_TABLE
+Areas from the `area_um2` figures of `signoff run signoff/wovix.toml` at commit e13316e
+(2026-12-22, verdict SIGNOFF OPEN); the kit's from the SIZE lines of its
+`sg13g2_stdcell.lef`. Devices counted in the extracted netlists and the kit's CDL.
+
+| our cell | um2 | devices | kit cell | um2 | devices | ours / kit |
+|---|---|---|---|---|---|---|
+| wo_inv_1 | 4.838 | 2 | sg13g2_inv_1 (1.44 x 3.78) | 5.443 | 2 | 0.89 |
+| wo_xnor2tg_1 | 12.902 | 8 | sg13g2_xnor2_1 (3.84 x 3.78) | 14.515 | 10 | 0.89 |
+| wo_fill_1 | 1.613 | 0 | sg13g2_fill_1 (0.48 x 3.78) | 1.814 | 0 | 0.89 |
+| wo_tap | 3.226 | 0 | none: the kit's cells carry their own ties | | | |
+
+The same widths on 8 tracks instead of 9 give 0.89 of the kit's area; a block also pays for
+its taps (one 0.96 um wo_tap per 18 um of an inner row, about 5 % of the row). Delay and power
+beside the kit's cells come with the characteriser (step 3).
 
 This kit version has no `sg13g2_fa_1`, so the standby-leakage study compares `wo_fa14tg_1` with
 a full adder built from kit cells instead.
