@@ -1,0 +1,55 @@
+# Cells: layout notes
+
+Each cell's layout (`NAME.mag`) was placed by hand in um on the template of `docs/template.md`
+and written in Magic's 5 nm units; `make props` then wrote the template properties into it.
+Coordinates below are in um, x from the cell's left edge, y from its bottom (VSS) edge.
+Magic's own DRC, the kit's DRC, abutment and LVS in `signoff run` pass on all four cells.
+
+## wo_inv_1 (3 sites, 1.44 um)
+
+One gate column at x 0.86..0.99. NMOS Activ y 0.69..1.33 (w 0.64), PMOS 1.95..2.99 (w 1.04),
+two and three contacts per side. Sources strap to the rails at x 0.59..0.75. A is a poly
+contact in the P/N gap, its Metal1 holding a Via1 landing at (0.72, 1.68). Y is one Metal1
+strip at x 1.10..1.26 with Via1 landings at (1.20, 0.42) and (1.20, 2.94): the first and last
+signal tracks, 0.18 um from each rail (M1.b), as design review DR-3 asks.
+
+## wo_xnor2tg_1 (8 sites, 3.84 um)
+
+Gate columns, left to right: c1 A (local inverter), c2 B (the A/AB-powered inverter on B),
+c3 split (NMOS part AB, PMOS part A: the TG), c4 X (restoring inverter).
+
+    NMOS  VSS | A | AB ....... | B | X ...... | AB | B || Y | X | VSS
+    PMOS  VDD | A | AB || A .. | B | X ...... | A  | B || Y | X | VDD
+
+`||` is a break in the Activ. The PMOS must break between AB and A (the PMOS graph has two
+parts); the NMOS is one strip up to the output inverter. All devices: NMOS w 0.50, PMOS w 0.78,
+L 0.13; NMOS Activ y 0.62..1.12, PMOS 1.965..2.745, one contact row each (y 0.72..0.88 and
+2.475..2.635).
+
+The nets cross, and the cell has Metal1 only, so each net has its own channel:
+- X: from its NMOS diffusion down to track 1 (y 0.42) and from its PMOS diffusion up to track 7
+  (y 2.94), each to a poly contact on c4 below and above the devices; the two halves of X join
+  through c4's gate poly.
+- AB: one vertical strip (x 0.71..0.87) joining its NMOS and PMOS diffusions, and a line in the
+  lower P/N gap (y 1.26..1.42) to the poly contact of c3's NMOS part, which is offset left over
+  the X diffusion.
+- B: one vertical strip at x 2.46..2.62 and a line in the upper gap (y 1.65..1.81) to c2's
+  poly contact; the X slot between c2 and c3 is widened to 0.60 um so the two offset poly
+  contacts keep Gat.b.
+- A: c3's PMOS part reaches c1 through a poly strap above the devices (y 3.105..3.235, over
+  c2's end cap), so it needs no contact of its own; c1's contact and the A diffusion (the
+  source of the PMOS powered by A) meet on track 7.
+
+Pins: A landing at (0.72, 2.94), B at (2.64, 2.10), Y at (3.12, 1.68). Ties: none (wo_tap).
+
+## wo_tap (2 sites, 0.96 um)
+
+A substrate tie (P+ Activ, Magic `psubdiff`, x 0.33..0.63, y 0.23..0.92) strapped to VSS, and
+an NWell tie (N+ Activ, `nsubdiff`, x 0.33..0.63, y 2.20..2.89) strapped to VDD, each with two
+contacts. The substrate tie's pSD is Magic's own (pSD.c1 0.03), 0.30 um inside the cell's
+sides, so no neighbour's NFET gate comes within pSD.j. The NWell tie sits in a closed hole of
+the template's pSD strip (`docs/template.md`). LEF class CORE WELLTAP; it is also the endcap.
+
+## wo_fill_1 (1 site, 0.48 um)
+
+Rails, NWell and the pSD strip only.
