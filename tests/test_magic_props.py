@@ -198,6 +198,12 @@ def test_tap_cell_gets_welltap_class(tmp_path, tpl):
     assert properties(mag)["LEFclass"] == "CORE WELLTAP"
 
 
+def test_fill_cell_gets_spacer_class(tmp_path, tpl):
+    mag = case(tmp_path, "plain2.mag", as_name=tpl["taps"]["fill_cell"] + ".mag")
+    assert run_props(mag).returncode == 0
+    assert properties(mag)["LEFclass"] == "CORE SPACER"
+
+
 def test_bar_at_limit_passes(tmp_path, tpl):
     mag = case(tmp_path, "bar_limit.mag")
     proc = run_props(mag)

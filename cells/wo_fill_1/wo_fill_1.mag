@@ -14,7 +14,7 @@ rlabel metal1 s 0 -27 96 27 0 VSS
 port 2 nsew ground bidirectional abutment
 << properties >>
 string FIXED_BBOX 0 0 96 672
-string LEFclass CORE
+string LEFclass CORE SPACER
 string LEFsite WoSite
 string LEFsymmetry Y
 string MASKHINTS_PSD -15 328 111 672
