@@ -48,8 +48,8 @@ A substrate tie (P+ Activ, Magic `psubdiff`, x 0.33..0.63, y 0.23..0.92) strappe
 an NWell tie (N+ Activ, `nsubdiff`, x 0.33..0.63, y 2.20..2.89) strapped to VDD, each with two
 contacts. The substrate tie's pSD is Magic's own (pSD.c1 0.03), 0.30 um inside the cell's
 sides, so no neighbour's NFET gate comes within pSD.j. The NWell tie sits in a closed hole of
-the template's pSD strip (`docs/template.md`). LEF class CORE WELLTAP; it is also the endcap. wo_fill_1 is CORE SPACER.
+the template's pSD strip (`docs/template.md`). LEF class CORE WELLTAP; it is also the endcap.
 
 ## wo_fill_1 (1 site, 0.48 um)
 
-Rails, NWell and the pSD strip only.
+Rails, NWell and the pSD strip only; LEF class CORE SPACER, for OpenROAD's filler placement.
