@@ -178,7 +178,10 @@ Shortest run (wo_xnor2tg_1, slow corner)
    1 1 half of it comes in through the pass inputs. The worst state also moves: by supply
    current it is 1 0, by total static power 1 0 and 1 1 tie. The case holds for the cell
    built in this step. The currents add up by Kirchhoff's law (state 1 1: 0.530 + 0.229 +
-   0.297 = 1.056 nA returned by VSS), which checks the signs of the table.
+   0.297 = 1.056 nA returned by VSS), which checks the signs of the table. Hand check of the
+   total at one point: in state 1 1 every driven node is at 1.08 V, so the static power is
+   1.08 V x 1.056 nA (the VSS current alone) = 1.141 nW, as the table's sum over the sources
+   gives; a factor of 2 or a swapped sign in the sum would show there.
 
 Pending row
    ``own:case:leakage_from_all_sources`` (step 3 for the Liberty of wo_xnor2tg_1, step 14
