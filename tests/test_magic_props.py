@@ -392,3 +392,10 @@ def test_hole_at_psd_b_passes(tmp_path):
     proc = run_props(mag)
     assert proc.returncode == 0, proc.stderr
     assert "MASKHINTS_PSD" in properties(mag)
+
+
+def test_shifted_nwell_fails(tmp_path):
+    mag = case(tmp_path, "nwell_shifted.mag")
+    proc = run_props(mag)
+    assert proc.returncode == 1
+    assert "NWell starts at" in proc.stderr

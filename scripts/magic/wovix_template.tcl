@@ -88,7 +88,11 @@ proc wovix::cell_width_um {mag} {
     set u [dict get $mag unit_um]
     if {![dict exists $mag rects nwell]} { error "wovix: the cell has no nwell, so its width is unknown" }
     lassign [bbox [dict get $mag rects nwell]] x0 y0 x1 y1
-    set w [expr {($x1 - $x0) * $u - 2.0 * [get nwell overhang_side]}]
+    set ov [get nwell overhang_side]
+    if {abs($x0 * $u + $ov) > 1e-6} {
+        error "wovix: the NWell starts at x = [expr {$x0 * $u}] um, not at the template's -$ov um"
+    }
+    set w [expr {($x1 - $x0) * $u - 2.0 * $ov}]
     set site [get site width]
     set n [expr {round($w / $site)}]
     if {$n < 1 || abs($n * $site - $w) > 1e-6} {

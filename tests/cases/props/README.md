@@ -24,3 +24,4 @@ All 2-site cells have their NWell at x -41..233, y 328..674 (-0.205..1.165 um,
 | `tie_side.mag` | tie at x 20..80, so the pSD piece left of the hole is 29 units (0.145 um) wide | fails: the piece is under pSD.a (props.tcl accepted it before the side pieces were checked) |
 | `hole_narrow.mag` | tie 0.245 um wide (x 72..121, y 400..598), hole 0.305 um wide | fails: hole under pSD.b (0.31) |
 | `hole_width_limit.mag` | tie 0.25 um wide (x 71..121), hole 0.31 um wide | passes |
+| `nwell_shifted.mag` | the plain 2-site cell with its NWell moved 0.05 um right (x -31..243) | fails: the NWell does not start at the template's side overhang |
