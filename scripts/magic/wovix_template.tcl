@@ -1,4 +1,4 @@
-# Wovix template procedures (Tcl, tcllib json), for tclsh and for Magic's Tcl.
+# Wovix template procedures (Tcl, tcllib json), run by tclsh from scripts/magic/props.tcl.
 # Reads template/wovix_template.json (or the file named by the environment variable
 # WOVIX_TEMPLATE, when set and not empty) and writes each cell's template properties into
 # its .mag: FIXED_BBOX, MASKHINTS_PSD (the template's pSD strip), LEFclass, LEFsite and
