@@ -72,7 +72,7 @@ unit:
 signoff: all
 	signoff run signoff/wovix.toml
 
-# Probe each template value with the kit's DRC; writes docs/template_probe.md.
+# Probe each template value with the kit's DRC; writes doc/template_probe.md.
 .PHONY: probe
 probe: build/gds/wo_inv_1.gds build/gds/wo_tap.gds build/gds/wo_fill_1.gds
 	$(PYTHON_EXE) template/probe_drc.py

@@ -3,7 +3,7 @@ Second review of the plan: cases
 ===================================
 
 A second review read the plan (architecture.md) once more, after the first design review
-(DR-1 to DR-11, tracked in ``docs/review.md``), and found five cases where a part would fail
+(DR-1 to DR-11, tracked in ``doc/review.md``), and found five cases where a part would fail
 as planned. The cases were found by reading the plan and working its numbers by hand. Cases
 1, 2, 3 and 5 concern parts that do not exist yet, so nothing was simulated, placed or run for
 them. Case 4 also bears on wo_xnor2tg_1, built in this step, and was shown by one short
@@ -90,7 +90,7 @@ The rule when built
    the characterisation fails and writes no value. The number of bisection steps follows
    from the width of the final bracket, so the 1 ps resolution holds. The end trials and
    doublings are counted into the sequential budget of the plan (architecture.md §12) and
-   recorded in ``docs/budget.md``. Tests: a point whose true value lies outside the seeded
+   recorded in ``doc/budget.md``. Tests: a point whose true value lies outside the seeded
    bracket on each side, and one where no bracket is found within the count and the run
    fails.
 

@@ -7,7 +7,7 @@ failing side), which must be flagged by the named rule.  Two rows of built cells
 (wo_inv_1 with wo_tap) check the tap spacing against the kit's latch-up rules.
 
 Layouts and DRC runs go to build/probe/; the Markdown report goes to
-docs/template_probe.md.  Every template number is read from
+doc/template_probe.md.  Every template number is read from
 template/wovix_template.json; the kit's own rule values (device geometry,
 latch-up distance) are read from the kit's DRC rule JSON.
 
@@ -34,7 +34,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import wovix_template as wt  # noqa: E402
 
-DEFAULT_REPORT = os.path.join(ROOT, "docs", "template_probe.md")
+DEFAULT_REPORT = os.path.join(ROOT, "doc", "template_probe.md")
 DEFAULT_RUN_DIR = os.path.join(ROOT, "build", "probe")
 GDS_DIR = os.path.join(ROOT, "build", "gds")
 
@@ -658,7 +658,7 @@ def write_report(path, ctx, rows, row_info, errors, wall):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-o", "--output", default=DEFAULT_REPORT,
-                    help="Markdown report (default docs/template_probe.md)")
+                    help="Markdown report (default doc/template_probe.md)")
     ap.add_argument("--run-dir", default=DEFAULT_RUN_DIR,
                     help="folder for probe layouts and DRC runs (default build/probe)")
     ap.add_argument("-j", "--jobs", type=int, default=2,

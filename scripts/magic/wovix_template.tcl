@@ -6,7 +6,7 @@
 #
 # The properties are written into the .mag text, not through Magic's `property`
 # command: Magic 8.3.629 here leaves MASKHINTS_* empty when set by that command
-# (it keeps them when read from a .mag file), see docs/template.md.
+# (it keeps them when read from a .mag file), see doc/template.md.
 package require json
 
 namespace eval wovix {

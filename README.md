@@ -25,7 +25,7 @@ project uses and checks that the rest is there.
 
 Other targets: `make props` writes the template properties into the .mag files after a layout
 edit; `make update-lef` copies the rebuilt LEFs over the committed ones; `make probe` runs the
-template's DRC probe (`docs/template_probe.md`).
+template's DRC probe (`doc/template_probe.md`).
 
 ## Sign-off
 
@@ -86,7 +86,7 @@ a full adder built from kit cells instead.
 | `scripts/` | the template reader and site LEF generator (Python), the LEF merge |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
 | `signoff/` | the locked specification, the configuration, `pending` |
-| `docs/`, `doc/` | template rationale and probe, review tables, budget |
+| `doc/` | template notes and probe report, review tables, budget, design review cases |
 | `tests/` | pytest tests; own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 
 Built files (GDS, extraction, LEF before it is copied, sign-off logs) stay in `build/`.

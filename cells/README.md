@@ -1,6 +1,6 @@
 # Cells: layout notes
 
-Each cell's layout (`NAME.mag`) was placed by hand in um on the template of `docs/template.md`
+Each cell's layout (`NAME.mag`) was placed by hand in um on the template of `doc/template.md`
 and written in Magic's 5 nm units; `make props` then wrote the template properties into it.
 Coordinates below are in um, x from the cell's left edge, y from its bottom (VSS) edge.
 Magic's own DRC, the kit's DRC, abutment and LVS in `signoff run` pass on all four cells.
@@ -48,7 +48,7 @@ A substrate tie (P+ Activ, Magic `psubdiff`, x 0.33..0.63, y 0.23..0.92) strappe
 an NWell tie (N+ Activ, `nsubdiff`, x 0.33..0.63, y 2.20..2.89) strapped to VDD, each with two
 contacts. The substrate tie's pSD is Magic's own (pSD.c1 0.03), 0.30 um inside the cell's
 sides, so no neighbour's NFET gate comes within pSD.j. The NWell tie sits in a closed hole of
-the template's pSD strip (`docs/template.md`). LEF class CORE WELLTAP; it is also the endcap.
+the template's pSD strip (`doc/template.md`). LEF class CORE WELLTAP; it is also the endcap.
 
 ## wo_fill_1 (1 site, 0.48 um)
 

@@ -13,11 +13,11 @@ the build-out step (the plan, architecture.md §11) that adds it. Open parts are
 | DR-2 | Tie cells never resolve from all-X because their gates are set by a diode-connected device | wo_tiehl and the kit's tie cells decide with HI and LO strong | not built yet, step 7 |
 | DR-3 | Magic draws no template pSD strip, so abutted cells leave pSD gaps; 0.28 um rails leave a track-1 Via1 landing too close (M1.b) | kit DRC and abutment in `signoff run` of wo_inv_1 (Y pin with Via1 landings on tracks 1 and 7), wo_tap and wo_fill_1 | covered by `signoff run` drc and abutment (step 1) |
 | DR-4 | The deck's P/PB tolerance differed from the locked spec rows, and pb_layer_diff_um was never printed | 4.9 and 5.1 %, 0.47 and 0.49 um, with P longer and with PB longer; a missing pair gives exit 2 | not built yet, step 8 |
-| DR-5 | Characterisation as first planned took far longer than the CI budget | characterisation time per part on 2 cores, with its run, in `docs/budget.md` | not built yet, steps 3 and 10 |
+| DR-5 | Characterisation as first planned took far longer than the CI budget | characterisation time per part on 2 cores, with its run, in `doc/budget.md` | not built yet, steps 3 and 10 |
 | DR-6 | Enumerating all loop nets leaves synchronisers undecided, and a removed latch keeper escapes | a tie cell, a four-bit cell (128 evaluations), a flop with its keeper removed | not built yet, steps 7 and 11 |
 | DR-7 | One exit status for findings and for could-not-run: faults crash the bench, or undecided cells pass | garbled GDS gives 2, a cell past a state limit gives 2, the PMOS-deleted cell gives 1 with `tg_pair = 1` | not built yet, step 7 |
 | DR-8 | The leakage agreement could not disagree: a median reference, and runs on clean cells only | 1 of 2 and 4 of 8 states in excess, in both orders; runs on keeper-removed and PMOS-deleted copies | not built yet, step 14 |
-| DR-9 | Each fault run rebuilt and re-characterised everything | fault time on 2 cores in `docs/budget.md` | not built yet, steps 7, 8 and 11 |
+| DR-9 | Each fault run rebuilt and re-characterised everything | fault time on 2 cores in `doc/budget.md` | not built yet, steps 7, 8 and 11 |
 | DR-10 | The tau bench was a slow serial fine-step search per flop and corner | forced-balance tau and the D-sweep method agree for wo_dfrtg_1 within a stated factor | not built yet, step 12 |
 | DR-11 | Build-out steps two to four times their planned size | the build-out order (architecture.md §11) | applied: fifteen steps |
 
