@@ -69,6 +69,11 @@ check-props:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every CORE MACRO of the library LEF flips in x and y (rows alternate R0 and MX).
+.PHONY: check-lef
+check-lef:
+	$(PYTHON) scripts/check_lef.py lef/wovix.lef
+
 signoff: all
 	signoff run signoff/wovix.toml
 
@@ -88,7 +93,7 @@ study-case4: all
 	@grep '^state' build/studies/case4/run.out | grep -q . || { echo "study-case4: no results"; exit 1; }
 	@grep '^state' build/studies/case4/run.out
 
-test: unit check-props
+test: unit check-props check-lef
 	$(MAKE) all
 	signoff run signoff/wovix.toml
 

@@ -22,6 +22,7 @@ REQUIRED = [
     ("site", "width"),
     ("site", "class"),
     ("site", "symmetry"),
+    ("cells", "symmetry"),
     ("row", "height"),
     ("row", "tracks"),
     ("row", "m1_pitch"),
@@ -159,6 +160,16 @@ def validate(t, path="<template>"):
     if abs(m2["offset"] - width / 2.0) > EPS:
         fail("m2_tracks.offset %s must be half a site (site.width / 2 = %s)"
              % (_fmt(m2["offset"]), _fmt(width / 2.0)))
+
+    # Rows alternate R0 and MX, so a cell that may not mirror in x fits only
+    # every other row.
+    symmetry = t["cells"]["symmetry"]
+    axes = symmetry.split() if isinstance(symmetry, str) else []
+    if not axes or any(a not in ("X", "Y", "R90") for a in axes):
+        fail("cells.symmetry %r is not a LEF SYMMETRY (X, Y, R90)" % (symmetry,))
+    if "X" not in axes or "Y" not in axes:
+        fail("cells.symmetry %r must hold X and Y: cells must place in the "
+             "alternating R0/MX rows and mirror in y" % (symmetry,))
 
     rails = t["rails"]
     for keys, want in ((("rails", "vss_y"), 0.0), (("rails", "vdd_y"), height)):

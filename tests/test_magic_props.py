@@ -116,7 +116,7 @@ def test_plain_cell(tmp_path, tpl):
     assert p["FIXED_BBOX"] == f"0 0 {w} {h}"
     assert p["LEFclass"] == tpl["site"]["class"]
     assert p["LEFsite"] == tpl["site"]["name"]
-    assert p["LEFsymmetry"] == tpl["site"]["symmetry"].replace(",", " ")
+    assert p["LEFsymmetry"] == tpl["cells"]["symmetry"] == "X Y"
     assert hint_rects(p) == [strip_units(tpl, SITES)]
     assert set(p) == {"FIXED_BBOX", "LEFclass", "LEFsite", "LEFsymmetry", "MASKHINTS_PSD"}
 

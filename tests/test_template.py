@@ -196,8 +196,33 @@ def test_garbled_file(tmp_path):
     (("kit_rules", "M1.b"), 'kit_rules["M1.b"]'),
     (("taps", "d_tap"), "taps.d_tap"),
     (("site", "symmetry"), "site.symmetry"),
+    (("cells", "symmetry"), "cells.symmetry"),
 ])
 def test_missing_key(tmp_path, raw, keys, shown):
     with pytest.raises(wt.TemplateError, match="missing required key") as e:
         load_variant(tmp_path, raw, keys, None, delete=True)
     assert shown in str(e.value)
+
+
+# Cell symmetry: rows alternate R0 and MX.
+
+def test_cell_symmetry_committed(tpl):
+    assert tpl["cells"]["symmetry"] == "X Y"
+    assert tpl["site"]["symmetry"] == "Y"
+
+
+@pytest.mark.parametrize("value", ["Y", "X", "R90 Y"])
+def test_cell_symmetry_without_x_or_y(tmp_path, raw, value):
+    with pytest.raises(wt.TemplateError, match="must hold X and Y"):
+        load_variant(tmp_path, raw, ("cells", "symmetry"), value)
+
+
+@pytest.mark.parametrize("value", ["", "X,Y", "XY", 3])
+def test_cell_symmetry_garbled(tmp_path, raw, value):
+    with pytest.raises(wt.TemplateError, match="is not a LEF SYMMETRY"):
+        load_variant(tmp_path, raw, ("cells", "symmetry"), value)
+
+
+def test_cell_symmetry_x_y_r90(tmp_path, raw):
+    t = load_variant(tmp_path, raw, ("cells", "symmetry"), "X Y R90")
+    assert t["cells"]["symmetry"] == "X Y R90"

@@ -16,6 +16,6 @@ port 2 nsew ground bidirectional abutment
 string FIXED_BBOX 0 0 96 672
 string LEFclass CORE SPACER
 string LEFsite WoSite
-string LEFsymmetry Y
+string LEFsymmetry X Y
 string MASKHINTS_PSD -15 328 111 672
 << end >>

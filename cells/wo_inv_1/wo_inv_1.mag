@@ -104,6 +104,6 @@ port 4 nsew ground bidirectional abutment
 string FIXED_BBOX 0 0 288 672
 string LEFclass CORE
 string LEFsite WoSite
-string LEFsymmetry Y
+string LEFsymmetry X Y
 string MASKHINTS_PSD -15 328 303 672
 << end >>

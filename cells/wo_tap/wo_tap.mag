@@ -44,6 +44,6 @@ port 2 nsew ground bidirectional abutment
 string FIXED_BBOX 0 0 192 672
 string LEFclass CORE WELLTAP
 string LEFsite WoSite
-string LEFsymmetry Y
+string LEFsymmetry X Y
 string MASKHINTS_PSD -15 328 207 434 -15 434 60 584 132 434 207 584 -15 584 207 672
 << end >>

@@ -114,6 +114,6 @@ port 5 nsew ground bidirectional abutment
 string FIXED_BBOX 0 0 768 672
 string LEFclass CORE
 string LEFsite WoSite
-string LEFsymmetry Y
+string LEFsymmetry X Y
 string MASKHINTS_PSD -15 328 783 672
 << end >>

@@ -30,7 +30,7 @@ proc wovix::load_template {{path ""}} {
     if {[catch {set T [::json::json2dict $text]} msg]} {
         error "wovix: template file $path is not valid JSON: $msg"
     }
-    foreach key {site row rails nwell psd kit_rules} {
+    foreach key {site cells row rails nwell psd kit_rules} {
         if {![dict exists $T $key]} { error "wovix: template file $path has no '$key'" }
     }
     return $T
@@ -159,7 +159,7 @@ proc wovix::template_properties {mag {lefclass CORE}} {
     foreach r [psd_rects $w $ntap] {
         foreach v $r { lappend hint [to_units $v $u] }
     }
-    set sym [string map {"," " "} [get site symmetry]]
+    set sym [get cells symmetry]
     return [list \
         "string FIXED_BBOX 0 0 [to_units $w $u] [to_units $h $u]" \
         "string LEFclass $lefclass" \
