@@ -36,8 +36,13 @@ build/gds/%.gds: cells/$$*/$$*.mag scripts/magic/gds.tcl scripts/magic/common.tc
 	$(call magic_view,gds)
 build/cdl/%.cdl: cells/$$*/$$*.mag scripts/magic/cdl.tcl scripts/magic/common.tcl
 	$(call magic_view,cdl)
-build/pex/%.spice: cells/$$*/$$*.mag scripts/magic/pex.tcl scripts/magic/common.tcl
+# Magic's netlist leaves the wells floating; pex_view.py ties them to the rails.
+build/pex-magic/%.spice: cells/$$*/$$*.mag scripts/magic/pex.tcl scripts/magic/common.tcl
 	$(call magic_view,pex)
+.PRECIOUS: build/pex-magic/%.spice
+build/pex/%.spice: build/pex-magic/%.spice scripts/pex_view.py
+	@mkdir -p build/pex
+	$(PYTHON) scripts/pex_view.py tie $< -o $@
 build/lef/%.lef: cells/$$*/$$*.mag scripts/magic/lef.tcl scripts/magic/common.tcl
 	$(call magic_view,lef)
 
@@ -70,9 +75,12 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every CORE MACRO of the library LEF flips in x and y (rows alternate R0 and MX).
-.PHONY: check-lef
+.PHONY: check-lef check-pex
 check-lef:
 	$(PYTHON) scripts/check_lef.py lef/wovix.lef
+# Every device of the parasitic views has its body on a port and pre_layout=0.
+check-pex: $(PEX)
+	$(PYTHON) scripts/pex_view.py check $(PEX)
 
 signoff: all
 	signoff run signoff/wovix.toml
@@ -95,6 +103,7 @@ study-case4: all
 
 test: unit check-props check-lef
 	$(MAKE) all
+	$(MAKE) check-pex
 	signoff run signoff/wovix.toml
 
 clean:

@@ -1,6 +1,6 @@
-# Magic batch: extract NAME with resistance and capacitance and write build/pex/NAME.spice
-# (our own parasitic view; characterisation uses `signoff extract`'s netlist).
+# Parasitic extraction
 source [file join [file dirname [info script]] common.tcl]
+# Extract R and C; scripts/pex_view.py then ties the wells to the rails.
 if {[catch {
     extract do resistance
     extract all

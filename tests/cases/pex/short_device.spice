@@ -1,0 +1,4 @@
+* Test input: a device line with three nodes
+.subckt case_inv A Y VDD VSS
+X0 Y A VDD sg13_lv_pmos w=1.04u l=0.13u pre_layout=0
+.ends

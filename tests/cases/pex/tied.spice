@@ -1,0 +1,6 @@
+* Test input: an inverter with its bodies on the rails and pre_layout=0
+.subckt case_inv A Y VDD VSS
+X0 Y A VDD VDD sg13_lv_pmos w=1.04u l=0.13u pre_layout=0
+X1 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u pre_layout=0
+C0 A Y 0.06f
+.ends

@@ -5,6 +5,16 @@ and written in Magic's 5 nm units; `make props` then wrote the template properti
 Coordinates below are in um, x from the cell's left edge, y from its bottom (VSS) edge.
 Magic's own DRC, the kit's DRC, abutment and LVS in `signoff run` pass on all four cells.
 
+## Parasitic view
+
+`build/pex/NAME.spice` is Magic's extraction with R and C, with the wells brought out as the
+cell's rails: every PMOS body (the NWell) on VDD and every NMOS body (the substrate, and the
+capacitance Magic writes to node 0) on VSS, as wo_tap ties them in a row. The port list is the
+schematic's, so you can simulate the view as it is. Magic leaves both wells as internal nodes,
+since row cells hold no ties; `scripts/pex_view.py` ties them and adds `pre_layout=0` to every
+device, because the kit's model otherwise adds its pre-layout estimate of the wiring on top of
+the extracted wiring. `make check-pex` fails on a view with a body on an internal node.
+
 ## wo_inv_1 (3 sites, 1.44 um)
 
 One gate column at x 0.86..0.99. NMOS Activ y 0.69..1.33 (w 0.64), PMOS 1.95..2.99 (w 1.04),
