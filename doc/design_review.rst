@@ -18,8 +18,8 @@ Steps are those of the build-out order, the plan (architecture.md §11).
    :depth: 1
 
 
-Case 1: cells wider than the gap between fixed taps
-===================================================
+Case 1 (DR-12): cells wider than the gap between fixed taps
+===========================================================
 
 The case
    A row cell wider than the free span between two fixed taps cannot be placed in any row.
@@ -61,8 +61,8 @@ Pending row
    ``own:case:wide_cell_tap_span`` (steps 12 and 13).
 
 
-Case 2: a constraint search that never brackets
-===============================================
+Case 2 (DR-13): a constraint search that never brackets
+=======================================================
 
 The case
    The constraint search can write a setup or hold time to Liberty that it never bracketed
@@ -98,8 +98,8 @@ Pending row
    ``own:case:constraint_bracket`` (step 10).
 
 
-Case 3: constraints taken at the capture cliff
-==============================================
+Case 3 (DR-14): constraints taken at the capture cliff
+======================================================
 
 The case
    Setup and hold are found where the flop only just captures, and there CLK-to-Q is far
@@ -128,8 +128,8 @@ Pending row
    ``own:case:setup_hold_pushout`` (step 10).
 
 
-Case 4: leakage read only from the supply
-=========================================
+Case 4 (DR-15): leakage read only from the supply
+=================================================
 
 The case
    Leakage taken as the current of the VDD source misses the current that pass inputs carry.
@@ -188,8 +188,8 @@ Pending row
    for the leakage study and leak_agree).
 
 
-Case 5: storage loops left undecided
-====================================
+Case 5 (DR-16): storage loops left undecided
+============================================
 
 The case
    As planned, the switch-level evaluator leaves the full adder and every master-slave flop

@@ -1,11 +1,11 @@
 # Review table
 
-The design review of the plan (DR-1 to DR-11) found eleven faults before work started; the plan
-was changed for each. This table names, for each finding, the test or run that shows the fix
-holds and where it stands. A finding counts as covered only when that test or run exists and
-passes in `signoff run signoff/wovix.toml` or `make test`; until then it is "not built yet", with
-the build-out step (the plan, architecture.md §11) that adds it. Open parts are rows in
-`signoff/pending`.
+You find here, for each finding of the design review (design-review.md, DR-1 to DR-22), the
+test or run that shows its fix holds and where it stands. The first review of the plan (DR-1 to
+DR-11) found eleven faults before work started; the plan was changed for each. A finding
+counts as covered only when that test or run exists and passes in `signoff run
+signoff/wovix.toml` or `make test`; until then it is "not built yet", with the build-out step
+(the plan, architecture.md §11) that adds it. Open parts are rows in `signoff/pending`.
 
 | id | finding | test or run | status |
 |---|---|---|---|
@@ -21,16 +21,27 @@ the build-out step (the plan, architecture.md §11) that adds it. Open parts are
 | DR-10 | The tau bench was a slow serial fine-step search per flop and corner | forced-balance tau and the D-sweep method agree for wo_dfrtg_1 within a stated factor | not built yet, step 12 |
 | DR-11 | Build-out steps two to four times their planned size | the build-out order (architecture.md §11) | applied: fifteen steps |
 
-## Second review: cases
+## Second review: DR-12 to DR-16
 
 A second review of the plan, by reading only, found five cases in parts not built yet. Each is
-written up in `doc/design_review.rst` with the rule the part must follow, and stays open as a
-pending row until that part and its test exist.
+written up in `doc/design_review.rst` (its cases 1 to 5) with the rule the part must follow,
+and stays open as a pending row until that part and its test exist.
 
-| case | finding | pending row | step |
+| id | finding | pending row | step |
 |---|---|---|---|
-| 1 | Cells wider than the free span between fixed taps (17.04 um in inner rows with our two-site wo_tap) cannot be placed | `own:case:wide_cell_tap_span` | 12, 13 |
-| 2 | A constraint search seeded with a +-32 ps bracket and 6 steps can return a value it never bracketed | `own:case:constraint_bracket` | 10 |
-| 3 | Setup and hold taken at the capture cliff, where CLK-to-Q is far above its table | `own:case:setup_hold_pushout` | 10 |
-| 4 | Leakage read from VDD alone misses current delivered by pass inputs | `own:case:leakage_from_all_sources` | 3, 14 |
-| 5 | The switch-level evaluator leaves the adder and master-slave flops undecided | `own:case:switch_level_storage_loops` | 7, 11 |
+| DR-12 | Cells wider than the free span between fixed taps (17.04 um in inner rows with our two-site wo_tap) cannot be placed | `own:case:wide_cell_tap_span` | 12, 13 |
+| DR-13 | A constraint search seeded with a +-32 ps bracket and 6 steps can return a value it never bracketed | `own:case:constraint_bracket` | 10 |
+| DR-14 | Setup and hold taken at the capture cliff, where CLK-to-Q is far above its table | `own:case:setup_hold_pushout` | 10 |
+| DR-15 | Leakage read from VDD alone misses current delivered by pass inputs | `own:case:leakage_from_all_sources` | 3, 14 |
+| DR-16 | The switch-level evaluator leaves the adder and master-slave flops undecided | `own:case:switch_level_storage_loops` | 7, 11 |
+
+## Review of step 1 and the work orders: DR-17 to DR-22
+
+| id | finding | test or run | status |
+|---|---|---|---|
+| DR-17 | Cells said SYMMETRY Y only, so 20 of 80 cells found no place in alternating R0/MX rows; with X allowed, routing left 6 Metal2 and Via1 spacing faults beside the shared VDD rails | `tests/test_check_lef.py` and `make check-lef` (every CORE MACRO says X Y; a MACRO with only Y fails); `make place-case` places `tests/cases/place/parity32.v` in alternating rows with `tapcell` | cells flip: applied; the rail faults: `own:block:rail_spacing` until the block flow routes the case |
+| DR-18 | A settle level read from `.op` or a long hold passes a degraded output | fa_states reads S and CO 1 ns after the last input's 50 % point; a keeper-removed copy prints above 50 mV | not built yet, step 5a |
+| DR-19 | A bench lighter than the block: a bare inverter load and a strong driver | fa_states at the max_capacitance load and the block's weakest driver; STA with no max_capacitance violation | not built yet, steps 5a and 5b |
+| DR-20 | Width caps below what a Metal1-only TG cell can reach | the LEF SIZE of wo_mux2tg_1 (at most 10 sites) and wo_fa14tg_1 (at most 17) | not built yet, steps 4 and 5a |
+| DR-21 | Steps twice their size | the build-out order (architecture.md §11): repairs in their own order, step 5 split into 5a and 5b | applied |
+| DR-22 | The adder compared with a kit adder that drives its own outputs | one ngspice bench of both adder bits, restoring cells included, same drivers and loads | not built yet, step 5b |

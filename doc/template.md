@@ -14,7 +14,8 @@ LVS in `signoff run` (see the README for the run).
 | item | value | why |
 |---|---|---|
 | row height | 3.36 um | 8 Metal1 tracks of 0.42 um (the kit's rows are 3.78 um, 9 tracks) |
-| site | WoSite, 0.48 x 3.36, CORE, SYMMETRY Y | the kit's site width and Metal2 pitch; rows flip about x, cells may mirror in x |
+| site | WoSite, 0.48 x 3.36, CORE, SYMMETRY Y | the kit's site width and Metal2 pitch (the kit's CoreSite also says Y) |
+| cells | every MACRO says SYMMETRY X Y (`cells.symmetry`) | a floorplan's rows alternate R0 and MX, and a cell may sit in an MX row only if it says X; with Y alone 20 of 80 cells found no place (design review DR-17). Y lets the placer mirror a cell left to right. The kit's cells say X Y too, and `signoff`'s abutment check joins our cells in every flip |
 | Metal1 tracks | y = 0.42 j | j = 0 and 8 are the rails; signal tracks j = 1..7 |
 | Metal2 tracks | x = 0.24 + 0.48 k | one track in the middle of each site |
 | rails | Metal1, 0.27 um wide, centred on y = 0 (VSS) and 3.36 (VDD) | a Via1 landing's Metal1 pad (0.19 um cut, V1.c 0.01 enclosure: 0.21 um tall) centred on track 1 sits 0.42 - 0.105 - 0.135 = 0.18 um from the rail: M1.b exactly. 0.28 um would leave 0.175 (design review DR-3); `scripts/wovix_template.py` refuses such a file and `tests/test_template.py` holds both cases |
