@@ -1,5 +1,4 @@
-# Wovix: `make` builds every view of every cell (cells in parallel); `make test` runs the
-# unit tests and then the whole `signoff run signoff/wovix.toml`, and fails when it fails.
+# Wovix build and tests
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

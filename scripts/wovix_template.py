@@ -1,9 +1,4 @@
-"""Load and check the Wovix template (template/wovix_template.json).
-
-Standard library only; runs under python3 and $PYTHON_EXE.  Every template
-number is read from the JSON file; this module types only the tolerances.
-Lengths are in um.
-"""
+"""Template reader"""
 
 import json
 import math

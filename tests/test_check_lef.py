@@ -1,4 +1,4 @@
-"""Tests for scripts/check_lef.py on the LEFs in tests/cases/lef."""
+"""LEF symmetry check tests"""
 import os
 import subprocess
 import sys

@@ -1,8 +1,4 @@
-"""Tests for scripts/magic/props.tcl and scripts/magic/wovix_template.tcl (run under tclsh).
-
-Inputs are the hand-written cells in tests/cases/props (see its README.md); each test runs
-props.tcl on copies in tmp_path, never on committed files.
-"""
+"""Template property tests"""
 
 import difflib
 import glob

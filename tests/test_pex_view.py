@@ -1,4 +1,4 @@
-"""Tests for scripts/pex_view.py on tests/cases/pex"""
+"""Parasitic view tests"""
 import os
 import subprocess
 import sys

@@ -1,4 +1,4 @@
-"""Tests for scripts/wovix_template.py and scripts/gen_site_lef.py."""
+"""Template reader tests"""
 
 import copy
 import json

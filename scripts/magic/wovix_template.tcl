@@ -1,12 +1,6 @@
-# Wovix template procedures (Tcl, tcllib json), run by tclsh from scripts/magic/props.tcl.
-# Reads template/wovix_template.json (or the file named by the environment variable
-# WOVIX_TEMPLATE, when set and not empty) and writes each cell's template properties into
-# its .mag: FIXED_BBOX, MASKHINTS_PSD (the template's pSD strip), LEFclass, LEFsite and
-# LEFsymmetry. No template number is typed here.
-#
-# The properties are written into the .mag text, not through Magic's `property`
-# command: Magic 8.3.629 here leaves MASKHINTS_* empty when set by that command
-# (it keeps them when read from a .mag file), see doc/template.md.
+# Template properties
+# The properties go into the .mag text, not through Magic's `property` command: Magic
+# 8.3.629 here leaves MASKHINTS_* empty when set by that command (doc/template.md).
 package require json
 
 namespace eval wovix {
