@@ -100,6 +100,20 @@ study-case4: all
 	@grep '^state' build/studies/case4/run.out | grep -q . || { echo "study-case4: no results"; exit 1; }
 	@grep '^state' build/studies/case4/run.out
 
+# Parasitic view beside signoff's extraction: B to Y delay of wo_xnor2tg_1 at tt.
+.PHONY: study-pex
+study-pex: build/pex/wo_xnor2tg_1.spice
+	signoff extract signoff/wovix.toml wo_xnor2tg_1
+	@for view in pex extracted; do \
+	  rm -rf build/studies/pex/$$view && mkdir -p build/studies/pex/$$view; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/pex/$$view/; \
+	  cp build/$$view/wo_xnor2tg_1.spice build/studies/pex/$$view/; \
+	  (cd build/studies/pex/$$view && PDK=ihp-sg13g2 ngspice -b \
+	    $(CURDIR)/benches/studies/pex_view_xnor2.sp > run.out 2>&1) || { tail -20 build/studies/pex/$$view/run.out; exit 1; }; \
+	  grep -q '^delay_ps fall [0-9.]\+ rise [0-9.]\+$$' build/studies/pex/$$view/run.out \
+	    || { echo "study-pex: no delays for $$view"; exit 1; }; \
+	  echo "$$view $$(grep '^delay_ps' build/studies/pex/$$view/run.out)"; done
+
 test: unit check-props check-lef
 	$(MAKE) all
 	$(MAKE) check-pex

@@ -15,6 +15,15 @@ since row cells hold no ties; `scripts/pex_view.py` ties them and adds `pre_layo
 device, because the kit's model otherwise adds its pre-layout estimate of the wiring on top of
 the extracted wiring. `make check-pex` fails on a view with a body on an internal node.
 
+`make study-pex` simulates the view as it is beside `signoff extract`'s netlist (wires as
+capacitance only): wo_xnor2tg_1, B to Y with A = 0, tt, 1.2 V, 25 C, 5 fF load, 20 ps edges.
+Run on 2026-12-22 at the commit that added it:
+
+| netlist | Y fall (ps) | Y rise (ps) |
+|---|---|---|
+| `build/pex/wo_xnor2tg_1.spice` (R and C) | 55.8 | 58.3 |
+| `build/extracted/wo_xnor2tg_1.spice` (C) | 54.9 | 58.6 |
+
 ## wo_inv_1 (3 sites, 1.44 um)
 
 One gate column at x 0.86..0.99. NMOS Activ y 0.69..1.33 (w 0.64), PMOS 1.95..2.99 (w 1.04),
