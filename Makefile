@@ -100,6 +100,16 @@ study-case4: all
 	@grep '^state' build/studies/case4/run.out | grep -q . || { echo "study-case4: no results"; exit 1; }
 	@grep '^state' build/studies/case4/run.out
 
+# Place the parity test case in alternating rows with the block flow and check the DEF.
+.PHONY: place-case
+place-case:
+	@rm -rf build/place/parity40 && mkdir -p build/place/parity40
+	@WOVIX_NETLIST=tests/cases/place/parity40.v WOVIX_TOP=parity40 WOVIX_RUN=build/place/parity40 \
+	  PDK_ROOT=$(PDK_ROOT) openroad -exit -no_splash -no_init -threads 2 block/flow.tcl \
+	  > build/place/parity40/flow.log 2>&1 \
+	  || { tail -20 build/place/parity40/flow.log; echo "place-case: flow failed"; exit 1; }
+	$(PYTHON) scripts/check_placement.py build/place/parity40/parity40.def
+
 # Parasitic view beside signoff's extraction: B to Y delay of wo_xnor2tg_1 at tt.
 .PHONY: study-pex
 study-pex: build/pex/wo_xnor2tg_1.spice
@@ -116,7 +126,7 @@ study-pex: build/pex/wo_xnor2tg_1.spice
 
 test: unit check-props check-lef
 	$(MAKE) all
-	$(MAKE) check-pex
+	$(MAKE) check-pex place-case
 	signoff run signoff/wovix.toml
 
 clean:
