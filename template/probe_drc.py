@@ -1,22 +1,5 @@
-#!/usr/bin/env python3
-"""Probe each Wovix template value with the kit's own KLayout DRC.
+"""Template DRC probe"""
 
-For every template value this builds a small layout AT the value, which must be
-clean for the rules in question, and one JUST PAST it (one grid step on the
-failing side), which must be flagged by the named rule.  Two rows of built cells
-(wo_inv_1 with wo_tap) check the tap spacing against the kit's latch-up rules.
-
-Layouts and DRC runs go to build/probe/; the Markdown report goes to
-doc/template_probe.md.  Every template number is read from
-template/wovix_template.json; the kit's own rule values (device geometry,
-latch-up distance) are read from the kit's DRC rule JSON.
-
-Run with $PYTHON_EXE (needs klayout.db):  make probe
-Exit status: 0 when every expectation is met; 1 when an expectation is not met,
-a DRC run fails or writes no report, or a report cannot be parsed.
-"""
-
-import argparse
 import collections
 import concurrent.futures
 import datetime
@@ -26,260 +9,111 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import xml.etree.ElementTree as ET
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-
 import wovix_template as wt  # noqa: E402
 
-DEFAULT_REPORT = os.path.join(ROOT, "doc", "template_probe.md")
-DEFAULT_RUN_DIR = os.path.join(ROOT, "build", "probe")
+REPORT = os.path.join(ROOT, "doc", "template_probe.md")
+RUN_DIR = os.path.join(ROOT, "build", "probe")
 GDS_DIR = os.path.join(ROOT, "build", "gds")
+JOBS = 2
+# Build one layout at a time: KLayout's Python module is not documented as thread-safe.
+BUILD_LOCK = threading.Lock()
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "pSD": (14, 0),
+          "NWell": (31, 0), "prBoundary": (189, 4)}
+# Tap row length (um).
+ROW_LENGTH = 44.0
 
-# Kit GDS layer numbers (layer, datatype).
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Metal1": (8, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "prBoundary": (189, 4),
+# Deck runs: run_drc.py options, report suffix, rules run.
+DECK = {
+    "maximal": (["--no_density", "--no_feol", "--no_beol", "--no_offgrid", "--no_angle"],
+                "full", "sg13g2_maximal.drc; forbidden and pin tables"),
+    "metal1": (["--no_density", "--table=metal1"], "metal1",
+               "ihp-sg13g2.drc table metal1"),
+    "latchup": (["--no_density", "--no_beol", "--no_offgrid", "--no_angle"],
+                "full", "sg13g2_maximal.drc (LU.a); FEOL tables (LU.b)"),
 }
-
-# Length of the row with taps only at its ends (um, rounded up to whole sites).
-BAD_ROW_LENGTH = 44.0
-# The project's tap distance rule WO.LU.1 (um); not built yet, not in the template.
-WO_LU_1 = 10.0
-
-# run_drc.py option sets.  NW.c, NW.d, pSD.c, pSD.i, pSD.j and LU.a exist only in
-# the kit's sg13g2_maximal.drc, which run_drc.py runs only without --table; M1.b is
-# in table metal1 of ihp-sg13g2.drc; LU.b is in table latchup, run with the FEOL
-# tables.  "report" is the suffix of the .lyrdb file run_drc.py leaves in --run_dir.
-DECK_MODES = {
-    "maximal": {
-        "flags": ["--no_density", "--no_feol", "--no_beol", "--no_offgrid",
-                  "--no_angle"],
-        "report": "full",
-        "about": "sg13g2_maximal.drc (all its rules) + ihp-sg13g2.drc with "
-                 "FEOL and BEOL tables off (forbidden and pin tables only)",
-    },
-    "metal1": {
-        "flags": ["--no_density", "--table=metal1"],
-        "report": "metal1",
-        "about": "ihp-sg13g2.drc table metal1 only",
-    },
-    "latchup": {
-        "flags": ["--no_density", "--no_beol", "--no_offgrid", "--no_angle"],
-        "report": "full",
-        "about": "sg13g2_maximal.drc (LU.a) + ihp-sg13g2.drc FEOL tables "
-                 "(latchup table: LU.b)",
-    },
-}
+DECK_OF = {"pmos": "maximal", "nmos": "maximal", "rails": "metal1", "row": "latchup"}
 
 
 class ReportError(Exception):
-    """A DRC run did not run, wrote no report, or its report cannot be used."""
-
-
-# ---------------------------------------------------------------------------
-# Marker database reading and expectations (no DRC, no klayout needed).
-# ---------------------------------------------------------------------------
-
-def _split_category_path(text):
-    """Split a .lyrdb category reference ('NW.c' or plain or 'a'.'b') into names."""
-    names = []
-    i, n = 0, len(text)
-    while i < n:
-        if text[i] == "'":
-            j = i + 1
-            buf = []
-            while j < n and text[j] != "'":
-                if text[j] == "\\" and j + 1 < n:
-                    j += 1
-                buf.append(text[j])
-                j += 1
-            if j >= n:
-                raise ValueError("unterminated quote in %r" % text)
-            names.append("".join(buf))
-            i = j + 1
-        else:
-            j = text.find(".", i)
-            if j < 0:
-                j = n
-            names.append(text[i:j])
-            i = j
-        if i < n:
-            if text[i] != ".":
-                raise ValueError("bad category reference %r" % text)
-            i += 1
-    return names
-
-
-def _declared_categories(node, prefix, out):
-    """Collect full names of <category> elements under node (nested by '.')."""
-    for cat in node.findall("category"):
-        name = (cat.findtext("name") or "").strip()
-        if not name:
-            raise ReportError("a category has no name")
-        full = prefix + [name]
-        out.add(".".join(full))
-        sub = cat.find("categories")
-        if sub is not None:
-            _declared_categories(sub, full, out)
+    """A DRC run that cannot be judged."""
 
 
 def read_lyrdb(path):
-    """Read a KLayout .lyrdb marker database.
-
-    Returns (declared, counts): the set of rule names the database declares and
-    a dict rule name -> number of markers.  Raises ReportError when the file is
-    missing, empty, not XML, not a marker database, or names an undeclared rule.
-    """
-    path = os.fspath(path)
-    if not os.path.isfile(path):
-        raise ReportError("%s: no report written" % path)
-    if os.path.getsize(path) == 0:
-        raise ReportError("%s: report is empty" % path)
+    """Return the declared rules and the marker count per rule of a .lyrdb."""
     try:
         root = ET.parse(path).getroot()
-    except ET.ParseError as e:
-        raise ReportError("%s: not a readable XML report: %s" % (path, e)) from None
-    if root.tag != "report-database":
-        raise ReportError("%s: root element is <%s>, not <report-database>"
-                          % (path, root.tag))
-    cats = root.find("categories")
-    items = root.find("items")
-    if cats is None or items is None:
-        raise ReportError("%s: no <categories> or <items> element" % path)
-    declared = set()
-    _declared_categories(cats, [], declared)
+    except (OSError, ET.ParseError) as e:
+        raise ReportError("%s: no readable report (%s)" % (path, e)) from None
+    categories, items = root.find("categories"), root.find("items")
+    if root.tag != "report-database" or categories is None or items is None:
+        raise ReportError("%s: not a marker database" % path)
+    declared = {c.findtext("name") for c in categories.iter("category")}
     counts = collections.Counter()
-    for item in items.findall("item"):
-        ref = (item.findtext("category") or "").strip()
-        if not ref:
-            raise ReportError("%s: a marker has no rule name" % path)
-        try:
-            name = ".".join(_split_category_path(ref))
-        except ValueError as e:
-            raise ReportError("%s: %s" % (path, e)) from None
-        if name not in declared:
-            raise ReportError("%s: a marker names rule %s, which the report does "
-                              "not declare" % (path, name))
-        counts[name] += 1
+    for item in items.iter("item"):
+        # Markers name their rule in quotes: 'NW.c'.
+        ref = item.findtext("category", "").strip()
+        counts[ref[1:-1] if len(ref) > 1 and ref[0] == ref[-1] == "'" else ref] += 1
+    undeclared = sorted(set(counts) - declared)
+    if undeclared:
+        raise ReportError("%s: markers of rules it does not declare: %s"
+                          % (path, ", ".join(undeclared)))
     return declared, dict(counts)
 
 
-def expectation_met(kind, rules, counts):
-    """kind "at": none of rules has markers; kind "past": at least one has."""
-    if kind == "at":
-        return all(counts.get(r, 0) == 0 for r in rules)
-    if kind == "past":
-        return any(counts.get(r, 0) > 0 for r in rules)
-    raise ValueError("kind must be 'at' or 'past', got %r" % (kind,))
-
-
-def evaluate(kind, rules, lyrdb_path):
-    """Read lyrdb_path and judge one expectation.
-
-    Returns (met, counts).  Raises ReportError when the report cannot be used or
-    does not declare one of rules (the deck did not check it, so it proves nothing).
-    """
-    declared, counts = read_lyrdb(lyrdb_path)
-    missing = [r for r in rules if r not in declared]
-    if missing:
-        raise ReportError("%s: rule(s) %s not checked in this run"
-                          % (lyrdb_path, ", ".join(missing)))
-    return expectation_met(kind, rules, counts), counts
+def judge(kind, rules, declared, counts):
+    """True when an AT probe is clean for rules, or a PAST probe flags one."""
+    unchecked = [r for r in rules if r not in declared]
+    if unchecked:
+        raise ReportError("%s not checked in this run" % ", ".join(unchecked))
+    flagged = any(counts.get(r) for r in rules)
+    return {"at": not flagged, "past": flagged}[kind]
 
 
 def format_counts(counts):
-    """'NW.c 1, LU.a 2' in rule-name order, or 'none'."""
-    if not counts:
-        return "none"
-    return ", ".join("%s %d" % (r, counts[r]) for r in sorted(counts))
+    return ", ".join("%s %d" % rc for rc in sorted(counts.items())) or "none"
 
 
-# ---------------------------------------------------------------------------
-# Kit data.
-# ---------------------------------------------------------------------------
-
-def kit_paths(t):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    kit_dir = os.path.join(pdk_root, t["kit"])
-    drc_dir = os.path.join(kit_dir, "libs.tech", "klayout", "tech", "drc")
-    return kit_dir, drc_dir, os.path.join(drc_dir, "run_drc.py")
+def fmt(v):
+    return wt._fmt(round(v, 6) + 0.0)
 
 
-def kit_drc_rules(drc_dir):
-    """The rule values the kit deck uses: tech JSON, then the deck's defaults
-    on top (the order ihp-sg13g2.drc merges them in)."""
-    tech = os.path.normpath(os.path.join(
-        drc_dir, "..", "..", "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json"))
-    default = os.path.join(drc_dir, "rule_decks", "sg13g2_tech_default.json")
+def snap(v, grid, to=round):
+    return round(to(round(v / grid, 6)) * grid, 6)
+
+
+def kit_rules(drc_dir):
+    """Rule values as the kit deck merges them: tech JSON, then deck defaults."""
     rules = {}
-    for path in (tech, default):
-        if os.path.isfile(path):
-            with open(path, encoding="utf-8") as fh:
-                rules.update(json.load(fh).get("drc_rules", {}))
-    if not rules:
-        raise ReportError("no kit DRC rule JSON found under %s" % drc_dir)
+    for path in (os.path.join(drc_dir, "..", "..", "python", "sg13g2_pycell_lib",
+                              "sg13g2_tech_mod.json"),
+                 os.path.join(drc_dir, "rule_decks", "sg13g2_tech_default.json")):
+        with open(path, encoding="utf-8") as fh:
+            rules.update(json.load(fh)["drc_rules"])
     return rules
 
 
-def klayout_version():
-    try:
-        out = subprocess.run(["klayout", "-b", "-v"], capture_output=True,
-                             text=True, timeout=60).stdout.strip()
-    except (OSError, subprocess.SubprocessError):
-        return "unknown"
-    return out or "unknown"
-
-
-# ---------------------------------------------------------------------------
-# Probe geometry.
-# ---------------------------------------------------------------------------
-
-def _snap(v, grid):
-    return round(round(v / grid) * grid, 6)
-
-
-def _snap_up(v, grid):
-    return round(math.ceil(v / grid - 1e-6) * grid, 6)
-
-
 def base_params(t, kit):
-    """Template geometry of a probe cell, every number from the template or kit."""
-    site = t["site"]["width"]
-    l = t["devices"]["l"]
-    act_c = kit["Act_c"]
-    activ_side = t["placement"]["activ_side_min"]
-    dev_w = _snap(2 * act_c + l, t["grid"])
-    width = math.ceil((dev_w + 2 * activ_side) / site - 1e-9) * site
-    # NMOS probe: the narrowest Activ that meets Act.a, Act.d (Activ area) and
-    # Gat.e (GatPoly area, gate with end caps).
-    nmos_w = _snap_up(max(kit["Act_a"], kit["Act_d"] / dev_w,
-                          kit["Gat_e"] / l - 2 * kit["Gat_c"]), t["grid"])
-    via = t["via1_landing"]
+    grid, l, act_c = t["grid"], t["devices"]["l"], kit["Act_c"]
+    place, via, site = t["placement"], t["via1_landing"], t["site"]["width"]
+    device_w = snap(2 * act_c + l, grid)
+    width = math.ceil(round((device_w + 2 * place["activ_side_min"]) / site, 6)) * site
     return {
-        "grid": t["grid"],
-        "height": t["row"]["height"],
-        "width": round(width, 6),
-        "l": l,
-        "act_c": act_c,
-        "gat_c": kit["Gat_c"],
-        "nmos_w": nmos_w,
-        "activ_side": activ_side,
-        "nw_y_low": t["nwell"]["y_low"],
-        "nw_over_top": t["nwell"]["overhang_top"],
-        "nw_over_side": t["nwell"]["overhang_side"],
-        "psd_y_low": t["psd"]["y_low"],
+        "height": t["row"]["height"], "width": round(width, 6), "l": l,
+        "act_c": act_c, "gat_c": kit["Gat_c"], "activ_side": place["activ_side_min"],
+        # Narrowest NMOS Activ that meets Act.a, Act.d and Gat.e.
+        "nmos_w": snap(max(kit["Act_a"], kit["Act_d"] / device_w,
+                           kit["Gat_e"] / l - 2 * kit["Gat_c"]), grid, math.ceil),
+        "nw_y_low": t["nwell"]["y_low"], "nw_over_top": t["nwell"]["overhang_top"],
+        "nw_over_side": t["nwell"]["overhang_side"], "psd_y_low": t["psd"]["y_low"],
         "psd_over_side": t["psd"]["overhang_side"],
-        "nmos_top": t["placement"]["nmos_activ_top_max"],
-        "pmos_bottom": t["placement"]["pmos_activ_bottom_min"],
-        "pmos_top": t["placement"]["pmos_activ_top_max"],
-        "rail_w": t["rails"]["width"],
+        "nmos_top": place["nmos_activ_top_max"], "pmos_bottom": place["pmos_activ_bottom_min"],
+        "pmos_top": place["pmos_activ_top_max"], "rail_w": t["rails"]["width"],
         "m1_pitch": t["row"]["m1_pitch"],
         "pad_w": round(via["cut"] + 2 * via["m1_endcap"], 6),
         "pad_h": round(via["cut"] + 2 * via["m1_enclosure"], 6),
@@ -287,476 +121,284 @@ def base_params(t, kit):
     }
 
 
-def _box(db, ly, cell, layer, x1, y1, x2, y2):
-    cell.shapes(ly.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
-
-
-def _wells(db, ly, cell, p):
-    """NWell and pSD strip of the template, as in every cell."""
-    w, h = p["width"], p["height"]
-    _box(db, ly, cell, "NWell", -p["nw_over_side"], p["nw_y_low"],
-         w + p["nw_over_side"], h + p["nw_over_top"])
-    _box(db, ly, cell, "pSD", -p["psd_over_side"], p["psd_y_low"],
-         w + p["psd_over_side"], h)
-
-
-def _mos(db, ly, cell, p, y_bottom, y_top):
-    """One transistor: Activ from activ_side, GatPoly of length l across it."""
-    x0 = p["activ_side"]
-    _box(db, ly, cell, "Activ", x0, y_bottom, x0 + 2 * p["act_c"] + p["l"], y_top)
-    xg = x0 + p["act_c"]
-    _box(db, ly, cell, "GatPoly", xg, y_bottom - p["gat_c"], xg + p["l"],
-         y_top + p["gat_c"])
-
-
-def build_cell(kind, p, name, path):
-    """Write a one-cell GDS: kind is "pmos", "nmos" or "rails"."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = ly.create_cell(name)
-    _box(db, ly, cell, "prBoundary", 0, 0, p["width"], p["height"])
-    if kind == "pmos":
-        _wells(db, ly, cell, p)
-        _mos(db, ly, cell, p, p["pmos_bottom"], p["pmos_top"])
-    elif kind == "nmos":
-        _wells(db, ly, cell, p)
-        _mos(db, ly, cell, p, p["nmos_top"] - p["nmos_w"], p["nmos_top"])
-    elif kind == "rails":
-        hw = p["rail_w"] / 2
-        _box(db, ly, cell, "Metal1", 0, -hw, p["width"], hw)
-        _box(db, ly, cell, "Metal1", 0, p["height"] - hw, p["width"], p["height"] + hw)
-        y, x = p["m1_pitch"], p["pad_x"]
-        _box(db, ly, cell, "Metal1", x - p["pad_w"] / 2, y - p["pad_h"] / 2,
-             x + p["pad_w"] / 2, y + p["pad_h"] / 2)
-    else:
-        raise ValueError(kind)
-    ly.write(path)
-
-
-def _row_plan(n_sites, tap_sites, inv_sites, tap_at):
-    """Cells of a row of n_sites: taps at the site positions tap_at and at the
-    end; wo_inv_1 in between, wo_fill_1 for leftover sites.  (name, site) list."""
-    taps = sorted(set(tap_at) | {n_sites - tap_sites})
-    plan = []
-    pos = 0
-    for tap in taps:
-        if tap < pos:
-            raise ReportError("row of %d sites: taps at %s overlap" % (n_sites, taps))
-        while pos + inv_sites <= tap:
-            plan.append(("inv", pos))
-            pos += inv_sites
-        while pos < tap:
-            plan.append(("fill", pos))
-            pos += 1
+def row_plan(sites, tap_w, inv_w, taps):
+    """Place taps at taps and the row end, inverters between, fill in leftovers."""
+    plan, x = [], 0
+    for tap in sorted(set(taps) | {sites - tap_w}):
+        if tap < x:
+            raise ReportError("taps at %s overlap" % sorted(taps))
+        n_inv, n_fill = divmod(tap - x, inv_w)
+        plan += [("inv", x + inv_w * i) for i in range(n_inv)]
+        plan += [("fill", x + inv_w * n_inv + i) for i in range(n_fill)]
         plan.append(("tap", tap))
-        pos = tap + tap_sites
+        x = tap + tap_w
     return plan
 
 
-def build_row(t, name, path, tap_pitch_sites):
-    """Write a row of built cells; tap_pitch_sites None: taps only at the ends."""
+def build(t, layout, p, name, path):
+    """Write one probe layout; return a row's length and tap positions."""
     import klayout.db as db
-    site, height = t["site"]["width"], t["row"]["height"]
     ly = db.Layout()
-    ly.dbu = 0.001
-    cells, widths = {}, {}
-    for key, cname in (("inv", "wo_inv_1"), ("tap", t["taps"]["tap_cell"]),
-                       ("fill", t["taps"]["fill_cell"])):
-        gds = os.path.join(GDS_DIR, cname + ".gds")
-        if not os.path.isfile(gds):
-            raise ReportError("%s is missing (make views builds it)" % gds)
-        ly.read(gds)
-        cell = ly.cell(cname)
-        if cell is None:
-            raise ReportError("%s has no cell %s" % (gds, cname))
-        bnd = db.Region(cell.begin_shapes_rec(ly.layer(*LAYERS["prBoundary"])))
-        w = bnd.bbox().width() * ly.dbu
-        if bnd.is_empty() or not wt.cell_width_ok(w, t):
-            raise ReportError("%s: prBoundary width %s is not whole sites" % (gds, w))
-        cells[key], widths[key] = cell, int(round(w / site))
-    if widths["fill"] != 1:
-        raise ReportError("fill cell is %d sites, expected 1" % widths["fill"])
-    n_sites = math.ceil(BAD_ROW_LENGTH / site - 1e-9)
-    tap_at = [0]
-    if tap_pitch_sites:
-        tap_at = list(range(0, n_sites - widths["tap"], tap_pitch_sites))
-    plan = _row_plan(n_sites, widths["tap"], widths["inv"], tap_at)
     top = ly.create_cell(name)
-    for key, pos in plan:
-        top.insert(db.DCellInstArray(cells[key].cell_index(),
-                                     db.DTrans(pos * site, 0)))
-    top.shapes(ly.layer(*LAYERS["prBoundary"])).insert(
-        db.DBox(0, 0, n_sites * site, height))
+    boundary = ly.layer(*LAYERS["prBoundary"])
+
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(ly.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+    row = None
+    if layout == "row":
+        # Abut wo_inv_1, the tap and the fill cell from build/gds; p is the tap pitch.
+        site = t["site"]["width"]
+        cells, widths = {}, {}
+        for key, cell_name in (("inv", "wo_inv_1"), ("tap", t["taps"]["tap_cell"]),
+                               ("fill", t["taps"]["fill_cell"])):
+            ly.read(os.path.join(GDS_DIR, cell_name + ".gds"))
+            cells[key] = ly.cell(cell_name)
+            widths[key] = round(cells[key].dbbox_per_layer(boundary).width() / site)
+        sites = math.ceil(round(ROW_LENGTH / site, 6))
+        plan = row_plan(sites, widths["tap"], widths["inv"],
+                        range(0, sites - widths["tap"], p) if p else [0])
+        for key, x in plan:
+            top.insert(db.DCellInstArray(cells[key].cell_index(), db.DTrans(x * site, 0)))
+        box("prBoundary", 0, 0, sites * site, t["row"]["height"])
+        row = (sites * site, [x * site for key, x in plan if key == "tap"])
+    elif layout == "rails":
+        # Draw the rails and one Via1 landing pad on the first signal track.
+        w, h, r, x, y = p["width"], p["height"], p["rail_w"] / 2, p["pad_x"], p["m1_pitch"]
+        box("prBoundary", 0, 0, w, h)
+        box("Metal1", 0, -r, w, r)
+        box("Metal1", 0, h - r, w, h + r)
+        pw, ph = p["pad_w"] / 2, p["pad_h"] / 2
+        box("Metal1", x - pw, y - ph, x + pw, y + ph)
+    else:
+        # Draw one device in the NWell and pSD strip.
+        w, h = p["width"], p["height"]
+        box("prBoundary", 0, 0, w, h)
+        box("NWell", -p["nw_over_side"], p["nw_y_low"],
+            w + p["nw_over_side"], h + p["nw_over_top"])
+        box("pSD", -p["psd_over_side"], p["psd_y_low"], w + p["psd_over_side"], h)
+        bottom, top_y = ((p["pmos_bottom"], p["pmos_top"]) if layout == "pmos"
+                         else (p["nmos_top"] - p["nmos_w"], p["nmos_top"]))
+        x = p["activ_side"]
+        box("Activ", x, bottom, x + 2 * p["act_c"] + p["l"], top_y)
+        x += p["act_c"]
+        box("GatPoly", x, bottom - p["gat_c"], x + p["l"], top_y + p["gat_c"])
     ly.write(path)
-    taps = [pos * site for key, pos in plan if key == "tap"]
-    return n_sites * site, taps
+    return row
 
 
-# ---------------------------------------------------------------------------
-# Probe list.
-# ---------------------------------------------------------------------------
+Check = collections.namedtuple("Check", "value kind shown rules probe measure")
 
-Probe = collections.namedtuple("Probe", "name layout mode")
-GOOD_ROW = "row_taps_%d"
-Check = collections.namedtuple(
-    "Check", "value kind shown rules probe measure")
-
-
-def _fmt(v):
-    """A length as the template writes it; -0 shows as 0."""
-    return wt._fmt(round(v, 6) + 0.0)
-
-
-def _tag(v):
-    return _fmt(v).replace(".", "p").replace("-", "m")
-
-
-# Template values probed: (template key, probe kind, param, step in grid units
-# toward the failing side, rules, measure(p) -> (what, distance, rule name)).
+# Template values: label, layout, parameter, grid steps to the failing side
+# (None: below the pSD.j bound), rule, what is measured, distance(p).
 VALUES = [
-    ("nwell.y_low (PMOS side)", "pmos", "nw_y_low", +1, ["NW.c"],
-     lambda p: ("NWell enclosure of PMOS Activ (bottom at %s)" % _fmt(p["pmos_bottom"]),
-                p["pmos_bottom"] - p["nw_y_low"], "NW.c")),
-    ("nwell.y_low (NMOS side)", "nmos", "nw_y_low", -1, ["NW.d"],
-     lambda p: ("NWell space to NMOS Activ (top at %s)" % _fmt(p["nmos_top"]),
-                p["nw_y_low"] - p["nmos_top"], "NW.d")),
-    ("psd.y_low", "nmos", "psd_y_low", None, ["pSD.j"],
-     lambda p: ("pSD space to NFET gate (top at %s)" % _fmt(p["nmos_top"]),
-                p["psd_y_low"] - p["nmos_top"], "pSD.j")),
-    ("nwell.overhang_top", "pmos", "nw_over_top", -1, ["NW.c"],
-     lambda p: ("NWell enclosure of PMOS Activ (top at %s)" % _fmt(p["pmos_top"]),
-                p["height"] + p["nw_over_top"] - p["pmos_top"], "NW.c")),
-    ("placement.pmos_activ_top_max", "pmos", "pmos_top", +1, ["pSD.i"],
-     lambda p: ("pSD (to %s) enclosure of PFET gate" % _fmt(p["height"]),
-                p["height"] - p["pmos_top"], "pSD.i")),
-    ("nwell.overhang_side", "pmos", "nw_over_side", -1, ["NW.c"],
-     lambda p: ("NWell enclosure of PMOS Activ (%s from the side)" % _fmt(p["activ_side"]),
-                p["nw_over_side"] + p["activ_side"], "NW.c")),
-    ("psd.overhang_side", "pmos", "psd_over_side", -1, ["pSD.c"],
-     lambda p: ("pSD enclosure of PMOS Activ (%s from the side)" % _fmt(p["activ_side"]),
-                p["psd_over_side"] + p["activ_side"], "pSD.c")),
-    ("rails.width", "rails", "rail_w", +2, ["M1.b"],
-     lambda p: ("Metal1 space, rail to Via1 pad %sx%s at y=%s"
-                % (_fmt(p["pad_w"]), _fmt(p["pad_h"]), _fmt(p["m1_pitch"])),
-                p["m1_pitch"] - p["pad_h"] / 2 - p["rail_w"] / 2, "M1.b")),
+    ("nwell.y_low (PMOS side)", "pmos", "nw_y_low", +1, "NW.c",
+     "NWell enclosure of PMOS Activ (bottom at {pmos_bottom})",
+     lambda p: p["pmos_bottom"] - p["nw_y_low"]),
+    ("nwell.y_low (NMOS side)", "nmos", "nw_y_low", -1, "NW.d",
+     "NWell space to NMOS Activ (top at {nmos_top})", lambda p: p["nw_y_low"] - p["nmos_top"]),
+    ("psd.y_low", "nmos", "psd_y_low", None, "pSD.j",
+     "pSD space to NFET gate (top at {nmos_top})", lambda p: p["psd_y_low"] - p["nmos_top"]),
+    ("nwell.overhang_top", "pmos", "nw_over_top", -1, "NW.c",
+     "NWell enclosure of PMOS Activ (top at {pmos_top})",
+     lambda p: p["height"] + p["nw_over_top"] - p["pmos_top"]),
+    ("placement.pmos_activ_top_max", "pmos", "pmos_top", +1, "pSD.i",
+     "pSD (to {height}) enclosure of PFET gate", lambda p: p["height"] - p["pmos_top"]),
+    ("nwell.overhang_side", "pmos", "nw_over_side", -1, "NW.c",
+     "NWell enclosure of PMOS Activ ({activ_side} from the side)",
+     lambda p: p["nw_over_side"] + p["activ_side"]),
+    ("psd.overhang_side", "pmos", "psd_over_side", -1, "pSD.c",
+     "pSD enclosure of PMOS Activ ({activ_side} from the side)",
+     lambda p: p["psd_over_side"] + p["activ_side"]),
+    # The rail is centred on the row edge: one grid step of its edge is two of its width.
+    ("rails.width", "rails", "rail_w", +2, "M1.b",
+     "Metal1 space, rail to Via1 pad {pad_w}x{pad_h} at y={m1_pitch}",
+     lambda p: p["m1_pitch"] - p["pad_h"] / 2 - p["rail_w"] / 2),
 ]
-
-MODE_OF = {"pmos": "maximal", "nmos": "maximal", "rails": "metal1"}
 
 
 def plan_probes(t, kit):
-    """Return (probes by name, checks, params by probe name)."""
-    base = base_params(t, kit)
-    grid = t["grid"]
-    probes, params, checks = {}, {}, []
-
-    def add(kind, p, name):
-        if name not in probes:
-            probes[name] = Probe(name, kind, MODE_OF[kind])
-            params[name] = p
-        return name
-
-    for key, kind, param, step, rules, measure in VALUES:
-        at_name = add(kind, base, "%s_template" % kind)
-        checks.append(Check(key, "at", base[param], rules, at_name, measure))
+    """Return the probes {name: (layout, parameters)} and the checks."""
+    base, grid = base_params(t, kit), t["grid"]
+    probes, checks = {}, []
+    for value, layout, key, step, rule, what, distance in VALUES:
+        at = "%s_template" % layout
+        probes[at] = (layout, base)
+        checks.append(Check(value, "at", base[key], [rule], at, (what, distance)))
         if step is None:
-            # pSD.j: the rule bound is nmos_top + pSD.j; one grid step below it.
-            past = _snap(base["nmos_top"] + t["kit_rules"]["pSD.j"] - grid, grid)
+            past = snap(base["nmos_top"] + t["kit_rules"]["pSD.j"] - grid, grid)
         else:
-            past = _snap(base[param] + step * grid, grid)
-        p = dict(base)
-        p[param] = past
-        name = add(kind, p, "%s_%s_%s" % (kind, param, _tag(past)))
-        checks.append(Check(key, "past", past, rules, name, measure))
-
-    tap_pitch = int(math.floor(2 * t["taps"]["d_tap"] / t["site"]["width"] + 1e-9))
-    for name, pitch, kind in ((GOOD_ROW % (2 * t["taps"]["d_tap"]), tap_pitch, "at"),
+            past = snap(base[key] + step * grid, grid)
+        name = "%s_%s_%s" % (layout, key, fmt(past).replace(".", "p"))
+        probes[name] = (layout, dict(base, **{key: past}))
+        checks.append(Check(value, "past", past, [rule], name, (what, distance)))
+    pitch = math.floor(round(2 * t["taps"]["d_tap"] / t["site"]["width"], 6))
+    for name, sites, kind in (("row_taps_%d" % (2 * t["taps"]["d_tap"]), pitch, "at"),
                               ("row_taps_ends", None, "past")):
-        probes[name] = Probe(name, "row", "latchup")
-        params[name] = {"tap_pitch_sites": pitch}
-        checks.append(Check("taps.d_tap", kind, pitch, ["LU.a", "LU.b"], name, None))
-    return probes, checks, params
+        probes[name] = ("row", sites)
+        checks.append(Check("taps.d_tap", kind, sites, ["LU.a", "LU.b"], name, None))
+    return probes, checks
 
 
-# ---------------------------------------------------------------------------
-# Running the kit's DRC.
-# ---------------------------------------------------------------------------
-
-def drc_command(run_drc, gds, top, run_dir, mode):
-    return ([sys.executable, run_drc, "--path=" + gds, "--topcell=" + top,
-             "--run_dir=" + run_dir, "--mp=1", "--density_thr=1"]
-            + DECK_MODES[mode]["flags"])
-
-
-def expected_report(gds, top, run_dir, mode):
-    stem = os.path.splitext(os.path.basename(gds))[0]
-    return os.path.join(run_dir, "%s_%s_%s.lyrdb" % (stem, top, DECK_MODES[mode]["report"]))
-
-
-def run_drc_probe(run_drc, gds, top, run_dir, mode, timeout=900):
-    """Run the kit's run_drc.py on one probe; return (lyrdb path, seconds).
-
-    Raises ReportError when it does not run to its end: exit status other than
-    0 (clean) or 1 (violations), a Python traceback, or no report written.
-    """
-    cmd = drc_command(run_drc, gds, top, run_dir, mode)
-    # A fresh run_dir: no report of an earlier run can stand in for this one.
+def run_drc(script, gds, top, run_dir, deck, timeout=900):
+    """Run the kit's run_drc.py on one probe; return its report's rules and counts."""
+    flags, suffix, _ = DECK[deck]
+    command = [sys.executable, script, "--path=" + gds, "--topcell=" + top,
+               "--run_dir=" + run_dir, "--mp=1", "--density_thr=1"] + flags
+    # Clear the run folder: no earlier report may stand in for this run.
     shutil.rmtree(run_dir, ignore_errors=True)
-    os.makedirs(os.path.dirname(run_dir), exist_ok=True)
-    log = os.path.join(os.path.dirname(run_dir), "run_drc.log")
-    t0 = time.time()
+    os.makedirs(run_dir)
+    log = os.path.join(run_dir, "run_drc.log")
     try:
-        proc = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout,
-                              cwd=os.path.dirname(run_dir))
-    except subprocess.TimeoutExpired:
-        raise ReportError("%s: run_drc.py timed out after %d s" % (top, timeout)) from None
-    except OSError as e:
-        raise ReportError("%s: run_drc.py did not start: %s" % (top, e)) from None
-    secs = time.time() - t0
+        proc = subprocess.run(command, capture_output=True, text=True,
+                              timeout=timeout, cwd=run_dir)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise ReportError("%s: run_drc.py did not finish: %s" % (top, e)) from None
     with open(log, "w", encoding="utf-8") as fh:
-        fh.write("$ %s\n%s\n%s" % (" ".join(cmd), proc.stdout, proc.stderr))
-    if proc.returncode not in (0, 1):
-        raise ReportError("%s: run_drc.py exited %d (see %s)" % (top, proc.returncode, log))
-    if "Traceback" in proc.stdout or "Traceback" in proc.stderr:
-        raise ReportError("%s: run_drc.py raised an exception (see %s)" % (top, log))
-    report = expected_report(gds, top, run_dir, mode)
-    if not os.path.isfile(report):
-        raise ReportError("%s: run_drc.py wrote no report %s (see %s)" % (top, report, log))
-    _, counts = read_lyrdb(report)
+        fh.write("$ %s\n%s\n%s" % (" ".join(command), proc.stdout, proc.stderr))
+    # run_drc.py exits 1 on violations and on a crashed deck alike.
+    if proc.returncode not in (0, 1) or "Traceback" in proc.stdout + proc.stderr:
+        raise ReportError("%s: run_drc.py failed, exit %d (see %s)" % (top, proc.returncode, log))
+    stem = os.path.splitext(os.path.basename(gds))[0]
+    declared, counts = read_lyrdb(os.path.join(run_dir, "%s_%s_%s.lyrdb" % (stem, top, suffix)))
     if (proc.returncode == 1) != bool(counts):
-        raise ReportError("%s: run_drc.py exit %d does not match the report (%s)"
+        raise ReportError("%s: exit %d does not match the report (%s)"
                           % (top, proc.returncode, format_counts(counts)))
-    return report, secs
+    return declared, counts
 
 
-def build_probe(t, probe, p, run_root):
-    """Write one probe's GDS to a fresh run_root/NAME/; return (gds, row info)."""
-    folder = os.path.join(run_root, probe.name)
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    gds = os.path.join(folder, probe.name + ".gds")
-    info = {}
-    if probe.layout == "row":
-        length, taps = build_row(t, probe.name, gds, p["tap_pitch_sites"])
-        info = {"length": length, "taps": taps}
-    else:
-        build_cell(probe.layout, p, probe.name, gds)
-    return gds, info
-
-
-# ---------------------------------------------------------------------------
-# Report.
-# ---------------------------------------------------------------------------
-
-def write_report(path, ctx, rows, row_info, errors, wall):
-    t, kit = ctx["t"], ctx["kit"]
-    site = t["site"]["width"]
-    d_tap = t["taps"]["d_tap"]
-    lines = [
-        "# Template probe: the kit's DRC on each template value",
-        "",
-        "Generated by `template/probe_drc.py`; do not edit by hand.",
-        "Command: `%s` (what `make probe` runs); date: %s; kit: `%s` (%s), "
-        "deck `run_drc.py`, %s."
-        % (ctx["command"], ctx["date"], t["kit"], ctx["kit_dir"], ctx["klayout"]),
-        "",
-        "Each template value (from `template/wovix_template.json`) is drawn in a "
-        "probe cell AT the value, which must be clean for the rules in question, "
-        "and JUST PAST it (one %s um grid step on the failing side), which the "
-        "named rule must flag. A probe cell is one device (or the rails and one "
-        "Via1 landing pad) with the template's NWell and pSD strip, a prBoundary "
-        "of %s x %s um, and is the top cell. The AT probes of one device kind are "
-        "the same layout, run once." % (_fmt(t["grid"]), _fmt(ctx["width"]),
-                                        _fmt(t["row"]["height"])),
-        "",
-        "Deck runs (`run_drc.py --mp=1 --density_thr=1` plus):",
-        "",
-    ]
-    for mode, m in DECK_MODES.items():
-        lines.append("- `%s` (%s): %s" % (" ".join(m["flags"]), mode, m["about"]))
-    lines += [
-        "",
-        "NW.c, NW.d, pSD.c, pSD.i, pSD.j and LU.a are only in the kit's "
-        "`sg13g2_maximal.drc` (the \"extra rules\"), which `run_drc.py` runs only "
-        "when no `--table` is given and `--disable_extra_rules` is not; no table "
-        "name selects them.",
-        "",
-        "| Template value | Probe | Value (um) | Measured: distance vs rule | Rules in question | Kit deck reported | Expectation |",
-        "|---|---|---|---|---|---|---|",
-    ]
-    lines += rows
-    lines.append("")
-    lines.append("Notes:")
-    lines.append("")
-    p = ctx["base"]
-    kr = t["kit_rules"]
-    lines.append(
-        "- The reported column lists every marker of the run. LU.a in a PMOS probe "
-        "marks a lone PMOS with no NWell tie within %s um; it is not a rule in "
-        "question there (the rows test it). The NMOS probe's Activ is %s um wide, "
-        "the narrowest that meets Act.a, Act.d and Gat.e; the PMOS Activ spans "
-        "the whole PMOS band %s to %s." % (_fmt(kit["LU_a"]), _fmt(p["nmos_w"]),
-                                         _fmt(p["pmos_bottom"]), _fmt(p["pmos_top"])))
-    lines.append(
-        "- placement.pmos_activ_top_max is bound twice: pSD.i against the strip's "
-        "top at the row edge (%s - %s = %s) and NW.c against the NWell top "
-        "(%s + %s - %s = %s), so the JUST PAST probe may show both."
-        % (_fmt(p["height"]), _fmt(p["pmos_top"]), _fmt(round(p["height"] - p["pmos_top"], 6)),
-           _fmt(p["height"]), _fmt(p["nw_over_top"]), _fmt(p["pmos_top"]),
-           _fmt(round(p["height"] + p["nw_over_top"] - p["pmos_top"], 6))))
-    lines.append(
-        "- psd.y_low: the pSD.j bound is NMOS Activ top + pSD.j = %s (the template "
-        "value %s leaves %s); the JUST PAST probe is one grid step below that "
-        "bound, not below the template value."
-        % (_fmt(p["nmos_top"] + kr["pSD.j"]), _fmt(p["psd_y_low"]),
-           _fmt(round(p["psd_y_low"] - p["nmos_top"] - kr["pSD.j"], 6))))
-    lines.append(
-        "- nwell.y_low: PMOS Activ bottom - NMOS Activ top = %s - %s = %s against "
-        "NW.c + NW.d = %s + %s: the NWell edge has %s um to spare."
-        % (_fmt(p["pmos_bottom"]), _fmt(p["nmos_top"]),
-           _fmt(round(p["pmos_bottom"] - p["nmos_top"], 6)),
-           _fmt(kr["NW.c"]), _fmt(kr["NW.d"]),
-           _fmt(round(p["pmos_bottom"] - p["nmos_top"] - kr["NW.c"] - kr["NW.d"], 6))))
-    lines.append(
-        "- rails.width: a rail is centred on the row edge, so one grid step of its "
-        "edge is two grid steps of its width.")
-    for name, info in row_info.items():
-        lines.append(
-            "- %s: %s um of wo_inv_1 (wo_fill_1 in leftover sites), wo_tap at x = %s."
-            % (name, _fmt(info["length"]), ", ".join(_fmt(x) for x in info["taps"])))
-    lines.append(
-        "- taps.d_tap = %d comes from the project's %s um tap rule WO.LU.1 (not "
-        "built yet): taps every 2 x D_tap = %s um (%d whole sites = %s um) keep "
-        "every device within D_tap of a tap. This run shows the kit's own "
-        "latch-up rules (LU.a %s um, LU.b %s um) are met with room by that row "
-        "and flag a row with taps only at its ends."
-        % (d_tap, _fmt(WO_LU_1), _fmt(2 * d_tap), ctx["tap_pitch"],
-           _fmt(ctx["tap_pitch"] * site), _fmt(kit["LU_a"]), _fmt(kit["LU_b"])))
-    if ctx["rule_mismatch"]:
-        lines.append("- Template kit_rules that differ from the kit's rule JSON: %s."
-                     % ", ".join(ctx["rule_mismatch"]))
-    else:
-        lines.append("- The template's kit_rules match the kit's rule JSON.")
-    lines.append("")
-    if errors:
-        lines.append("Errors (a run that cannot run is never a pass):")
-        lines.append("")
-        lines += ["- %s" % e for e in errors]
-        lines.append("")
-    lines.append("Result: %s. Wall clock %.0f s, %d DRC runs, %d in parallel."
-                 % (ctx["verdict"], wall, ctx["runs"], ctx["jobs"]))
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    with open(path, "w", encoding="utf-8") as fh:
-        fh.write("\n".join(lines) + "\n")
-
-
-# ---------------------------------------------------------------------------
-# Main.
-# ---------------------------------------------------------------------------
-
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-o", "--output", default=DEFAULT_REPORT,
-                    help="Markdown report (default doc/template_probe.md)")
-    ap.add_argument("--run-dir", default=DEFAULT_RUN_DIR,
-                    help="folder for probe layouts and DRC runs (default build/probe)")
-    ap.add_argument("-j", "--jobs", type=int, default=2,
-                    help="DRC runs in parallel (default 2)")
-    args = ap.parse_args(argv)
-
-    wall0 = time.time()
+def probe(t, drc_dir, name, layout, p, rows_built):
+    """Build one probe and run the deck on it; return its report or what went wrong."""
+    folder = os.path.join(RUN_DIR, name)
+    gds = os.path.join(folder, name + ".gds")
     try:
-        t = wt.load()
-        kit_dir, drc_dir, run_drc = kit_paths(t)
-        if not os.path.isfile(run_drc):
-            raise ReportError("kit DRC %s not found" % run_drc)
-        kit = kit_drc_rules(drc_dir)
-    except (wt.TemplateError, ReportError, OSError, ValueError) as e:
-        sys.stderr.write("probe_drc: %s\n" % e)
-        return 1
-    mismatch = []
-    for rule, v in sorted(t["kit_rules"].items()):
-        k = rule.replace(".", "_")
-        if k in kit and abs(kit[k] - v) > wt.EPS:
-            mismatch.append("%s template %s, kit %s" % (rule, _fmt(v), _fmt(kit[k])))
+        os.makedirs(folder, exist_ok=True)
+        with BUILD_LOCK:
+            rows_built[name] = build(t, layout, p, name, gds)
+        return run_drc(os.path.join(drc_dir, "run_drc.py"), gds, name,
+                       os.path.join(folder, "drc"), DECK_OF[layout])
+    except ReportError as e:
+        return str(e)
+    except Exception as e:
+        return "%s: %r" % (name, e)
 
-    probes, checks, params = plan_probes(t, kit)
-    run_root = os.path.abspath(args.run_dir)
-    os.makedirs(run_root, exist_ok=True)
 
-    results, errors, row_info, gds = {}, [], {}, {}
-    for pr in probes.values():
-        try:
-            gds[pr.name], info = build_probe(t, pr, params[pr.name], run_root)
-        except (ReportError, OSError, RuntimeError) as e:
-            errors.append("%s: layout not built: %s" % (pr.name, e))
-            print("probe_drc: %-32s ERROR %s" % (pr.name, e), flush=True)
-            continue
-        if info:
-            row_info[pr.name] = info
-    jobs = max(1, args.jobs)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(run_drc_probe, run_drc, gds[name], name,
-                          os.path.join(run_root, name, "drc"), probes[name].mode): name
-                for name in gds}
-        for fut in concurrent.futures.as_completed(futs):
-            name = futs[fut]
-            try:
-                results[name], secs = fut.result()
-                print("probe_drc: %-32s %5.1f s" % (name, secs), flush=True)
-            except (ReportError, OSError) as e:
-                errors.append(str(e))
-                print("probe_drc: %-32s ERROR %s" % (name, e), flush=True)
+def table_row(t, kit, c, p, result):
+    """Return the report row of one check and whether it passed."""
+    if c.measure:
+        what, distance = c.measure
+        shown, rule = fmt(c.shown), c.rules[0]
+        measured = "%s: %s vs %s %s" % (what.format(**{k: fmt(v) for k, v in p.items()}),
+                                        fmt(distance(p)), rule, fmt(t["kit_rules"][rule]))
+    else:
+        shown = ("taps every %d sites (%s)" % (p, fmt(p * t["site"]["width"])) if p
+                 else "taps at the ends only")
+        measured = "any device to a tie, vs LU.a %s, LU.b %s" % (fmt(kit["LU_a"]),
+                                                                 fmt(kit["LU_b"]))
+    want = (" and ".join(c.rules) + " clean" if c.kind == "at"
+            else " or ".join(c.rules) + " flagged")
+    try:
+        if isinstance(result, str):
+            raise ReportError(result)
+        verdict = "PASS" if judge(c.kind, c.rules, *result) else "FAIL"
+        got = format_counts(result[1])
+    except ReportError as e:
+        verdict, got = "ERROR", str(e)
+    return ("| %s | %s `%s` | %s | %s | %s | %s | %s |"
+            % (c.value, c.kind.upper(), c.probe, shown, measured, want, got, verdict),
+            verdict == "PASS")
 
+
+REPORT_TEXT = """\
+# Template probe
+
+Generated by `template/probe_drc.py`; do not edit by hand.
+Command: `$PYTHON_EXE template/probe_drc.py` (`make probe`); date: {date}; kit: `{kit}`
+({kit_dir}), deck `run_drc.py`, {klayout}.
+
+Each value of `template/wovix_template.json` is drawn AT the value, which must be clean for the
+rules in question, and one {grid} um grid step PAST it, which the named rule must flag. A probe
+is one device, or the rails and a Via1 landing pad, in the template's NWell and pSD strip, with
+a {width} x {height} um prBoundary; two rows of built cells test the tap pitch. To rerun it,
+you run `make views`, then `make probe`.
+
+NW.c, NW.d, pSD.c, pSD.i, pSD.j and LU.a are only in `sg13g2_maximal.drc`, which `run_drc.py`
+runs only without `--table`:
+
+| Deck run | `run_drc.py --mp=1 --density_thr=1` plus | Rules run |
+|---|---|---|
+{decks}
+
+| Template value | Probe | Value (um) | Measured: distance vs rule | Rules in question | Kit deck reported | Expectation |
+|---|---|---|---|---|---|---|
+{rows}
+
+Notes:
+
+- The reported column lists every marker of the run. LU.a in a PMOS probe marks the lone PMOS
+  with no NWell tie; the rows test LU.a.
+- The NMOS Activ is {nmos_w} um wide, the narrowest that meets Act.a, Act.d and Gat.e.
+- psd.y_low: PAST is one grid step below the pSD.j bound (NMOS Activ top + pSD.j = {psd_bound}).
+- placement.pmos_activ_top_max also sets the NWell enclosure at the top, so its PAST probe may
+  flag NW.c too.
+- rails.width: the rail is centred on the row edge, so one grid step of its edge is two of its
+  width.
+{tap_rows}
+- taps.d_tap = {d_tap}: taps every 2 x d_tap keep every device within d_tap of a tap, inside
+  the project's 10 um tap rule WO.LU.1 (not built yet).
+- {kit_rules}
+
+Result: {verdict}. Wall clock {wall:.0f} s, {runs} DRC runs, {jobs} in parallel.
+"""
+
+
+def main():
+    start = time.time()
+    t = wt.load()
+    kit_dir = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), t["kit"])
+    drc_dir = os.path.join(kit_dir, "libs.tech", "klayout", "tech", "drc")
+    kit = kit_rules(drc_dir)
+    probes, checks = plan_probes(t, kit)
+    # Run the probes, JOBS at a time.
+    rows_built = {}
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        runs = {name: pool.submit(probe, t, drc_dir, name, layout, p, rows_built)
+                for name, (layout, p) in probes.items()}
+    outcome = {name: run.result() for name, run in runs.items()}
+
+    # Judge each expectation.
+    rows, passed = zip(*(table_row(t, kit, c, probes[c.probe][1], outcome[c.probe])
+                         for c in checks))
+    failed = passed.count(False)
+    verdict = ("all %d expectations met" % len(checks) if not failed
+               else "%d of %d expectations not met or not checked" % (failed, len(checks)))
+    mismatch = ["%s template %s, kit %s" % (r, fmt(v), fmt(kit[r.replace(".", "_")]))
+                for r, v in sorted(t["kit_rules"].items())
+                if abs(kit.get(r.replace(".", "_"), v) - v) > wt.EPS]
+
+    # Write the report.
     base = base_params(t, kit)
-    rows, failed = [], 0
-    for c in checks:
-        p = params[c.probe]
-        if c.measure is not None:
-            shown = _fmt(c.shown)
-            what, dist, rule = c.measure(p)
-            measured = "%s: %s vs %s %s" % (what, _fmt(round(dist, 6)), rule,
-                                           _fmt(t["kit_rules"][rule]))
-        else:
-            shown = ("taps every %d sites (%s)" % (c.shown, _fmt(c.shown * t["site"]["width"]))
-                     if c.shown else "taps at the ends only")
-            measured = "any device to a tie, vs LU.a/LU.b %s" % _fmt(kit["LU_a"])
-        want = (" and ".join(c.rules) + " clean" if c.kind == "at"
-                else " or ".join(c.rules) + " flagged")
-        if c.probe not in results:
-            verdict, got = "ERROR", "run failed"
-            failed += 1
-        else:
-            try:
-                met, counts = evaluate(c.kind, c.rules, results[c.probe])
-                got = format_counts(counts)
-                verdict = "PASS" if met else "FAIL"
-                failed += 0 if met else 1
-            except ReportError as e:
-                verdict, got = "ERROR", str(e)
-                errors.append(str(e))
-                failed += 1
-        rows.append("| %s | %s `%s` | %s | %s | %s | %s | %s |"
-                    % (c.value, c.kind.upper(), c.probe, shown, measured, want, got, verdict))
-
-    wall = time.time() - wall0
-    extra = " ".join(sys.argv[1:] if argv is None else argv)
-    ctx = {
-        "t": t, "kit": kit, "kit_dir": kit_dir, "klayout": klayout_version(),
-        "command": ("$PYTHON_EXE template/probe_drc.py " + extra).strip(),
-        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-        "base": base, "width": base["width"],
-        "tap_pitch": params[GOOD_ROW % (2 * t["taps"]["d_tap"])]["tap_pitch_sites"],
-        "rule_mismatch": mismatch, "runs": len(probes), "jobs": jobs,
-        "verdict": ("all %d expectations met" % len(checks)) if not failed and not errors
-                   else "%d of %d expectations not met or not checked" % (failed, len(checks)),
-    }
-    errors = list(dict.fromkeys(errors))
-    write_report(args.output, ctx, rows, row_info, errors, wall)
-    print("probe_drc: wrote %s (%s, %.0f s)"
-          % (os.path.relpath(args.output), ctx["verdict"], wall))
-    return 1 if failed or errors else 0
+    version = subprocess.run(["klayout", "-b", "-v"], capture_output=True, text=True).stdout
+    text = REPORT_TEXT.format(
+        date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        kit=t["kit"], kit_dir=kit_dir, klayout=version.strip() or "KLayout version unknown",
+        grid=fmt(t["grid"]), width=fmt(base["width"]), height=fmt(base["height"]),
+        decks="\n".join("| %s | `%s` | %s |" % (mode, " ".join(flags), about)
+                        for mode, (flags, _, about) in DECK.items()),
+        rows="\n".join(rows), nmos_w=fmt(base["nmos_w"]),
+        psd_bound=fmt(base["nmos_top"] + t["kit_rules"]["pSD.j"]),
+        tap_rows="\n".join("- %s: %s um of wo_inv_1, wo_fill_1 in leftover sites, "
+                           "wo_tap at x = %s." % (name, fmt(row[0]), ", ".join(map(fmt, row[1])))
+                           for name, row in sorted(rows_built.items()) if row),
+        d_tap=t["taps"]["d_tap"],
+        kit_rules=("Template kit_rules that differ from the kit's rule JSON: "
+                   + ", ".join(mismatch) if mismatch
+                   else "The template's kit_rules match the kit's rule JSON."),
+        verdict=verdict, wall=time.time() - start, runs=len(probes), jobs=JOBS)
+    with open(REPORT, "w", encoding="utf-8") as fh:
+        fh.write(text)
+    print("probe_drc: wrote %s (%s)" % (os.path.relpath(REPORT), verdict))
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

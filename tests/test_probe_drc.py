@@ -1,5 +1,4 @@
-"""Tests for template/probe_drc.py: marker database reading, expectations,
-run checks and probe planning.  No kit DRC is run."""
+"""Template DRC probe tests"""
 
 import os
 import sys
@@ -15,17 +14,16 @@ import probe_drc as pd  # noqa: E402
 import wovix_template as wt  # noqa: E402
 
 
-def write_lyrdb(path, declared, markers):
-    """Write a .lyrdb in the layout the kit deck writes: categories by plain
-    name, markers referring to them by quoted name."""
+# Write a .lyrdb as the kit deck does: plain category names, quoted references.
+def write_lyrdb(path, declared, markers, quote="'"):
     cats = "".join(
         "  <category>\n   <name>%s</name>\n   <description>%s</description>\n"
         "   <categories>\n   </categories>\n  </category>\n" % (c, c) for c in declared)
     items = "".join(
-        " <item>\n   <tags />\n   <category>'%s'</category>\n   <cell>probe</cell>\n"
+        " <item>\n   <tags />\n   <category>%s%s%s</category>\n   <cell>probe</cell>\n"
         "   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n"
         "   <values>\n    <value>polygon: (0,0;0,1;1,1;1,0)</value>\n   </values>\n"
-        "  </item>\n" % m for m in markers)
+        "  </item>\n" % (quote, m, quote) for m in markers)
     path.write_text(
         "<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n"
         " <description>Main DRC Run Report at</description>\n <original-file />\n"
@@ -38,52 +36,57 @@ def write_lyrdb(path, declared, markers):
 RULES = ["NW.c", "NW.d", "pSD.j", "LU.a"]
 
 
+def evaluate(kind, rules, path):
+    declared, counts = pd.read_lyrdb(path)
+    return pd.judge(kind, rules, declared, counts), counts
+
+
 def test_past_probe_with_expected_rule_is_met(tmp_path):
     rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, ["NW.c", "LU.a"])
-    met, counts = pd.evaluate("past", ["NW.c"], rdb)
+    met, counts = evaluate("past", ["NW.c"], rdb)
     assert met
     assert counts == {"NW.c": 1, "LU.a": 1}
 
 
 def test_past_probe_with_other_rule_is_not_met(tmp_path):
     rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, ["NW.d", "LU.a", "LU.a"])
-    met, counts = pd.evaluate("past", ["NW.c"], rdb)
+    met, counts = evaluate("past", ["NW.c"], rdb)
     assert not met
     assert counts == {"NW.d": 1, "LU.a": 2}
 
 
 def test_empty_report_at_value_is_met(tmp_path):
     rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, [])
-    assert pd.evaluate("at", ["NW.c"], rdb) == (True, {})
+    assert evaluate("at", ["NW.c"], rdb) == (True, {})
 
 
 def test_empty_report_past_value_is_not_met(tmp_path):
     rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, [])
-    assert pd.evaluate("past", ["NW.c"], rdb) == (False, {})
+    assert evaluate("past", ["NW.c"], rdb) == (False, {})
 
 
 def test_at_value_with_rule_in_question_is_not_met(tmp_path):
     rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, ["pSD.j"])
-    assert pd.evaluate("at", ["pSD.j"], rdb)[0] is False
+    assert evaluate("at", ["pSD.j"], rdb)[0] is False
 
 
 def test_at_value_with_other_rule_only_is_met(tmp_path):
     rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, ["LU.a"])
-    assert pd.evaluate("at", ["NW.c"], rdb) == (True, {"LU.a": 1})
+    assert evaluate("at", ["NW.c"], rdb) == (True, {"LU.a": 1})
 
 
 def test_any_of_several_rules(tmp_path):
     rdb = write_lyrdb(tmp_path / "a.lyrdb", RULES, ["LU.a"])
     with pytest.raises(pd.ReportError, match="LU.b"):
-        pd.evaluate("past", ["LU.a", "LU.b"], rdb)
+        evaluate("past", ["LU.a", "LU.b"], rdb)
     rdb = write_lyrdb(tmp_path / "b.lyrdb", RULES + ["LU.b"], ["LU.a"])
-    assert pd.evaluate("past", ["LU.a", "LU.b"], rdb)[0] is True
-    assert pd.evaluate("at", ["LU.a", "LU.b"], rdb)[0] is False
+    assert evaluate("past", ["LU.a", "LU.b"], rdb)[0] is True
+    assert evaluate("at", ["LU.a", "LU.b"], rdb)[0] is False
 
 
 def test_missing_report_is_an_error(tmp_path):
-    with pytest.raises(pd.ReportError, match="no report"):
-        pd.evaluate("at", ["NW.c"], tmp_path / "none.lyrdb")
+    with pytest.raises(pd.ReportError, match="no readable report"):
+        evaluate("at", ["NW.c"], tmp_path / "none.lyrdb")
 
 
 @pytest.mark.parametrize("text", [
@@ -97,7 +100,7 @@ def test_garbled_report_is_an_error(tmp_path, text):
     rdb = tmp_path / "bad.lyrdb"
     rdb.write_text(text, encoding="utf-8")
     with pytest.raises(pd.ReportError):
-        pd.evaluate("at", ["NW.c"], rdb)
+        evaluate("at", ["NW.c"], rdb)
 
 
 def test_marker_of_undeclared_rule_is_an_error(tmp_path):
@@ -109,20 +112,25 @@ def test_marker_of_undeclared_rule_is_an_error(tmp_path):
 def test_rule_not_checked_is_an_error_not_a_pass(tmp_path):
     rdb = write_lyrdb(tmp_path / "a.lyrdb", ["M1.b"], [])
     with pytest.raises(pd.ReportError, match="not checked"):
-        pd.evaluate("at", ["NW.c"], rdb)
+        evaluate("at", ["NW.c"], rdb)
 
 
-def test_category_references():
-    assert pd._split_category_path("'NW.c'") == ["NW.c"]
-    assert pd._split_category_path("Act") == ["Act"]
-    assert pd._split_category_path("'a.b'.c") == ["a.b", "c"]
-    with pytest.raises(ValueError):
-        pd._split_category_path("'NW.c")
+def test_category_references(tmp_path):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", ["NW.c", "Act"], ["'NW.c'", "Act"], quote="")
+    assert pd.read_lyrdb(rdb)[1] == {"NW.c": 1, "Act": 1}
+
+
+# A nested or broken reference is never counted under a rule it might mean.
+@pytest.mark.parametrize("ref", ["'NW.c", "'a.b'.c", "", "'"])
+def test_unreadable_category_reference_is_an_error(tmp_path, ref):
+    rdb = write_lyrdb(tmp_path / "a.lyrdb", ["NW.c", "a.b", "c"], [ref], quote="")
+    with pytest.raises(pd.ReportError, match="does not declare"):
+        pd.read_lyrdb(rdb)
 
 
 def test_expectation_kind_is_checked():
-    with pytest.raises(ValueError):
-        pd.expectation_met("near", ["NW.c"], {})
+    with pytest.raises(KeyError):
+        pd.judge("near", ["NW.c"], {"NW.c"}, {})
 
 
 def test_format_counts():
@@ -161,6 +169,9 @@ FAKE_RUN_DRC = textwrap.dedent("""\
         open(report, "w").write(body)
     if mode.endswith("crash"):
         raise RuntimeError("deck failed")
+    if mode == "hang":
+        import time
+        time.sleep(30)
     sys.exit({"clean_report": 0, "dirty_report": 1, "dirty_report_rc0": 0,
               "clean_report_rc1": 1, "no_report": 0, "no_report_rc1": 1,
               "rc2": 2}[mode])
@@ -176,18 +187,20 @@ def fake_kit(tmp_path, monkeypatch):
     clean = write_lyrdb(tmp_path / "clean.xml", RULES, [])
     dirty = write_lyrdb(tmp_path / "dirty.xml", RULES, ["NW.c"])
 
-    def run(mode):
+    def run(mode, script=script, timeout=60):
         monkeypatch.setenv("FAKE_MODE", mode)
         monkeypatch.setenv("FAKE_REPORT", str(dirty if "dirty" in mode else clean))
-        return pd.run_drc_probe(str(script), str(gds), "probe",
-                                str(tmp_path / "run" / "drc"), "maximal")
+        return pd.run_drc(str(script), str(gds), "probe", str(tmp_path / "run" / "drc"),
+                          "maximal", timeout=timeout)
     return run
 
 
-@pytest.mark.parametrize("mode", ["clean_report", "dirty_report"])
-def test_run_that_ran_gives_its_report(fake_kit, mode):
-    report, _ = fake_kit(mode)
-    assert os.path.basename(report) == "probe_probe_full.lyrdb"
+@pytest.mark.parametrize("mode, counts", [("clean_report", {}),
+                                          ("dirty_report", {"NW.c": 1})])
+def test_run_that_ran_gives_its_report(fake_kit, mode, counts):
+    declared, got = fake_kit(mode)
+    assert set(RULES) <= declared
+    assert got == counts
 
 
 @pytest.mark.parametrize("mode", ["crash", "dirty_report_crash", "no_report",
@@ -198,8 +211,24 @@ def test_run_that_did_not_run_is_an_error(fake_kit, mode):
         fake_kit(mode)
 
 
+def test_run_that_timed_out_is_an_error(fake_kit):
+    with pytest.raises(pd.ReportError, match="did not finish"):
+        fake_kit("hang", timeout=1)
+
+
+def test_missing_run_drc_is_an_error(fake_kit, tmp_path):
+    with pytest.raises(pd.ReportError):
+        fake_kit("clean_report", script=tmp_path / "none" / "run_drc.py")
+
+
+def test_earlier_report_does_not_stand_in(fake_kit):
+    fake_kit("clean_report")
+    with pytest.raises(pd.ReportError, match="no readable report"):
+        fake_kit("no_report")
+
+
 def test_row_plan_fills_the_row():
-    plan = pd._row_plan(92, 2, 3, [0, 37, 74])
+    plan = pd.row_plan(92, 2, 3, [0, 37, 74])
     taps = [pos for key, pos in plan if key == "tap"]
     assert taps == [0, 37, 74, 90]
     widths = {"tap": 2, "inv": 3, "fill": 1}
@@ -208,13 +237,13 @@ def test_row_plan_fills_the_row():
         assert at == pos
         pos += widths[key]
     assert pos == 92
-    ends = pd._row_plan(92, 2, 3, [0])
+    ends = pd.row_plan(92, 2, 3, [0])
     assert [pos for key, pos in ends if key == "tap"] == [0, 90]
 
 
 def test_row_plan_rejects_overlapping_taps():
     with pytest.raises(pd.ReportError):
-        pd._row_plan(10, 2, 3, [0, 9])
+        pd.row_plan(10, 2, 3, [0, 9])
 
 
 KIT = {"Act_a": 0.15, "Act_c": 0.23, "Act_d": 0.122, "Gat_c": 0.18, "Gat_e": 0.09}
@@ -223,7 +252,8 @@ KIT = {"Act_a": 0.15, "Act_c": 0.23, "Act_d": 0.122, "Gat_c": 0.18, "Gat_e": 0.0
 def test_probes_are_one_grid_step_past_the_template():
     t = wt.load()
     g = t["grid"]
-    probes, checks, params = pd.plan_probes(t, KIT)
+    probes, checks = pd.plan_probes(t, KIT)
+    params = {name: p for name, (layout, p) in probes.items()}
     past = {(c.value, c.kind): c for c in checks}
 
     def close(a, b):
@@ -246,7 +276,7 @@ def test_probes_are_one_grid_step_past_the_template():
     for c in checks:
         if c.measure is None:
             continue
-        _, dist, rule = c.measure(params[c.probe])
+        dist, rule = c.measure[1](params[c.probe]), c.rules[0]
         if c.kind == "at":
             assert dist >= t["kit_rules"][rule] - 1e-9
         else:
