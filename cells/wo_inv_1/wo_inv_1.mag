@@ -68,6 +68,7 @@ rect 172 102 198 138
 << polycont >>
 rect 128 312 160 344
 << metal1 >>
+rect 211 315 269 357
 rect 90 302 115 357
 rect 0 645 288 699
 rect 118 572 150 645

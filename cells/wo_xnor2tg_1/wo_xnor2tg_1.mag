@@ -73,6 +73,8 @@ rect 424 252 456 284
 rect 618 63 650 95
 rect 618 577 650 609
 << m1 >>
+rect 244 399 276 485
+rect 211 399 269 441
 rect 0 -27 768 27
 rect 0 645 768 699
 rect 40 27 72 186
