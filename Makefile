@@ -73,7 +73,7 @@ check-props:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every CORE MACRO of the library LEF flips in x and y (rows alternate R0 and MX).
+# Every CORE MACRO flips in x and y; every signal pin has a landing clear of the rails.
 .PHONY: check-lef check-pex
 check-lef:
 	$(PYTHON) scripts/check_lef.py lef/wovix.lef

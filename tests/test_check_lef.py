@@ -1,4 +1,4 @@
-"""LEF symmetry check tests"""
+"""Library LEF check tests"""
 import os
 import subprocess
 import sys
@@ -57,3 +57,40 @@ def test_garbled_or_missing_fails(name, says):
     proc = run(name)
     assert proc.returncode == 1
     assert says in proc.stderr
+
+
+# Pin landings clear of the rails.
+@pytest.mark.parametrize("name", ["landing_track2.lef", "landing_track6.lef",
+                                  "landing_vertical.lef", "landing_two_rects.lef",
+                                  "landing_rail_and_inner.lef"])
+def test_inner_landing_passes(name):
+    proc = run(name)
+    assert proc.returncode == 0, proc.stderr
+
+
+# Next to a rail, 5 nm short of a pad, or 10 nm off the Metal2 track.
+@pytest.mark.parametrize("name", ["landing_track1.lef", "landing_track7.lef",
+                                  "landing_narrow.lef", "landing_off_track.lef"])
+def test_no_inner_landing_fails(name):
+    proc = run(name)
+    assert proc.returncode == 1
+    assert "MACRO wo_case_pin PIN A has no Via1 landing on Metal1 tracks 2 to 6" in proc.stderr
+
+
+def test_garbled_rect_fails(tmp_path):
+    with open(os.path.join(CASES, "landing_track2.lef")) as f:
+        text = f.read()
+    path = tmp_path / "garbled.lef"
+    path.write_text(text.replace("RECT 0.575 0.735 0.865 0.945", "RECT 0.575 0.735 0.86x 0.945"))
+    proc = run(str(path))
+    assert proc.returncode == 1
+    assert "PIN A: cannot read RECT" in proc.stderr
+
+
+# The library LEF before its pins gained landings clear of the rails.
+def test_library_before_inner_landings_fails():
+    proc = run("wovix_rail_landings.lef")
+    assert proc.returncode == 1
+    assert "MACRO wo_inv_1 PIN Y has no Via1 landing" in proc.stderr
+    assert "MACRO wo_xnor2tg_1 PIN A has no Via1 landing" in proc.stderr
+    assert proc.stderr.count("has no Via1 landing") == 2
