@@ -29,8 +29,10 @@ Run on 2026-12-22 at the commit that added it:
 One gate column at x 0.86..0.99. NMOS Activ y 0.69..1.33 (w 0.64), PMOS 1.95..2.99 (w 1.04),
 two and three contacts per side. Sources strap to the rails at x 0.59..0.75. A is a poly
 contact in the P/N gap, its Metal1 holding a Via1 landing at (0.72, 1.68). Y is one Metal1
-strip at x 1.10..1.26 with Via1 landings at (1.20, 0.42) and (1.20, 2.94): the first and last
-signal tracks, 0.18 um from each rail (M1.b), as design review DR-3 asks.
+strip at x 1.10..1.26 with Via1 landings at (1.20, 0.42), (1.20, 1.68) and (1.20, 2.94). The
+first and last sit on tracks 1 and 7, 0.18 um from each rail (M1.b, design review DR-3); the
+pad on track 4 (x 1.055..1.345, 0.19 um from A's) is the one the router can use under a power
+strap (`doc/template.md`, pins).
 
 ## wo_xnor2tg_1 (8 sites, 3.84 um)
 
@@ -57,9 +59,12 @@ The nets cross, and the cell has Metal1 only, so each net has its own channel:
   contacts keep Gat.b.
 - A: c3's PMOS part reaches c1 through a poly strap above the devices (y 3.105..3.235, over
   c2's end cap), so it needs no contact of its own; c1's contact and the A diffusion (the
-  source of the PMOS powered by A) meet on track 7.
+  source of the PMOS powered by A) meet on track 7. The A diffusion's strip (x 1.22..1.38)
+  runs down to a landing pad on track 5 (x 1.055..1.345), 0.185 um from the AB strip and from
+  the B line.
 
-Pins: A landing at (0.72, 2.94), B at (2.64, 2.10), Y at (3.12, 1.68). Ties: none (wo_tap).
+Pins: A landings at (1.20, 2.10) and on track 7 at x 0.72 and 1.20, B at (2.64, 2.10), Y at
+(3.12, 1.68). Ties: none (wo_tap).
 
 ## wo_tap (2 sites, 0.96 um)
 

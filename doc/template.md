@@ -19,7 +19,7 @@ LVS in `signoff run` (see the README for the run).
 | Metal1 tracks | y = 0.42 j | j = 0 and 8 are the rails; signal tracks j = 1..7 |
 | Metal2 tracks | x = 0.24 + 0.48 k | one track in the middle of each site |
 | rails | Metal1, 0.27 um wide, centred on y = 0 (VSS) and 3.36 (VDD) | a Via1 landing's Metal1 pad (0.19 um cut, V1.c 0.01 enclosure: 0.21 um tall) centred on track 1 sits 0.42 - 0.105 - 0.135 = 0.18 um from the rail: M1.b exactly. 0.28 um would leave 0.175 (design review DR-3); `scripts/wovix_template.py` refuses such a file and `tests/test_template.py` holds both cases |
-| pins | Metal1, each signal pin holding a Via1 landing (0.29 x 0.21 Metal1) centred on a Metal2 x-track and a Metal1 y-track | the router reaches every pin from Metal2 with one via; wo_inv_1's Y offers landings on tracks 1 and 7, next to both rails |
+| pins | Metal1, each signal pin holding a Via1 landing (0.29 x 0.21 Metal1) centred on a Metal2 x-track and on a Metal1 track from 2 to 6 | the router reaches every pin from Metal2 with one via. A landing on track 1 or 7 lies one Metal1 pitch from a rail; under a power strap the grid's Via1 on the rail leaves it 0.13 um of Metal2 (M2.b 0.21) and 0.23 um of cut space where Via1's array rule asks 0.29 (design review DR-17), so it may be offered only beside an inner one. `make check-lef` holds every pin to this |
 
 ## Wells and implants
 
