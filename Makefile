@@ -110,6 +110,14 @@ place-case:
 	  || { tail -20 build/place/parity40/flow.log; echo "place-case: flow failed"; exit 1; }
 	$(PYTHON) scripts/check_placement.py build/place/parity40/parity40.def
 
+# Route the placed case under a strapped power grid; any routing violation fails.
+.PHONY: route-case
+route-case: place-case
+	@WOVIX_TOP=parity40 WOVIX_RUN=build/place/parity40 openroad -exit -no_splash -no_init \
+	  -threads 2 block/route.tcl > build/place/parity40/route.log 2>&1 \
+	  || { tail -20 build/place/parity40/route.log; echo "route-case: routing failed"; exit 1; }
+	@grep -h '^\[INFO DRT-0199\]' build/place/parity40/route.log | tail -1
+
 # Parasitic view beside signoff's extraction: B to Y delay of wo_xnor2tg_1 at tt.
 .PHONY: study-pex
 study-pex: build/pex/wo_xnor2tg_1.spice
@@ -126,7 +134,7 @@ study-pex: build/pex/wo_xnor2tg_1.spice
 
 test: unit check-props check-lef
 	$(MAKE) all
-	$(MAKE) check-pex place-case
+	$(MAKE) check-pex route-case
 	signoff run signoff/wovix.toml
 
 clean:

@@ -1,0 +1,68 @@
+# Block power grid and routing
+package require json
+
+# Read a required environment variable
+proc required {name} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    error "route: environment variable $name is not set"
+  }
+  return $::env($name)
+}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set top [required WOVIX_TOP]
+set run [file normalize [required WOVIX_RUN]]
+
+# Grid settings
+# A strap pair every 10.08 um (21 sites) puts power-grid vias on every rail under
+# many cell pins, the case that breaks a pin with no landing clear of the rails.
+set strap_layer TopMetal1
+set strap_width 2.2
+set strap_pitch 10.08
+set strap_offset 2.4
+set iterations 64
+
+# Read the template
+set channel [open [file join $root template wovix_template.json]]
+set template [::json::json2dict [read $channel]]
+close $channel
+set rail_width [dict get $template rails width]
+set vdd [dict get $template rails vdd]
+set vss [dict get $template rails vss]
+
+# Read the placed block
+set placed [file join $run $top.odb]
+if {![file exists $placed]} { error "route: $placed is missing (run block/flow.tcl first)" }
+read_db $placed
+
+# Make the power grid
+# Follow-pins are exactly the cells' rails: anything wider covers the first and
+# last signal tracks.
+add_global_connection -net $vdd -pin_pattern "^${vdd}\$" -power
+add_global_connection -net $vss -pin_pattern "^${vss}\$" -ground
+global_connect
+set_voltage_domain -name CORE -power $vdd -ground $vss
+define_pdn_grid -name grid -voltage_domains CORE
+add_pdn_stripe -grid grid -layer Metal1 -width $rail_width -followpins
+add_pdn_stripe -grid grid -layer $strap_layer -width $strap_width -pitch $strap_pitch \
+  -offset $strap_offset
+add_pdn_connect -grid grid -layers [list Metal1 $strap_layer]
+pdngen
+
+# Route the signals
+set_routing_layers -signal Metal2-Metal5
+global_route
+set report [file join $run $top.drc.rpt]
+file delete -force $report
+detailed_route -output_drc $report -droute_end_iter $iterations -verbose 1
+
+# Fail on any routing violation
+if {![file exists $report]} { error "route: detailed_route wrote no $report" }
+set channel [open $report]
+set violations [regexp -all -line {^violation type:} [read $channel]]
+close $channel
+if {$violations > 0} { error "route: $violations routing violations, see $report" }
+
+# Write the results
+write_def [file join $run ${top}_routed.def]
+write_db [file join $run ${top}_routed.odb]

@@ -6,26 +6,35 @@ hand-placed Magic layouts on an 8-track template, hand-written schematics, Veril
 (in later steps) characterised Liberty and a routed block. The checks a library designer does
 by eye in KLayout become decks that run every day.
 
-This is step 1 of the build-out: the 8-track template and its SITE, the Magic view scripts,
-`wo_inv_1`, `wo_xnor2tg_1` (the first TG cell), `wo_tap`, `wo_fill_1`, and the whole sign-off
-run in CI. What is not built yet is listed, a row each with its reason, in `signoff/pending`.
+Built so far (step 1 and its repairs): the 8-track template and its SITE, the Magic view
+scripts, `wo_inv_1`, `wo_xnor2tg_1` (the first TG cell), `wo_tap`, `wo_fill_1`, the placement
+and routing of a test block in flipped rows, and the whole sign-off run in CI. What is not built
+yet is listed, a row each with its reason, in `signoff/pending`.
 
 ## Set-up
 
 A machine of the `chip` kind: Magic, Netgen, KLayout (with `$PYTHON_EXE`, which has the
-`klayout` module), ngspice, `tclsh` with tcllib, Python 3 with pytest, GNU make, and the kit
+`klayout` module), OpenROAD, ngspice, `tclsh` with tcllib, Python 3 with pytest, GNU make, and the kit
 under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian and Python packages the
 project uses and checks that the rest is there.
 
 ## Commands
 
     make          # every view of every cell (GDS, CDL, extraction with R and C, LEF), cells in parallel
-    make test     # the unit tests (pytest), a check that each .mag holds the template's
-                  # properties, `make`, then the whole `signoff run signoff/wovix.toml`
+    make test     # the unit tests (pytest), the template properties of each .mag, the LEF check,
+                  # `make`, the parasitic views, the test block, then the whole
+                  # `signoff run signoff/wovix.toml`
 
-Other targets: `make props` writes the template properties into the .mag files after a layout
-edit; `make update-lef` copies the rebuilt LEFs over the committed ones; `make probe` runs the
-template's DRC probe (`doc/template_probe.md`).
+| target | what it does |
+|---|---|
+| `make props` | writes the template properties into the .mag files after a layout edit |
+| `make update-lef` | copies the rebuilt LEFs over the committed ones |
+| `make check-lef` | every CORE MACRO says SYMMETRY X Y; every signal pin has a Via1 landing on Metal1 tracks 2 to 6 |
+| `make check-pex` | every device of `build/pex/*.spice` has its body on a port and `pre_layout=0` |
+| `make place-case` | places `tests/cases/place/parity40.v` (80 cells) in alternating R0/MX rows with `tapcell` (`block/flow.tcl`) and checks the DEF |
+| `make route-case` | adds a strapped power grid and routes the placed case (`block/route.tcl`); any routing violation fails |
+| `make probe` | the template's DRC probe (`doc/template_probe.md`) |
+| `make study-pex` | the parasitic view simulated beside `signoff extract`'s netlist (`cells/README.md`) |
 
 ## Sign-off
 
@@ -83,7 +92,8 @@ a full adder built from kit cells instead.
 | `template/` | `wovix_template.json`, the only place the template's numbers are typed; the DRC probe |
 | `cells/NAME/` | `NAME.mag` (hand-placed layout), `NAME.spice` (schematic), `NAME.v` (model) |
 | `scripts/magic/` | the template procedures (Tcl) and the batch scripts for GDS, CDL, extraction with parasitics, LEF |
-| `scripts/` | the template reader and site LEF generator (Python), the LEF merge |
+| `scripts/` | the template reader and site LEF generator, the LEF merge and check, the parasitic view's body ties, the placed block check (Python) |
+| `block/` | the block flow (OpenROAD Tcl): `flow.tcl` places, `route.tcl` adds the power grid and routes |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
 | `signoff/` | the locked specification, the configuration, `pending` |
 | `doc/` | template notes and probe report, review tables, budget, design review cases |

@@ -39,7 +39,7 @@ and stays open as a pending row until that part and its test exist.
 
 | id | finding | test or run | status |
 |---|---|---|---|
-| DR-17 | Cells said SYMMETRY Y only, so 20 of 80 cells found no place in alternating R0/MX rows; with X allowed, routing left 6 Metal2 and Via1 spacing faults beside the shared VDD rails | `tests/test_check_lef.py` and `make check-lef` (every CORE MACRO says X Y; a MACRO with only Y fails); `make place-case` places `tests/cases/place/parity32.v` in alternating rows with `tapcell` | cells flip: applied; the rail faults: `own:block:rail_spacing` until the block flow routes the case |
+| DR-17 | Cells said SYMMETRY Y only, so 20 of 80 cells found no place in alternating R0/MX rows; with X allowed, routing left 6 Metal2 and Via1 spacing faults beside the shared VDD rails | `make check-lef` (every CORE MACRO says X Y; a MACRO with only Y fails); `make place-case` places `tests/cases/place/parity40.v` in alternating rows with `tapcell`, and the same flow with Y-only cells fails (`tests/test_check_placement.py`) | applied. The rail faults came from pins whose only Via1 landings sat on tracks 1 and 7, next to a rail that the power grid's vias reach under each strap; wo_inv_1 Y and wo_xnor2tg_1 A gained landings on inner tracks, `make check-lef` holds every pin to one, and `make route-case` routes the case under straps with no violation. The kit's DRC on the routed block comes with `routed` (step 2) |
 | DR-18 | A settle level read from `.op` or a long hold passes a degraded output | fa_states reads S and CO 1 ns after the last input's 50 % point; a keeper-removed copy prints above 50 mV | not built yet, step 5a |
 | DR-19 | A bench lighter than the block: a bare inverter load and a strong driver | fa_states at the max_capacitance load and the block's weakest driver; STA with no max_capacitance violation | not built yet, steps 5a and 5b |
 | DR-20 | Width caps below what a Metal1-only TG cell can reach | the LEF SIZE of wo_mux2tg_1 (at most 10 sites) and wo_fa14tg_1 (at most 17) | not built yet, steps 4 and 5a |
