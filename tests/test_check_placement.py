@@ -1,4 +1,4 @@
-"""Tests for scripts/check_placement.py and block/flow.tcl"""
+"""Placement tests"""
 import os
 import random
 import re
