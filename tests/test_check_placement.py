@@ -37,6 +37,8 @@ def test_good_passes():
     ("hole.def", "ROW ROW_0: 1 site(s) empty, first at x 2880"),
     ("no_tap.def", "ROW ROW_1 holds no wo_tap"),
     ("wrong_orient.def", "COMPONENT xnor_1 (wo_xnor2tg_1) is N in ROW ROW_1 (FS)"),
+    ("overlap.def", "ROW ROW_0: 1 site(s) overlapped, first at x 2400"),
+    ("off_site.def", "COMPONENT inverter_2 (wo_inv_1) at x 1000 is off the sites of ROW ROW_2"),
 ])
 def test_bad_placement_fails(name, says):
     proc = run(name)
