@@ -12,7 +12,7 @@ range. The plan's budgets are in the plan (architecture.md §12).
 | whole `signoff run signoff/wovix.toml` | every check on the four cells (verdict SIGNOFF OPEN) | 24.3 s (23.5 to 25.4, 3 runs) | 25 min (checks and benches, all parts) |
 | unit tests | `python3 -m pytest -q tests` (179 tests; 9 of them run OpenROAD) | 22.1 s (21.4 to 23.0, 3 runs) | 4 min |
 | `make test` | `rm -rf build; make test`: unit tests, check-props, check-lef, views, check-pex, route-case, `signoff run` | 56.9 s (1 run) | |
-| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list | green (1 run, 6 cores, HOME empty; not timed) | 60 min at most, goal 45 |
+| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list | 42 s (1 run, 8 cores, HOME empty) | 60 min at most, goal 45 |
 | template probe | `make probe`: 13 kit DRC runs, 2 at a time | 65 s (1 run) | not in CI |
 
 Characterisation, benches, the block netlist and the faults do not exist yet (see
