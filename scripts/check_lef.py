@@ -4,28 +4,21 @@ import argparse
 import re
 import sys
 
+import lef_macros
 import wovix_template
 
 
-def macros(text, path):
-    """(name, class, symmetry, body) of each MACRO; symmetry is None when it has none."""
-    names = re.findall(r"^MACRO (\S+)", text, flags=re.M)
-    if not names:
-        raise ValueError(f"{path} holds no MACRO")
+def heads(text, path):
+    """(name, class, symmetry, block) of each MACRO; symmetry is None when it has none."""
     found = []
-    for name in names:
-        block = re.search(r"^MACRO %s\n(.*?)^END %s\s*$" % (re.escape(name), re.escape(name)),
-                          text, flags=re.S | re.M)
-        if block is None:
-            raise ValueError(f"{path}: MACRO {name} has no END {name}")
+    for name, block in lef_macros.macros(text, path):
         # Take the macro's own lines, not those of its PINs and OBS.
-        head = block.group(1).split("\n  PIN ", 1)[0].split("\n  OBS", 1)[0]
+        head = block.split("\n  PIN ", 1)[0].split("\n  OBS", 1)[0]
         cls = re.search(r"^\s*CLASS ([^;]+);", head, flags=re.M)
         if cls is None:
             raise ValueError(f"{path}: MACRO {name} has no CLASS")
         sym = re.search(r"^\s*SYMMETRY ([^;]*);", head, flags=re.M)
-        found.append((name, cls.group(1).split(), sym.group(1).split() if sym else None,
-                      block.group(1)))
+        found.append((name, cls.group(1).split(), sym.group(1).split() if sym else None, block))
     return found
 
 
@@ -96,7 +89,7 @@ def check(text, path, t):
     want = t["cells"]["symmetry"].split()
     last = t["row"]["tracks"] - 2
     problems = []
-    for name, cls, sym, body in macros(text, path):
+    for name, cls, sym, body in heads(text, path):
         if cls[0] != "CORE":
             continue
         if sym is None:
@@ -105,11 +98,9 @@ def check(text, path, t):
         elif sorted(sym) != sorted(want):
             problems.append(f"{path}: MACRO {name} says SYMMETRY {' '.join(sym)}, the template "
                             f"asks for {' '.join(want)}: a cell without X fits no MX row")
-        size = re.search(r"^\s*SIZE (\S+) BY \S+\s*;", body, flags=re.M)
-        if size is None:
-            raise ValueError(f"{path}: MACRO {name} has no SIZE")
+        width, _ = lef_macros.size(name, body, path)
         for pin, rects in signal_pins(body, path, name).items():
-            if not inner_landings(rects, float(size.group(1)), t):
+            if not inner_landings(rects, width, t):
                 problems.append(f"{path}: MACRO {name} PIN {pin} has no Via1 landing on "
                                 f"Metal1 tracks 2 to {last}: a landing next to a rail is "
                                 f"blocked wherever the power grid drops a via on the rail")

@@ -5,6 +5,7 @@ import os
 import re
 import sys
 
+import lef_macros
 import wovix_template
 
 DEFAULT_LEF = os.path.join(wovix_template.ROOT, "lef", "wovix.lef")
@@ -28,15 +29,8 @@ def macro_sizes(path):
             text = f.read()
     except OSError as e:
         raise DefError(f"cannot read {path}: {e.strerror}")
-    sizes = {}
-    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1\s*$", text, flags=re.S | re.M):
-        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, flags=re.M)
-        if size is None:
-            raise DefError(f"{path}: MACRO {name} has no SIZE")
-        sizes[name] = (float(size.group(1)), float(size.group(2)))
-    if not sizes:
-        raise DefError(f"{path} holds no MACRO")
-    return sizes
+    return {name: lef_macros.size(name, block, path)
+            for name, block in lef_macros.macros(text, path)}
 
 
 def read_def(path):
@@ -202,7 +196,7 @@ def main(argv=None):
     try:
         template = wovix_template.load(a.template)
         problems, summary = check(a.def_file, template, macro_sizes(a.lef))
-    except (wovix_template.TemplateError, DefError) as e:
+    except (wovix_template.TemplateError, DefError, lef_macros.LefError) as e:
         print(f"check_placement: {e}", file=sys.stderr)
         return 1
     except KeyError as e:

@@ -52,6 +52,8 @@ def test_no_symmetry_fails():
     ("no_macro.lef", "holds no MACRO"),
     ("truncated.lef", "MACRO wo_case_d has no END wo_case_d"),
     ("absent.lef", "cannot read"),
+    ("no_size.lef", "MACRO wo_case_xy has no SIZE"),
+    ("size_garbled.lef", "MACRO wo_case_xy: cannot read SIZE 0,960 BY 3.360 ;"),
 ])
 def test_garbled_or_missing_fails(name, says):
     proc = run(name)
