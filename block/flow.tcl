@@ -1,21 +1,5 @@
 # Block flow
-package require json
-
-# Read a required environment variable
-proc required {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "flow: environment variable $name is not set"
-  }
-  return $::env($name)
-}
-
-# Read an optional environment variable
-proc optional {name default} {
-  if {[info exists ::env($name)] && $::env($name) ne ""} {
-    return $::env($name)
-  }
-  return $default
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Find the greatest common divisor
 proc gcd {a b} {
@@ -23,31 +7,24 @@ proc gcd {a b} {
   return $a
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set pdk_root [required PDK_ROOT]
 set netlist [file normalize [required WOVIX_NETLIST]]
-set top [required WOVIX_TOP]
-set run [file normalize [required WOVIX_RUN]]
 
 # Block settings
 set utilisation [optional WOVIX_UTILISATION 50]
 set aspect_ratio [optional WOVIX_ASPECT_RATIO 1.0]
 set density [optional WOVIX_DENSITY 0.70]
 
-# Read the template
-set template_file [file join $root template wovix_template.json]
-set channel [open $template_file]
-set template [::json::json2dict [read $channel]]
-close $channel
-set kit [dict get $template kit]
-set site [dict get $template site name]
-set site_width [dict get $template site width]
-set m1_pitch [dict get $template row m1_pitch]
-set m2_offset [dict get $template m2_tracks offset]
-set m2_pitch [dict get $template m2_tracks pitch]
-set d_tap [dict get $template taps d_tap]
-set tap_cell [dict get $template taps tap_cell]
-set fill_cell [dict get $template taps fill_cell]
+# Template values
+set kit [wovix::get kit]
+set site [wovix::get site name]
+set site_width [wovix::get site width]
+set m1_pitch [wovix::get row m1_pitch]
+set m2_offset [wovix::get m2_tracks offset]
+set m2_pitch [wovix::get m2_tracks pitch]
+set d_tap [wovix::get taps d_tap]
+set tap_cell [wovix::get taps tap_cell]
+set fill_cell [wovix::get taps fill_cell]
 
 # Read the technology, library and netlist
 read_lef [file join $pdk_root $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef]

@@ -1,17 +1,5 @@
 # Block power grid and routing
-package require json
-
-# Read a required environment variable
-proc required {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "route: environment variable $name is not set"
-  }
-  return $::env($name)
-}
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-set top [required WOVIX_TOP]
-set run [file normalize [required WOVIX_RUN]]
+source [file join [file dirname [info script]] common.tcl]
 
 # Grid settings
 # A strap pair every 10.08 um (21 sites) puts power-grid vias on every rail under
@@ -22,13 +10,10 @@ set strap_pitch 10.08
 set strap_offset 2.4
 set iterations 64
 
-# Read the template
-set channel [open [file join $root template wovix_template.json]]
-set template [::json::json2dict [read $channel]]
-close $channel
-set rail_width [dict get $template rails width]
-set vdd [dict get $template rails vdd]
-set vss [dict get $template rails vss]
+# Template values
+set rail_width [wovix::get rails width]
+set vdd [wovix::get rails vdd]
+set vss [wovix::get rails vss]
 
 # Read the placed block
 set placed [file join $run $top.odb]

@@ -8,6 +8,8 @@ import sys
 
 import pytest
 
+from block_tree import copy_tree
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHECK = os.path.join(ROOT, "scripts", "check_placement.py")
 FLOW = os.path.join(ROOT, "block", "flow.tcl")
@@ -96,14 +98,14 @@ def test_netlist_is_parity():
 
 
 # Flow on the parity netlist
-def flow(run_dir, **env):
+def flow(run_dir, script=FLOW, **env):
     assert shutil.which("openroad"), "openroad is not on PATH"
     full = dict(os.environ, WOVIX_NETLIST=NETLIST, WOVIX_TOP="parity40",
                 WOVIX_RUN=str(run_dir))
     full.setdefault("PDK_ROOT", "/opt/pdk")
     full.update(env)
     return subprocess.run(["openroad", "-exit", "-no_splash", "-no_init", "-threads", "2",
-                           FLOW], capture_output=True, text=True, env=full, timeout=120)
+                           str(script)], capture_output=True, text=True, env=full, timeout=120)
 
 
 def test_flow_places_parity40(tmp_path):
@@ -135,21 +137,12 @@ def test_flow_fails(tmp_path, env, says):
 
 # A library whose cells say only SYMMETRY Y fits no FS row (design review DR-17).
 def test_flow_fails_with_cells_that_cannot_flip(tmp_path):
-    for folder in ("block", "template", "lef"):
-        (tmp_path / folder).mkdir()
-    shutil.copy(FLOW, tmp_path / "block")
-    shutil.copy(os.path.join(ROOT, "template", "wovix_template.json"), tmp_path / "template")
-    shutil.copy(os.path.join(ROOT, "lef", "wovix_site.lef"), tmp_path / "lef")
-    with open(os.path.join(ROOT, "lef", "wovix.lef")) as f:
-        text = f.read()
+    tree = copy_tree(tmp_path)
+    lef = tree / "lef" / "wovix.lef"
+    text = lef.read_text()
     assert text.count("SYMMETRY X Y ;") == 4
-    (tmp_path / "lef" / "wovix.lef").write_text(text.replace("SYMMETRY X Y ;", "SYMMETRY Y ;"))
-    env = dict(os.environ, WOVIX_NETLIST=NETLIST, WOVIX_TOP="parity40",
-               WOVIX_RUN=str(tmp_path / "run"))
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    proc = subprocess.run(["openroad", "-exit", "-no_splash", "-no_init", "-threads", "2",
-                           str(tmp_path / "block" / "flow.tcl")], capture_output=True,
-                          text=True, env=env, timeout=120)
+    lef.write_text(text.replace("SYMMETRY X Y ;", "SYMMETRY Y ;"))
+    proc = flow(tmp_path / "run", script=tree / "block" / "flow.tcl")
     assert proc.returncode != 0
     assert "DPL-0036" in proc.stdout + proc.stderr
     assert not (tmp_path / "run" / "parity40.def").exists()

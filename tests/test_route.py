@@ -3,26 +3,11 @@ import os
 import shutil
 import subprocess
 
+from block_tree import copy_tree
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "tests", "cases", "place", "parity40.v")
 RAIL_LANDINGS = os.path.join(ROOT, "tests", "cases", "lef", "wovix_rail_landings.lef")
-
-
-def copy_tree(tmp_path, lef=None, iterations=None):
-    """A copy of the flow, template and LEFs, with another library LEF or iteration count."""
-    for folder in ("block", "template", "lef"):
-        (tmp_path / folder).mkdir()
-    for name in ("flow.tcl", "route.tcl"):
-        shutil.copy(os.path.join(ROOT, "block", name), tmp_path / "block")
-    shutil.copy(os.path.join(ROOT, "template", "wovix_template.json"), tmp_path / "template")
-    shutil.copy(os.path.join(ROOT, "lef", "wovix_site.lef"), tmp_path / "lef")
-    shutil.copy(lef or os.path.join(ROOT, "lef", "wovix.lef"), tmp_path / "lef" / "wovix.lef")
-    if iterations is not None:
-        route = tmp_path / "block" / "route.tcl"
-        text = route.read_text()
-        assert text.count("set iterations 64\n") == 1
-        route.write_text(text.replace("set iterations 64\n", f"set iterations {iterations}\n"))
-    return tmp_path
 
 
 def openroad(tree, script, run):
@@ -66,3 +51,12 @@ def test_no_placement_fails(tmp_path):
     proc = openroad(tree, "route.tcl", tmp_path / "empty")
     assert proc.returncode != 0
     assert "parity40.odb is missing" in proc.stdout + proc.stderr
+
+
+def test_no_template_fails(tmp_path):
+    tree = copy_tree(tmp_path)
+    os.remove(tree / "template" / "wovix_template.json")
+    proc = openroad(tree, "flow.tcl", tmp_path / "run")
+    assert proc.returncode != 0
+    assert "wovix_template.json is missing" in proc.stdout + proc.stderr
+    assert not (tmp_path / "run" / "parity40.odb").exists()
