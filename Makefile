@@ -132,9 +132,10 @@ study-pex: build/pex/wo_xnor2tg_1.spice
 	    || { echo "study-pex: no delays for $$view"; exit 1; }; \
 	  echo "$$view $$(grep '^delay_ps' build/studies/pex/$$view/run.out)"; done
 
-test: unit check-props check-lef
+# The unit tests already check the committed LEF and place and route the test case.
+test: unit check-props
 	$(MAKE) all
-	$(MAKE) check-pex route-case
+	$(MAKE) check-pex
 	signoff run signoff/wovix.toml
 
 clean:

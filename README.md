@@ -21,9 +21,9 @@ project uses and checks that the rest is there.
 ## Commands
 
     make          # every view of every cell (GDS, CDL, extraction with R and C, LEF), cells in parallel
-    make test     # the unit tests (pytest), the template properties of each .mag, the LEF check,
-                  # `make`, the parasitic views, the test block, then the whole
-                  # `signoff run signoff/wovix.toml`
+    make test     # the unit tests (pytest, with the LEF check and the placed and routed test
+                  # case), the template properties of each .mag, `make`, the parasitic views,
+                  # then the whole `signoff run signoff/wovix.toml`
 
 | target | what it does |
 |---|---|
@@ -93,7 +93,7 @@ a full adder built from kit cells instead.
 | `cells/NAME/` | `NAME.mag` (hand-placed layout), `NAME.spice` (schematic), `NAME.v` (model) |
 | `scripts/magic/` | the template procedures (Tcl) and the batch scripts for GDS, CDL, extraction with parasitics, LEF |
 | `scripts/` | the template reader and site LEF generator, the LEF merge and check, the parasitic view's body ties, the placed block check (Python) |
-| `block/` | the block flow (OpenROAD Tcl): `flow.tcl` places, `route.tcl` adds the power grid and routes |
+| `block/` | the block flow (OpenROAD Tcl): `flow.tcl` places, `route.tcl` adds the power grid and routes, `common.tcl` reads their settings and the template |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
 | `signoff/` | the locked specification, the configuration, `pending` |
 | `doc/` | template notes and probe report, review tables, budget, design review cases |
