@@ -22,24 +22,26 @@ class DefError(ValueError):
     """The DEF or LEF cannot be read as written."""
 
 
-def macro_sizes(path):
-    """{macro: (width, height)} in um from a LEF."""
+def read_text(path):
+    """The whole file at path."""
     try:
         with open(path) as f:
             text = f.read()
     except OSError as e:
         raise DefError(f"cannot read {path}: {e.strerror}")
+    return text
+
+
+def macro_sizes(path):
+    """{macro: (width, height)} in um from a LEF."""
+    text = read_text(path)
     return {name: lef_macros.size(name, block, path)
             for name, block in lef_macros.macros(text, path)}
 
 
 def read_def(path):
     """(units, rows, components) of a DEF; rows and components as dicts."""
-    try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as e:
-        raise DefError(f"cannot read {path}: {e.strerror}")
+    text = read_text(path)
     # Drop comments
     text = re.sub(r"(^|\s)#.*$", "", text, flags=re.M)
     if not re.search(r"^END DESIGN\s*$", text, flags=re.M):

@@ -61,6 +61,14 @@ def test_garbled_or_missing_fails(name, says):
     assert says in proc.stderr
 
 
+def test_missing_lef_fails():
+    proc = subprocess.run([sys.executable, CHECK, "-l", os.path.join(CASES, "absent.lef"),
+                           os.path.join(CASES, "good.def")], capture_output=True, text=True,
+                          timeout=30)
+    assert proc.returncode == 1
+    assert "cannot read" in proc.stderr and "absent.lef" in proc.stderr
+
+
 def test_empty_file_fails(tmp_path):
     path = tmp_path / "empty.def"
     path.write_text("")
