@@ -100,23 +100,31 @@ study-case4: all
 	@grep '^state' build/studies/case4/run.out | grep -q . || { echo "study-case4: no results"; exit 1; }
 	@grep '^state' build/studies/case4/run.out
 
-# Place the parity test case in alternating rows with the block flow and check the DEF.
-.PHONY: place-case
-place-case:
+# Place, route and fill the parity test case with the block flow and check its rows.
+.PHONY: route-case
+route-case:
 	@rm -rf build/place/parity40 && mkdir -p build/place/parity40
 	@WOVIX_NETLIST=tests/cases/place/parity40.v WOVIX_TOP=parity40 WOVIX_RUN=build/place/parity40 \
 	  PDK_ROOT=$(PDK_ROOT) openroad -exit -no_splash -no_init -threads 2 block/flow.tcl \
 	  > build/place/parity40/flow.log 2>&1 \
-	  || { tail -20 build/place/parity40/flow.log; echo "place-case: flow failed"; exit 1; }
+	  || { tail -20 build/place/parity40/flow.log; echo "route-case: flow failed"; exit 1; }
+	@grep -h '^\[INFO DRT-0199\]' build/place/parity40/flow.log | tail -1
 	$(PYTHON) scripts/check_placement.py build/place/parity40/parity40.def
 
-# Route the placed case under a strapped power grid; any routing violation fails.
-.PHONY: route-case
-route-case: place-case
-	@WOVIX_TOP=parity40 WOVIX_RUN=build/place/parity40 openroad -exit -no_splash -no_init \
-	  -threads 2 block/route.tcl > build/place/parity40/route.log 2>&1 \
-	  || { tail -20 build/place/parity40/route.log; echo "route-case: routing failed"; exit 1; }
-	@grep -h '^\[INFO DRT-0199\]' build/place/parity40/route.log | tail -1
+# The routed block: place, route and fill block/wo_block.v, check its rows, stream it to
+# GDS and print each row's worst tap distance.
+BLOCK := build/block
+.PHONY: block
+block: $(GDS)
+	@rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	@WOVIX_NETLIST=block/wo_block.v WOVIX_TOP=wo_block WOVIX_RUN=$(BLOCK) \
+	  PDK_ROOT=$(PDK_ROOT) openroad -exit -no_splash -no_init -threads 2 block/flow.tcl \
+	  > $(BLOCK)/flow.log 2>&1 \
+	  || { tail -20 $(BLOCK)/flow.log; echo "block: flow failed"; exit 1; }
+	@grep -h '^\[INFO DRT-0199\]' $(BLOCK)/flow.log | tail -1
+	$(PYTHON) scripts/check_placement.py $(BLOCK)/wo_block.def
+	$(PYTHON_EXE) block/stream.py --def $(BLOCK)/wo_block.def --out $(BLOCK)/wo_block.gds
+	$(PYTHON_EXE) decks/tap_distance.py $(BLOCK)/wo_block.def | tee $(BLOCK)/tap_distance.txt
 
 # Parasitic view beside signoff's extraction: B to Y delay of wo_xnor2tg_1 at tt.
 .PHONY: study-pex
@@ -136,6 +144,7 @@ study-pex: build/pex/wo_xnor2tg_1.spice
 test: unit check-props
 	$(MAKE) all
 	$(MAKE) check-pex
+	$(MAKE) block
 	signoff run signoff/wovix.toml
 
 clean:

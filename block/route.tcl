@@ -1,4 +1,4 @@
-# Block power grid and routing
+# Block power grid, routing and fill
 source [file join [file dirname [info script]] common.tcl]
 
 # Grid settings
@@ -14,11 +14,15 @@ set iterations 64
 set rail_width [wovix::get rails width]
 set vdd [wovix::get rails vdd]
 set vss [wovix::get rails vss]
+set fill_cell [wovix::get taps fill_cell]
 
 # Read the placed block
-set placed [file join $run $top.odb]
-if {![file exists $placed]} { error "route: $placed is missing (run block/flow.tcl first)" }
-read_db $placed
+# block/flow.tcl runs this stage in the placement's process, with the block loaded.
+if {[ord::get_db_block] eq "NULL"} {
+  set placed [file join $run ${top}_placed.odb]
+  if {![file exists $placed]} { error "route: $placed is missing (run block/place.tcl first)" }
+  read_db $placed
+}
 
 # Make the power grid
 # Follow-pins are exactly the cells' rails: anything wider covers the first and
@@ -48,6 +52,10 @@ set violations [regexp -all -line {^violation type:} [read $channel]]
 close $channel
 if {$violations > 0} { error "route: $violations routing violations, see $report" }
 
+# Fill the rows
+filler_placement $fill_cell
+check_placement -verbose
+
 # Write the results
-write_def [file join $run ${top}_routed.def]
-write_db [file join $run ${top}_routed.odb]
+write_def [file join $run $top.def]
+write_db [file join $run $top.odb]

@@ -9,7 +9,7 @@ def copy_tree(tmp_path, lef=None, iterations=None):
     """A copy of the flow, template and LEFs, with another library LEF or iteration count."""
     for folder in ("block", "template", "lef", os.path.join("scripts", "magic")):
         os.makedirs(tmp_path / folder)
-    for name in ("common.tcl", "flow.tcl", "route.tcl"):
+    for name in ("common.tcl", "place.tcl", "route.tcl", "flow.tcl"):
         shutil.copy(os.path.join(ROOT, "block", name), tmp_path / "block")
     shutil.copy(os.path.join(ROOT, "scripts", "magic", "wovix_template.tcl"),
                 tmp_path / "scripts" / "magic")

@@ -148,7 +148,7 @@ def test_flow_fails_with_cells_that_cannot_flip(tmp_path):
     tree = copy_tree(tmp_path)
     lef = tree / "lef" / "wovix.lef"
     text = lef.read_text()
-    assert text.count("SYMMETRY X Y ;") == 4
+    assert text.count("SYMMETRY X Y ;") == 6
     lef.write_text(text.replace("SYMMETRY X Y ;", "SYMMETRY Y ;"))
     proc = flow(tmp_path / "run", script=tree / "block" / "flow.tcl")
     assert proc.returncode != 0

@@ -22,19 +22,28 @@ def openroad(tree, script, run):
 def test_routes_clean(tmp_path):
     tree = copy_tree(tmp_path)
     run = tmp_path / "run"
-    assert openroad(tree, "flow.tcl", run).returncode == 0
+    proc = openroad(tree, "flow.tcl", run)
+    assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr
+    assert (run / "parity40.def").is_file()
+    assert "violation type" not in (run / "parity40.drc.rpt").read_text()
+
+
+# The routing stage alone reads the placed block from the run folder.
+def test_stages_run_apart(tmp_path):
+    tree = copy_tree(tmp_path)
+    run = tmp_path / "run"
+    assert openroad(tree, "place.tcl", run).returncode == 0
+    assert not (run / "parity40.def").exists()
     proc = openroad(tree, "route.tcl", run)
     assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr
-    assert (run / "parity40_routed.def").is_file()
-    assert "violation type" not in (run / "parity40.drc.rpt").read_text()
+    assert "wo_fill_1" in (run / "parity40.def").read_text()
 
 
 # Pins whose only landings sit next to a rail, as before design review DR-17's repair.
 def test_pins_next_to_rails_fail(tmp_path):
     tree = copy_tree(tmp_path, lef=RAIL_LANDINGS, iterations=3)
     run = tmp_path / "run"
-    assert openroad(tree, "flow.tcl", run).returncode == 0
-    proc = openroad(tree, "route.tcl", run)
+    proc = openroad(tree, "flow.tcl", run)
     assert proc.returncode != 0
     assert "routing violations" in proc.stdout + proc.stderr
     report = (run / "parity40.drc.rpt").read_text()
@@ -43,14 +52,14 @@ def test_pins_next_to_rails_fail(tmp_path):
     assert kinds and set(kinds) <= {"Metal Spacing", "Cut Spacing"}
     sources = [l for l in report.splitlines() if "srcs:" in l]
     assert all("net:VDD" in l or "net:VSS" in l for l in sources)
-    assert not (run / "parity40_routed.def").exists()
+    assert not (run / "parity40.def").exists()
 
 
 def test_no_placement_fails(tmp_path):
     tree = copy_tree(tmp_path)
     proc = openroad(tree, "route.tcl", tmp_path / "empty")
     assert proc.returncode != 0
-    assert "parity40.odb is missing" in proc.stdout + proc.stderr
+    assert "parity40_placed.odb is missing" in proc.stdout + proc.stderr
 
 
 def test_no_template_fails(tmp_path):

@@ -3,7 +3,7 @@
 Each cell's layout (`NAME.mag`) was placed by hand in um on the template of `doc/template.md`
 and written in Magic's 5 nm units; `make props` then wrote the template properties into it.
 Coordinates below are in um, x from the cell's left edge, y from its bottom (VSS) edge.
-Magic's own DRC, the kit's DRC, abutment and LVS in `signoff run` pass on all four cells.
+The kit's DRC, abutment and LVS in `signoff run` pass on all six cells.
 
 ## Parasitic view
 
@@ -33,6 +33,38 @@ strip at x 1.10..1.26 with Via1 landings at (1.20, 0.42), (1.20, 1.68) and (1.20
 first and last sit on tracks 1 and 7, 0.18 um from each rail (M1.b, design review DR-3); the
 pad on track 4 (x 1.055..1.345, 0.19 um from A's) is the one the router can use under a power
 strap (`doc/template.md`, pins).
+
+## wo_buf_2 (5 sites, 2.40 um)
+
+One diffusion strip with four contact columns and three gate columns:
+
+    NMOS  N1 | A | VSS | N1 | X | N1 | VSS
+    PMOS  N1 | A | VDD | N1 | X | N1 | VDD
+
+NMOS Activ y 0.35..0.99 (w 0.64, two contacts), PMOS 2.00..3.04 (w 1.04, three contacts):
+wo_inv_1's widths, lowered and raised so the P/N gap holds two lines. The VSS/VDD column
+between A and the first N1 gate is 0.41 um wide, not 0.38, so N1's poly contact clears A's
+gate by Gat.b. The two output gates join in poly below the NMOS (y 0.15..0.28).
+- N1: a strip at x 0.235..0.395 joins both first-stage drains, and a line in the lower gap
+  (y 1.15..1.31) reaches the poly contact, offset left of the first output gate.
+- A: poly contact on the first gate in the upper gap, under a pad that holds the Via1 landing
+  at (0.72, 1.68).
+- X: a strip at x 1.285..1.445 and a bar on track 4 with landings at (1.20, 1.68) and
+  (1.68, 1.68).
+
+## wo_tiehl (4 sites, 1.92 um)
+
+Two gate columns, each a full NMOS/PMOS pair on one poly line:
+
+    NMOS  NG | NG | VSS | PG | LO
+    PMOS  HI | NG | VDD | PG | PG
+
+The first column's NMOS is the diode MND (gate and drain NG), its PMOS is MPH (HI); the second
+column's NMOS is MNL (LO), its PMOS the diode MPD (gate and drain PG). NMOS Activ y 0.49..0.99
+(w 0.50, one contact), PMOS 2.00..2.78 (w 0.78, two contacts). NG runs up from its drain into
+the lower gap to its poly contact (y 1.15..1.31); PG runs down from its drain into the upper gap
+to its poly contact (y 1.63..1.79). Pins: HI at (0.24, 2.10) over its drain strip, LO at
+(1.20, 0.84). No gate touches a rail or a rail-connected Metal1 shape.
 
 ## wo_xnor2tg_1 (8 sites, 3.84 um)
 
