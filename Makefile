@@ -124,7 +124,9 @@ block: $(GDS)
 	@grep -h '^\[INFO DRT-0199\]' $(BLOCK)/flow.log | tail -1
 	$(PYTHON) scripts/check_placement.py $(BLOCK)/wo_block.def
 	$(PYTHON_EXE) block/stream.py --def $(BLOCK)/wo_block.def --out $(BLOCK)/wo_block.gds
-	$(PYTHON_EXE) decks/tap_distance.py $(BLOCK)/wo_block.def | tee $(BLOCK)/tap_distance.txt
+	@$(PYTHON_EXE) decks/tap_distance.py $(BLOCK)/wo_block.def > $(BLOCK)/tap_distance.txt \
+	  || { cat $(BLOCK)/tap_distance.txt; echo "block: tap distance check failed"; exit 1; }
+	@cat $(BLOCK)/tap_distance.txt
 
 # Parasitic view beside signoff's extraction: B to Y delay of wo_xnor2tg_1 at tt.
 .PHONY: study-pex

@@ -57,10 +57,13 @@ Ties are Magic's `psubdiff`/`psubdiffcont` (substrate, P+ Activ in pSD) and
 
 ## Taps
 
-`D_tap` = 9 um (*initial*): OpenROAD's `tapcell -distance 9` puts a wo_tap every 18 um in inner
-rows (staggered by 9 um between rows) and every 9 um in the first and last rows, with an endcap
-at each row end, so no device is more than about 9 um from a tie in its own row: the project's
-WO.LU.1 (10 um, not built yet) with room, and the kit's LU.a/LU.b (20 um) with twice that.
+`D_tap` = 9 um (*initial*): OpenROAD's `tapcell -distance 9` rounds the distance down to whole
+sites (8.64 um, 18 sites) and puts a wo_tap every 17.28 um in inner rows (staggered by 8.64 um
+between rows) and every 8.64 um in the first and last rows, with an endcap at each row end, so
+no device is more than about 8.5 um from a tie of its kind in its own row: the specification's
+10 um (row deck_taps, WO.LU.1) with room, and the kit's LU.a/LU.b (20 um) with twice that.
+`decks/tap_distance.py` prints each placed row's worst distance; `make block` runs it on the
+routed block (the figure is in the README).
 The probe's row runs show the kit's latch-up rules on rows of wo_inv_1 with taps 18 um apart,
 and on a row too long for them.
 
