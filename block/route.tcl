@@ -31,7 +31,8 @@ add_global_connection -net $vdd -pin_pattern "^${vdd}\$" -power
 add_global_connection -net $vss -pin_pattern "^${vss}\$" -ground
 global_connect
 set_voltage_domain -name CORE -power $vdd -ground $vss
-define_pdn_grid -name grid -voltage_domains CORE
+# Give the block its supply pins on the straps
+define_pdn_grid -name grid -voltage_domains CORE -pins $strap_layer
 add_pdn_stripe -grid grid -layer Metal1 -width $rail_width -followpins
 add_pdn_stripe -grid grid -layer $strap_layer -width $strap_width -pitch $strap_pitch \
   -offset $strap_offset
