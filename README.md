@@ -6,9 +6,10 @@ hand-placed Magic layouts on an 8-track template, hand-written schematics, Veril
 (in later steps) characterised Liberty and a routed block. The checks a library designer does
 by eye in KLayout become decks that run every day.
 
-Built so far (step 1 and its repairs): the 8-track template and its SITE, the Magic view
-scripts, `wo_inv_1`, `wo_xnor2tg_1` (the first TG cell), `wo_tap`, `wo_fill_1`, the placement
-and routing of a test block in flipped rows, and the whole sign-off run in CI. What is not built
+Built so far (steps 1 and 2): the 8-track template and its SITE, the Magic view scripts,
+`wo_inv_1`, `wo_buf_2`, `wo_tiehl`, `wo_xnor2tg_1` (the first TG cell), `wo_tap`, `wo_fill_1`,
+the block flow with a routed block of every row cell, the tap distance of placed rows, and the
+whole sign-off run in CI. What is not built
 yet is listed, a row each with its reason, in `signoff/pending`.
 
 ## Set-up
@@ -21,9 +22,10 @@ project uses and checks that the rest is there.
 ## Commands
 
     make          # every view of every cell (GDS, CDL, extraction with R and C, LEF), cells in parallel
+    make block    # the routed block (see below)
     make test     # the unit tests (pytest, with the LEF check and the placed and routed test
                   # case), the template properties of each .mag, `make`, the parasitic views,
-                  # then the whole `signoff run signoff/wovix.toml`
+                  # `make block`, then the whole `signoff run signoff/wovix.toml`
 
 | target | what it does |
 |---|---|
@@ -31,8 +33,7 @@ project uses and checks that the rest is there.
 | `make update-lef` | copies the rebuilt LEFs over the committed ones |
 | `make check-lef` | every CORE MACRO says SYMMETRY X Y; every signal pin has a Via1 landing on Metal1 tracks 2 to 6 |
 | `make check-pex` | every device of `build/pex/*.spice` has its body on a port and `pre_layout=0` |
-| `make place-case` | places `tests/cases/place/parity40.v` (80 cells) in alternating R0/MX rows with `tapcell` (`block/flow.tcl`) and checks the DEF |
-| `make route-case` | adds a strapped power grid and routes the placed case (`block/route.tcl`); any routing violation fails |
+| `make route-case` | places, routes and fills `tests/cases/place/parity40.v` (80 cells) with the block flow and checks its rows; any routing violation fails |
 | `make probe` | the template's DRC probe (`doc/template_probe.md`) |
 | `make study-pex` | the parasitic view simulated beside `signoff extract`'s netlist (`cells/README.md`) |
 
@@ -58,32 +59,71 @@ no logic": `bench` and `reason`) applies if the arcs check asks for one.
 | cell | function | devices | size (um) |
 |---|---|---|---|
 | wo_inv_1 | Y = !A | 2 | 1.44 x 3.36 |
+| wo_buf_2 | X = A: an inverter into a 2x inverter (two output fingers of wo_inv_1's devices) | 6 | 2.40 x 3.36 |
+| wo_tiehl | HI = 1, LO = 0: each output device's gate set by a diode-connected device, no gate on a rail | 4 | 1.92 x 3.36 |
 | wo_xnor2tg_1 | Y = !(A ^ B): local inverter on A, TG passing B while A = 0, an A/AB-powered inverter on B while A = 1, restoring inverter | 8 | 3.84 x 3.36 |
 | wo_tap | substrate tie and NWell tie (also the endcap) | 0 | 0.96 x 3.36 |
 | wo_fill_1 | rails, NWell and pSD only | 0 | 0.48 x 3.36 |
 
 Row cells hold no ties: `wo_tap` is placed every `D_tap` (template file) by OpenROAD's
-`tapcell` (step 2). The kit's cells carry their ties in every cell and have no tap cell.
+`tapcell`. The kit's cells carry their ties in every cell and have no tap cell.
 
 ### Area beside the kit
 
 Areas from the `area_um2` figures of `signoff run signoff/wovix.toml` at commit e13316e
-(2026-12-22, verdict SIGNOFF OPEN); the kit's from the SIZE lines of its
+(2026-12-22, verdict SIGNOFF OPEN), for wo_buf_2 and wo_tiehl at commit 145a71e; the kit's from the SIZE lines of its
 `sg13g2_stdcell.lef`. Devices counted in the extracted netlists and the kit's CDL.
 
 | our cell | um2 | devices | kit cell | um2 | devices | ours / kit |
 |---|---|---|---|---|---|---|
 | wo_inv_1 | 4.838 | 2 | sg13g2_inv_1 (1.44 x 3.78) | 5.443 | 2 | 0.89 |
+| wo_buf_2 | 8.064 | 6 | sg13g2_buf_2 (2.40 x 3.78) | 9.072 | 6 (4 CDL lines, two with ng=2) | 0.89 |
+| wo_tiehl | 6.451 | 4 | sg13g2_tiehi + sg13g2_tielo (1.92 x 3.78 each) | 14.515 | 8 | 0.44 |
 | wo_xnor2tg_1 | 12.902 | 8 | sg13g2_xnor2_1 (3.84 x 3.78) | 14.515 | 10 | 0.89 |
 | wo_fill_1 | 1.613 | 0 | sg13g2_fill_1 (0.48 x 3.78) | 1.814 | 0 | 0.89 |
 | wo_tap | 3.226 | 0 | none: the kit's cells carry their own ties | | | |
 
 The same widths on 8 tracks instead of 9 give 0.89 of the kit's area; a block also pays for
-its taps (one 0.96 um wo_tap per 18 um of an inner row, about 5 % of the row). Delay and power
+its taps (one 0.96 um wo_tap per 17.28 um of an inner row, about 6 % of the row; in the routed block below, 31 taps take 12.5 % of the row length of its 8 short rows, whose first and last rows and row ends carry more). Delay and power
 beside the kit's cells come with the characteriser (step 3).
 
 This kit version has no `sg13g2_fa_1`, so the standby-leakage study compares `wo_fa14tg_1` with
 a full adder built from kit cells instead.
+
+## Routed block
+
+`block/wo_block.v` (written by `block/gen_block.py`) is an 8-bit equality comparator that uses
+every row cell; `make block` places, routes and fills it, checks its rows, streams it to GDS and
+prints each row's worst tap distance. It grows with each later cell (the plan, §9).
+
+| port | direction | function |
+|---|---|---|
+| a[7:0], b[7:0] | input | the two words |
+| eq_bits[7:0] | output | a[i] xnor b[i] (wo_xnor2tg_1, then wo_buf_2) |
+| key_bits[7:0] | output | a[i] xnor KEY[i], KEY = 8'hA5 from four wo_tiehl (wo_xnor2tg_1, then wo_buf_2) |
+| diff_odd | output | 1 when a and b differ in an odd number of bits (a tree of seven wo_xnor2tg_1, then wo_inv_1) |
+| VDD, VSS | supply | pins on the TopMetal1 straps |
+
+`tests/test_block_netlist.py` simulates the netlist (Icarus, the cells' Verilog) on all 65,536
+pairs of words.
+
+The flow (`block/flow.tcl`, OpenROAD, fixed settings, 2 threads): the kit's technology LEF and
+ours, floorplan on WoSite at 50 % utilisation with the template's Metal1/Metal2 tracks, `tapcell`
+with wo_tap as tap and endcap at D_tap, pin placement (Metal2/Metal3), global and detailed
+placement, a power grid of Metal1 follow-pins on the rails and TopMetal1 straps, global and
+detailed routing on Metal2 to Metal5 (any violation fails), `filler_placement wo_fill_1`, then
+DEF and ODB in `build/block/`. `block/stream.py` (KLayout) writes the GDS from the DEF with each
+cell's Magic GDS and the kit's layer map, read where it lies.
+
+Results of `make block` and `signoff run signoff/wovix.toml` at commit 145a71e (2026-12-22):
+
+| figure | value |
+|---|---|
+| die | 36.935 x 36.935 um, 8 rows |
+| instances | 226: 44 row cells (23 wo_xnor2tg_1, 16 wo_buf_2, 4 wo_tiehl, 1 wo_inv_1), 31 wo_tap, 151 wo_fill_1 |
+| routing violations | 0 |
+| `signoff` routed | PASS: every row cell as now drawn, kit DRC no violation, LVS 298 devices match |
+| worst tap distance | 8.493 um (ROW_1, a wo_xnor2tg_1 PMOS), 0 devices past the specification's 10 um |
 
 ## Folders
 
@@ -93,7 +133,8 @@ a full adder built from kit cells instead.
 | `cells/NAME/` | `NAME.mag` (hand-placed layout), `NAME.spice` (schematic), `NAME.v` (model) |
 | `scripts/magic/` | the template procedures (Tcl) and the batch scripts for GDS, CDL, extraction with parasitics, LEF |
 | `scripts/` | the template reader and site LEF generator, the LEF merge and check, the parasitic view's body ties, the placed block check (Python) |
-| `block/` | the block flow (OpenROAD Tcl): `flow.tcl` places, `route.tcl` adds the power grid and routes, `common.tcl` reads their settings and the template |
+| `block/` | the block netlist and its generator; the block flow (OpenROAD Tcl): `flow.tcl` runs `place.tcl` (floorplan, taps, placement) and `route.tcl` (power grid, routing, fill), `common.tcl` reads their settings and the template; `stream.py` (KLayout) writes the GDS |
+| `decks/` | `tap_distance.py` (KLayout): each placed row's worst distance from a device to a tie of its kind |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
 | `signoff/` | the locked specification, the configuration, `pending` |
 | `doc/` | template notes and probe report, review tables, budget, design review cases |

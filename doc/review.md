@@ -9,7 +9,7 @@ signoff/wovix.toml` or `make test`; until then it is "not built yet", with the b
 
 | id | finding | test or run | status |
 |---|---|---|---|
-| DR-1 | Taps too far apart for WO.LU.1, no ties at row ends, and lone tapless cells always failing it | row cases in `tests/cases/`: TG at 9.9 and 10.1 um, worst staggered placement, block narrower than one tap pitch | not built yet, steps 2 and 8 |
+| DR-1 | Taps too far apart for WO.LU.1, no ties at row ends, and lone tapless cells always failing it | `decks/tap_distance.py` on the row cases of `tests/cases/taps/` (`tests/test_tap_distance.py`): devices at 9.9 and 10.1 um (the second reported, exit 1), two rows with the worst in each order, the worst staggered placement (8.859 um), `tapcell`'s own block narrower than one tap pitch (8.260 um), a row with no tap, a hand calculation from the DEF; `make block` on the routed block (worst 8.493 um, count 0) | rows built (step 2); the WO.LU.1 deck rule, lone cells between two wo_tap and the tie column of wide cells are not built yet, steps 8, 12 and 13 |
 | DR-2 | Tie cells never resolve from all-X because their gates are set by a diode-connected device | wo_tiehl and the kit's tie cells decide with HI and LO strong | not built yet, step 7 |
 | DR-3 | Magic draws no template pSD strip, so abutted cells leave pSD gaps; 0.28 um rails leave a track-1 Via1 landing too close (M1.b) | kit DRC and abutment in `signoff run` of wo_inv_1 (Y pin with Via1 landings on tracks 1 and 7), wo_tap and wo_fill_1 | covered by `signoff run` drc and abutment (step 1) |
 | DR-4 | The deck's P/PB tolerance differed from the locked spec rows, and pb_layer_diff_um was never printed | 4.9 and 5.1 %, 0.47 and 0.49 um, with P longer and with PB longer; a missing pair gives exit 2 | not built yet, step 8 |
