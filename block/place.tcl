@@ -44,6 +44,16 @@ set core_space [expr {double($m1_dbu / [gcd $m1_dbu $site_dbu] * $site_dbu) / $d
 initialize_floorplan -site $site -utilization $utilisation -aspect_ratio $aspect_ratio \
   -core_space $core_space
 
+# Round the die up to the core offset
+# A die that is a whole number of core offsets keeps the block on its parent's Metal1
+# and site grids when it is placed as a macro.
+set die [[ord::get_db_block] getDieArea]
+set step [expr {round($core_space * $dbu)}]
+set width [expr {double((([$die dx] + $step - 1) / $step) * $step) / $dbu}]
+set height [expr {double((([$die dy] + $step - 1) / $step) * $step) / $dbu}]
+initialize_floorplan -site $site -die_area [list 0 0 $width $height] \
+  -core_area [list $core_space $core_space [expr {$width - $core_space}] [expr {$height - $core_space}]]
+
 # Make the tracks
 # Metal1 and Metal2 follow the template, each crossing the other's grid; the
 # layers above keep the kit's tracks.

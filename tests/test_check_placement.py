@@ -124,6 +124,9 @@ def test_flow_places_parity40(tmp_path):
     proc = run(str(def_file))
     assert proc.returncode == 0, proc.stderr
     assert "80 cells" in proc.stdout
+    # Check the die is a whole number of core offsets (3.36 um)
+    die = re.search(r"^DIEAREA \( 0 0 \) \( (\d+) (\d+) \) ;$", def_file.read_text(), re.M)
+    assert die and int(die.group(1)) % 3360 == 0 and int(die.group(2)) % 3360 == 0
     # Check the same run again gives the same DEF
     second = flow(tmp_path / "second")
     assert second.returncode == 0, second.stdout[-3000:] + second.stderr

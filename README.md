@@ -84,7 +84,7 @@ Areas from the `area_um2` figures of `signoff run signoff/wovix.toml` at commit 
 | wo_tap | 3.226 | 0 | none: the kit's cells carry their own ties | | | |
 
 The same widths on 8 tracks instead of 9 give 0.89 of the kit's area; a block also pays for
-its taps (one 0.96 um wo_tap per 17.28 um of an inner row, about 6 % of the row; in the routed block below, 31 taps take 12.5 % of the row length of its 8 short rows, whose first and last rows and row ends carry more). Delay and power
+its taps (one 0.96 um wo_tap per 17.28 um of an inner row, about 6 % of the row; in the routed block below, 34 taps take 12 % of the row length of its 9 short rows, whose first and last rows and row ends carry more). Delay and power
 beside the kit's cells come with the characteriser (step 3).
 
 This kit version has no `sg13g2_fa_1`, so the standby-leakage study compares `wo_fa14tg_1` with
@@ -119,11 +119,11 @@ Results of `make block` and `signoff run signoff/wovix.toml` at commit 145a71e (
 
 | figure | value |
 |---|---|
-| die | 36.935 x 36.935 um, 8 rows |
-| instances | 226: 44 row cells (23 wo_xnor2tg_1, 16 wo_buf_2, 4 wo_tiehl, 1 wo_inv_1), 31 wo_tap, 151 wo_fill_1 |
+| die | 36.96 x 36.96 um (11 core offsets of 3.36 um), 9 rows |
+| instances | 294: 44 row cells (23 wo_xnor2tg_1, 16 wo_buf_2, 4 wo_tiehl, 1 wo_inv_1), 34 wo_tap, 216 wo_fill_1 |
 | routing violations | 0 |
 | `signoff` routed | PASS: every row cell as now drawn, kit DRC no violation, LVS 298 devices match |
-| worst tap distance | 8.493 um (ROW_1, a wo_xnor2tg_1 PMOS), 0 devices past the specification's 10 um |
+| worst tap distance | 8.493 um (ROW_6, a wo_xnor2tg_1 PMOS), 0 devices past the specification's 10 um |
 
 ## Folders
 
