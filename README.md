@@ -115,7 +115,7 @@ detailed routing on Metal2 to Metal5 (any violation fails), `filler_placement wo
 DEF and ODB in `build/block/`. `block/stream.py` (KLayout) writes the GDS from the DEF with each
 cell's Magic GDS and the kit's layer map, read where it lies.
 
-Results of `make block` and `signoff run signoff/wovix.toml` at commit 145a71e (2026-12-22):
+Results of `make block` and `signoff run signoff/wovix.toml --only routed` at commit 5e97cad (2026-12-22):
 
 | figure | value |
 |---|---|
