@@ -13,6 +13,7 @@ The plan's budgets are in the plan (architecture.md §12).
 | whole `signoff run signoff/wovix.toml` | every check on the six cells and the routed block (verdict SIGNOFF OPEN) | 42.1 s (41.0 to 45.6, 3 runs) | 25 min (checks and benches, all parts) |
 | unit tests | `python3 -m pytest -q tests` (229 tests; 12 of them run OpenROAD) | 75.8 s (1 run) | 4 min |
 | `make test` | `rm -rf build; make test`: unit tests, check-props, views, check-pex, `make block`, `signoff run` | 142.9 s (1 run) | |
+| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list, at commit 76c59b7 | 124 s (1 run, 8 cores, HOME empty) | 60 min at most, goal 45 |
 | template probe | `make probe`: 13 kit DRC runs, 2 at a time | 65 s (1 run) | not in CI |
 
 Characterisation, benches and the faults do not exist yet (see `signoff/pending`); their
