@@ -3,11 +3,13 @@ import argparse
 import os
 import re
 import sys
-import tempfile
 
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import def_layout  # noqa: E402
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
 TECH_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
@@ -60,64 +62,6 @@ def lef_macros(lefs):
             for name in re.findall(r"^\s*MACRO\s+(\S+)", read_text(lef), flags=re.M)}
 
 
-def read_def(path, lefs, layer_map):
-    """The DEF as a layout whose macros are empty ghost cells."""
-    options = db.LoadLayoutOptions()
-    config = options.lefdef_config
-    # Give whole paths: the reader takes others from the DEF's folder.
-    config.map_file = os.path.abspath(layer_map)
-    config.lef_files = [os.path.abspath(lef) for lef in lefs]
-    # Read only the LEFs named, not every LEF beside the DEF.
-    config.read_lef_with_def = False
-    # Take no LEF geometry for a macro: each becomes a ghost cell for its GDS.
-    config.macro_resolution_mode = 2
-    config.dbu = 0.001
-    options.lefdef_config = config
-    layout = db.Layout()
-    # Catch the reader's warnings, which KLayout prints on standard output: it
-    # drops a layer that the map lacks and goes on.
-    sys.stdout.flush()
-    with tempfile.TemporaryFile(mode="w+") as log:
-        saved = os.dup(1)
-        os.dup2(log.fileno(), 1)
-        try:
-            layout.read(path, options)
-        except RuntimeError as e:
-            raise StreamError(f"cannot read {path}: {' '.join(str(e).split())}")
-        finally:
-            sys.stdout.flush()
-            os.dup2(saved, 1)
-            os.close(saved)
-        log.seek(0)
-        warnings = log.read().splitlines()
-    dropped = [line for line in warnings if "No mapping for layer" in line]
-    if dropped:
-        raise StreamError(f"{path}: {dropped[0].removeprefix('Warning: ')}")
-    for line in warnings:
-        print(line, file=sys.stderr)
-    return layout
-
-
-def fill_cell(layout, cell, gds_dir):
-    """Copy the cell's own GDS into its ghost cell."""
-    path = os.path.join(gds_dir, cell.name + ".gds")
-    if not os.path.isfile(path):
-        raise StreamError(f"cell {cell.name} has no GDS {path}")
-    source = db.Layout()
-    try:
-        source.read(path)
-    except RuntimeError as e:
-        raise StreamError(f"cannot read {path}: {' '.join(str(e).split())}")
-    tops = [c.name for c in source.top_cells()]
-    if tops != [cell.name]:
-        raise StreamError(f"{path} has top cell(s) {', '.join(sorted(tops)) or 'none'}, "
-                          f"not {cell.name}")
-    if abs(source.dbu - layout.dbu) > 1e-12:
-        raise StreamError(f"{path} has database unit {source.dbu}, not {layout.dbu}")
-    cell.copy_tree(source.top_cell())
-    cell.ghost_cell = False
-
-
 def drawn_shapes(layout, top):
     """Shapes other than texts and the die area in the whole tree."""
     count = 0
@@ -137,7 +81,15 @@ def stream(def_path, out, lefs, layer_map, gds_dir):
     for lef in lefs:
         need_file(lef, "LEF")
     name, components = check_def(def_path, lef_macros(lefs))
-    layout = read_def(def_path, lefs, layer_map)
+    try:
+        layout, macros, warnings = def_layout.read(def_path, lefs, gds_dir, layer_map)
+    except def_layout.DefLayoutError as e:
+        raise StreamError(str(e))
+    dropped = [line for line in warnings if "No mapping for layer" in line]
+    if dropped:
+        raise StreamError(f"{def_path}: {dropped[0].removeprefix('Warning: ')}")
+    for line in warnings:
+        print(line, file=sys.stderr)
 
     # Find the top cell
     tops = [c.name for c in layout.top_cells()]
@@ -146,17 +98,10 @@ def stream(def_path, out, lefs, layer_map, gds_dir):
                           f"not DESIGN {name}")
     top = layout.cell(name)
 
-    # Replace each macro by its GDS
-    macros = sorted((c for c in layout.each_cell() if c.is_ghost_cell()),
-                    key=lambda c: c.name)
-    for cell in macros:
-        fill_cell(layout, cell, gds_dir)
-
     # Check the result
     if drawn_shapes(layout, top) == 0:
         raise StreamError(f"{def_path}: the stream has no drawn shapes")
-    names = {c.name for c in macros}
-    instances = sum(1 for i in top.each_inst() if i.cell.name in names)
+    instances = sum(1 for i in top.each_inst() if i.cell.name in macros)
     # KLayout leaves out an unplaced component and only warns.
     if instances != components:
         raise StreamError(f"{def_path}: {components} components but {instances} placed "
@@ -166,8 +111,8 @@ def stream(def_path, out, lefs, layer_map, gds_dir):
     try:
         layout.write(out)
     except RuntimeError as e:
-        raise StreamError(f"cannot write {out}: {' '.join(str(e).split())}")
-    return name, instances, [c.name for c in macros]
+        raise StreamError(f"cannot write {out}: {def_layout.one_line(e)}")
+    return name, instances, macros
 
 
 def main():

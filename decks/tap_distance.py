@@ -15,6 +15,7 @@ except ImportError:
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import check_placement  # noqa: E402
+import def_layout  # noqa: E402
 import lef_macros  # noqa: E402
 import wovix_template  # noqa: E402
 
@@ -57,36 +58,6 @@ def read_lefs(paths):
             for name, block in lef_macros.macros(text, path):
                 macros[name] = lef_macros.size(name, block, path)[0]
     return macros, sites
-
-
-def read_layout(def_path, lefs, gds_files):
-    """The DEF as KLayout places it, each macro from its GDS."""
-    options = db.LoadLayoutOptions()
-    config = options.lefdef_config
-    config.lef_files = [os.path.abspath(p) for p in lefs]
-    config.read_lef_with_def = False
-    config.macro_layout_files = [os.path.abspath(p) for p in gds_files]
-    # Take every macro's geometry from its GDS, none from the LEF.
-    config.macro_resolution_mode = 2
-    config.instance_property_name = "name"
-    for item in ("routing", "special_routing", "via_geometry", "pins", "lef_pins",
-                 "obstructions", "blockages", "labels", "lef_labels", "cell_outlines",
-                 "regions", "fills", "placement_blockages"):
-        setattr(config, "produce_" + item, False)
-    options.lefdef_config = config
-    layout = db.Layout()
-    # Send the reader's warnings about unread layers to standard error, not the report.
-    sys.stdout.flush()
-    saved = os.dup(1)
-    os.dup2(2, 1)
-    try:
-        layout.read(def_path, options)
-    except RuntimeError as e:
-        raise TapError(f"KLayout cannot read {def_path}: {e}")
-    finally:
-        os.dup2(saved, 1)
-        os.close(saved)
-    return layout
 
 
 def diffusions(layout, cell):
@@ -214,8 +185,13 @@ def measure(def_path, lefs, gds_dir, template):
                            f"({c['x']} {c['y']}) lies in no ROW")
 
     # Read the geometry
-    layout = read_layout(def_path, lefs,
-                         [os.path.join(gds_dir, m + ".gds") for m in masters])
+    try:
+        layout, _, warnings = def_layout.read(def_path, lefs, gds_dir, names=True, wires=False)
+    except def_layout.DefLayoutError as e:
+        raise TapError(str(e))
+    # Keep the report on standard output and the reader's warnings apart
+    for line in warnings:
+        print(line, file=sys.stderr)
     dbu = layout.dbu
     top = layout.top_cell()
 
@@ -223,7 +199,8 @@ def measure(def_path, lefs, gds_dir, template):
     placed = {}
     for inst in top.each_inst():
         name = inst.property("name")
-        # Skip the via cells of a routed DEF, which carry no name.
+        # Pass over instances with no name: only a DEF's via cells have none, and every
+        # COMPONENT is matched by name below, so none is passed over.
         if name is None:
             continue
         if name in placed or name not in row_of:
