@@ -132,7 +132,7 @@ Results of `make block` and `signoff run signoff/wovix.toml --only routed` at co
 | `template/` | `wovix_template.json`, the only place the template's numbers are typed; the DRC probe |
 | `cells/NAME/` | `NAME.mag` (hand-placed layout), `NAME.spice` (schematic), `NAME.v` (model) |
 | `scripts/magic/` | the template procedures (Tcl) and the batch scripts for GDS, CDL, extraction with parasitics, LEF |
-| `scripts/` | the template reader and site LEF generator, the LEF merge and check, the parasitic view's body ties, the placed block check (Python) |
+| `scripts/` | the template reader and site LEF generator, the LEF merge and check, the parasitic view's body ties, the placed block check, the DEF layout reader that `block/stream.py` and `decks/tap_distance.py` share (Python) |
 | `block/` | the block netlist and its generator; the block flow (OpenROAD Tcl): `flow.tcl` runs `place.tcl` (floorplan, taps, placement) and `route.tcl` (power grid, routing, fill), `common.tcl` reads their settings and the template; `stream.py` (KLayout) writes the GDS |
 | `decks/` | `tap_distance.py` (KLayout): each placed row's worst distance from a device to a tie of its kind |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
