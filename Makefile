@@ -13,9 +13,12 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/cdl/%.cdl)
 PEX := $(CELLS:%=build/pex/%.spice)
 CELL_LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIBS := $(CORNERS:%=build/lib/wovix_%.lib)
 
-.PHONY: all views props check-props lef update-lef test unit signoff clean
-all: views lef
+.PHONY: all views props check-props lef update-lef liberty update-liberty test unit signoff clean
+all: views lef liberty
 
 views: $(GDS) $(CDL) $(PEX) $(CELL_LEF)
 
@@ -52,6 +55,23 @@ build/lef/wovix_site.lef: template/wovix_template.json scripts/gen_site_lef.py s
 	$(PYTHON) scripts/gen_site_lef.py -o $@
 
 lef: build/lef/wovix.lef build/lef/wovix_site.lef
+
+# The netlists that signoff simulates, and so the ones characterised (one run for all cells).
+$(EXTRACTED) &: $(foreach c,$(CELLS),cells/$(c)/$(c).mag cells/$(c)/$(c).spice) signoff/wovix.toml
+	signoff extract signoff/wovix.toml > /dev/null
+
+# Liberty at both corners (char/, ngspice), and Verilog with specify delays from the typical one.
+$(LIBS) &: $(EXTRACTED) $(wildcard char/*.py) char/cells.toml lef/wovix.lef signoff/wovix.limits.toml
+	$(PYTHON) -m char liberty --jobs $(NPROC)
+build/verilog/wovix.v: build/lib/wovix_typ_1p20V_25C.lib $(foreach c,$(CELLS),cells/$(c)/$(c).v) char/verilog.py
+	@mkdir -p build/verilog
+	$(PYTHON) -m char verilog --liberty $< --out $@
+liberty: $(LIBS) build/verilog/wovix.v
+
+# Copy the rebuilt Liberty and Verilog over the committed ones (held equal by [[rebuilt]]).
+update-liberty: liberty
+	cp $(LIBS) lib/
+	cp build/verilog/wovix.v verilog/wovix.v
 
 # Copy the rebuilt LEFs over the committed ones (run by hand after a layout change;
 # `signoff run` compares the committed files with build/lef/ in its check rebuilt).
@@ -143,8 +163,9 @@ study-pex: build/pex/wo_xnor2tg_1.spice
 	  echo "$$view $$(grep '^delay_ps' build/studies/pex/$$view/run.out)"; done
 
 # The unit tests already check the committed LEF and place and route the test case.
-test: unit check-props
+test: check-props
 	$(MAKE) all
+	$(MAKE) unit
 	$(MAKE) check-pex
 	$(MAKE) block
 	signoff run signoff/wovix.toml

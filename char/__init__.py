@@ -1,0 +1,1 @@
+# Wovix characteriser

@@ -1,0 +1,212 @@
+# Combinational characterisation
+import concurrent.futures
+import pathlib
+import shutil
+
+import numpy as np
+
+from . import expr, measure, ngspice, setup
+
+# Slew thresholds as the kit's Liberty (20-80 %), delay at 50 %.
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+HOLD_S = 10e-12
+
+
+class CharError(RuntimeError):
+    pass
+
+
+def source_name(pin):
+    return f"Vpin_{pin}"
+
+
+def deck_head(cell, corner, netlist, pins, ramped=None, load_outputs=()):
+    """Title, models, supplies, one source per input, the cell, and load capacitors."""
+    vdd = corner["vdd"]
+    lines = [f"* {cell['name']} at {corner['name']}", *ngspice.model_lines(corner),
+             f".include {netlist}",
+             f".param vdd={vdd} ramp=10p cl=1f v0=0 v1={vdd} t0={HOLD_S}",
+             *(f".param level_{pin}=0" for pin in cell["inputs"]),
+             "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0"]
+    for pin in cell["inputs"]:
+        if pin == ramped:
+            lines.append(f"{source_name(pin)} {pin} 0 pwl(0 {{v0}} {{t0}} {{v0}} {{t0+ramp}} {{v1}})")
+        else:
+            lines.append(f"{source_name(pin)} {pin} 0 {{level_{pin}}}")
+    lines.append(f"Xcell {' '.join(pins)} {cell['name']}")
+    for output in cell["functions"]:
+        value = "{cl}" if output in load_outputs else f"{cell['loads_pf'][0] if 'loads_pf' in cell else 0.001}p"
+        lines.append(f"Cload_{output} {output} 0 {value}")
+    lines += [".control", "set num_threads=1"]
+    return lines
+
+
+def transient(slew_ns, load_pf):
+    """(ramp, tstep, tstop, tmax) in seconds for one point."""
+    ramp = slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    load = load_pf * 1e-12
+    settle = 0.3e-9 + 80e3 * load
+    # Step no longer than a 40th of a rough output edge: 10 ps, 5 kOhm x load and a tenth of the ramp.
+    # The ramp itself needs no steps: its corners are breakpoints and it is straight between them.
+    tmax = min((10e-12 + 5e3 * load + 0.1 * ramp) / 40, 20e-12)
+    return ramp, tmax, HOLD_S + ramp + settle, tmax
+
+
+def points(cell):
+    for i, slew in enumerate(cell["slews_ns"]):
+        for j, load in enumerate(cell["loads_pf"]):
+            yield i, j, slew, load
+
+
+def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
+    """All points of one arc (pin, side state) and both input edges, in one ngspice process."""
+    vdd = corner["vdd"]
+    lines = deck_head(cell, corner, netlist, pins, ramped=pin, load_outputs=(output,))
+    files = []
+    for i, j, slew, load in points(cell):
+        ramp, tstep, tstop, tmax = transient(slew, load)
+        for rising in (True, False):
+            name = f"p{i}_{j}_{'r' if rising else 'f'}.txt"
+            files.append((i, j, rising, name))
+            lines += [f"alterparam ramp={ramp:.6g}", f"alterparam cl={load * 1e-12:.6g}",
+                      f"alterparam v0={0 if rising else vdd}", f"alterparam v1={vdd if rising else 0}",
+                      *(f"alterparam level_{p}={vdd * b}" for p, b in side.items()),
+                      "reset", f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}",
+                      f"wrdata {name} v({pin}) v({output}) i(Vvdd)"]
+    lines += [".endc", ".end", ""]
+    ngspice.run(folder, "\n".join(lines), [f[3] for f in files])
+    shape = (len(cell["slews_ns"]), len(cell["loads_pf"]))
+    result = {edge: {key: np.zeros(shape) for key in ("delay", "transition", "energy")}
+              for edge in ("rise", "fall")}
+    for i, j, rising, name in files:
+        load = cell["loads_pf"][j] * 1e-12
+        time, (vin, vout, ivdd) = ngspice.read_columns(pathlib.Path(folder) / name, 3)
+        out_rising = rising == (sense == "positive_unate")
+        where = f"{cell['name']} {pin}->{output} {expr.condition(side) or 'alone'} point {i},{j}"
+        try:
+            t_in = measure.last_crossing(time, vin, 0.5 * vdd, rising, f"input {pin}")
+            measure.settled(vout, vdd, out_rising, what=f"output {output}")
+            t_out, transition = measure.edge(time, vout, vdd, out_rising, SLEW_LOW, SLEW_HIGH,
+                                             f"output {output}")
+        except measure.MeasureError as error:
+            raise CharError(f"{where}: {error}") from None
+        energy = internal_energy(time, -vdd * ivdd, t_in, load * vdd * vdd if out_rising else 0.0)
+        edge = result["rise" if out_rising else "fall"]
+        edge["delay"][i, j] = (t_out - t_in) * 1e9
+        edge["transition"][i, j] = transition * 1e9
+        edge["energy"][i, j] = energy * 1e12
+    return result
+
+
+def internal_energy(time, power, t_switch, load_energy):
+    """Supply energy less the static power before and after the switch and the load's CV^2."""
+    total = measure.integral(time, power)
+    static = power[0] * (t_switch - time[0]) + power[-1] * (time[-1] - t_switch)
+    return total - static - load_energy
+
+
+def leakage_job(cell, corner, netlist, pins, folder):
+    """Total static power (VDD and every input source) in each input state, with the outputs."""
+    vdd = corner["vdd"]
+    lines = deck_head(cell, corner, netlist, pins)
+    outputs = list(cell["functions"])
+    states = list(expr.states(cell["inputs"]))
+    vectors = ["i(Vvdd)"] + [f"i({source_name(p)})" for p in cell["inputs"]] + [f"v({o})" for o in outputs]
+    for k, state in enumerate(states):
+        lines += [*(f"alterparam level_{p}={vdd * b}" for p, b in state.items()), "reset", "op",
+                  f"wrdata s{k}.txt {' '.join(vectors)}"]
+    lines += [".endc", ".end", ""]
+    ngspice.run(folder, "\n".join(lines), [f"s{k}.txt" for k in range(len(states))])
+    found = []
+    for k, state in enumerate(states):
+        _, values = ngspice.read_columns(pathlib.Path(folder) / f"s{k}.txt", len(vectors))
+        values = [float(v[-1]) for v in values]
+        power = -vdd * values[0]
+        for n, pin in enumerate(cell["inputs"]):
+            power += -vdd * state[pin] * values[1 + n]
+        levels = {}
+        for n, output in enumerate(outputs):
+            expected = expr.evaluate(cell["functions"][output][1], state)
+            level = values[1 + len(cell["inputs"]) + n]
+            if abs(level - expected * vdd) > 0.1 * vdd:
+                raise CharError(f"{cell['name']} {expr.condition(state) or 'static'}: {output} at {level:.3g} V, "
+                                f"its function gives {expected}")
+            levels[output] = expected
+        found.append({"state": state, "outputs": levels, "power_pw": power * 1e12})
+    return found
+
+
+def capacitance_job(cell, corner, netlist, pins, common, folder):
+    """Charge over swing of each input, in every side state, output at its largest load."""
+    vdd = corner["vdd"]
+    ramp, tstep, tstop, tmax = transient(common["slew_ns"], cell["loads_pf"][-1])
+    result = {}
+    for pin in cell["inputs"]:
+        lines = deck_head(cell, corner, netlist, pins, ramped=pin, load_outputs=tuple(cell["functions"]))
+        others = [p for p in cell["inputs"] if p != pin]
+        files = []
+        for k, side in enumerate(expr.states(others)):
+            for rising in (True, False):
+                name = f"{pin}_{k}_{'r' if rising else 'f'}.txt"
+                files.append((rising, name))
+                lines += [f"alterparam ramp={ramp:.6g}", f"alterparam cl={cell['loads_pf'][-1] * 1e-12:.6g}",
+                          f"alterparam v0={0 if rising else vdd}", f"alterparam v1={vdd if rising else 0}",
+                          *(f"alterparam level_{p}={vdd * b}" for p, b in side.items()),
+                          "reset", f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}",
+                          f"wrdata {name} v({pin}) i({source_name(pin)})"]
+        lines += [".endc", ".end", ""]
+        ngspice.run(pathlib.Path(folder) / pin, "\n".join(lines), [f for _, f in files])
+        worst = {"rise": 0.0, "fall": 0.0}
+        for rising, name in files:
+            time, (vin, current) = ngspice.read_columns(pathlib.Path(folder) / pin / name, 2)
+            t_in = measure.last_crossing(time, vin, 0.5 * vdd, rising, f"input {pin}")
+            charge = internal_energy(time, -current, t_in, 0.0)
+            farads = (charge if rising else -charge) / vdd
+            if farads <= 0:
+                raise CharError(f"{cell['name']} {pin}: {'rising' if rising else 'falling'} input took "
+                                f"charge {charge:.3g} C, not a capacitance")
+            edge = "rise" if rising else "fall"
+            worst[edge] = max(worst[edge], farads * 1e12)
+        result[pin] = worst
+    return result
+
+
+def plan(cell, corner, netlist, common, folder):
+    """The jobs of one cell: (key, function, arguments)."""
+    pins = setup.ports(netlist, cell["name"])
+    jobs = [(("leakage",), leakage_job, (cell, corner, netlist, pins, folder / "leakage"))]
+    if cell["inputs"]:
+        jobs.append((("capacitance",), capacitance_job,
+                     (cell, corner, netlist, pins, common, folder / "capacitance")))
+    for output, (_, tree) in cell["functions"].items():
+        for pin in cell["inputs"]:
+            for side, sense in expr.sensitised(tree, pin, cell["inputs"]):
+                label = f"arc_{pin}_{output}_{expr.condition(side).replace('!', 'n').replace('&', '_') or 'alone'}"
+                jobs.append((("arc", output, pin, tuple(side.items()), sense), arc_job,
+                             (cell, corner, netlist, pins, pin, output, side, sense, folder / label)))
+    return jobs
+
+
+def characterise(cells, corners, common, extracted, work, workers, keep=False):
+    """Every job of every cell at every corner, spread over workers; results by corner and cell."""
+    jobs = []
+    for corner in corners:
+        for cell in cells:
+            if cell["kind"] != "logic":
+                continue
+            netlist = pathlib.Path(extracted) / f"{cell['name']}.spice"
+            if not netlist.is_file():
+                raise CharError(f"no extracted netlist {netlist} (run signoff extract)")
+            folder = pathlib.Path(work) / corner["name"] / cell["name"]
+            for key, function, arguments in plan(cell, corner, netlist.resolve(), common, folder):
+                jobs.append((corner["name"], cell["name"], key, function, arguments))
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        running = {pool.submit(function, *arguments): (corner, cell, key, arguments)
+                   for corner, cell, key, function, arguments in jobs}
+        for future in concurrent.futures.as_completed(running):
+            corner, cell, key, arguments = running[future]
+            results.setdefault(corner, {}).setdefault(cell, {})[key] = future.result()
+            if not keep:
+                shutil.rmtree(arguments[-1], ignore_errors=True)
+    return results
