@@ -11,7 +11,7 @@ PROGRAM = "python3 -m char"
 
 
 def liberty_command(options):
-    cells, common = setup.cells()
+    cells, common = setup.cells(options.config)
     names = options.cells or list(cells)
     unknown = [n for n in names if n not in cells]
     if unknown:
@@ -33,7 +33,7 @@ def liberty_command(options):
     for corner in chosen:
         models = [assemble.cell_model(cells[n], areas[n], results.get(corner["name"], {}).get(n, {}))
                   for n in names]
-        name = f"wovix_{corner['name']}"
+        name = f"{options.name}_{corner['name']}"
         liberty.write(out / f"{name}.lib", name, corner, models, f"`{PROGRAM} liberty` (make liberty)")
         print(f"wrote {out / f'{name}.lib'}")
 
@@ -51,6 +51,8 @@ def main(argv=None):
     lib = commands.add_parser("liberty", help="characterise cells and write one Liberty per corner")
     lib.add_argument("--cells", nargs="*", help="default: every cell of char/cells.toml")
     lib.add_argument("--corner", action="append", help="default: every corner of the specification")
+    lib.add_argument("--config", default=str(ROOT / "char/cells.toml"))
+    lib.add_argument("--name", default="wovix", help="library name before the corner's")
     lib.add_argument("--extracted", default="build/extracted")
     lib.add_argument("--lef", default="lef/wovix.lef")
     lib.add_argument("--work", default="build/char")

@@ -39,7 +39,7 @@ def header(name, corner, command):
    cornerMOSlv.lib section mos_{corner['process']}, {vdd:g} V, {temp:g} C. Leakage is total static power
    (VDD and every input source); internal energy is supply energy less static power and the load's CV^2. */
 library ({name}) {{
-  comment : "Wovix transmission-gate cells, own characterisation (char/)";
+  comment : "characterised by char/ with ngspice";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";

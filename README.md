@@ -6,10 +6,10 @@ hand-placed Magic layouts on an 8-track template, hand-written schematics, Veril
 (in later steps) characterised Liberty and a routed block. The checks a library designer does
 by eye in KLayout become decks that run every day.
 
-Built so far (steps 1 and 2): the 8-track template and its SITE, the Magic view scripts,
+Built so far (steps 1 to 3): the 8-track template and its SITE, the Magic view scripts,
 `wo_inv_1`, `wo_buf_2`, `wo_tiehl`, `wo_xnor2tg_1` (the first TG cell), `wo_tap`, `wo_fill_1`,
-the block flow with a routed block of every row cell, the tap distance of placed rows, and the
-whole sign-off run in CI. What is not built
+the block flow with a routed block of every row cell, the tap distance of placed rows, the
+characteriser with Liberty at both corners and Verilog delays, and the whole sign-off run in CI. What is not built
 yet is listed, a row each with its reason, in `signoff/pending`.
 
 ## Set-up
@@ -21,7 +21,8 @@ project uses and checks that the rest is there.
 
 ## Commands
 
-    make          # every view of every cell (GDS, CDL, extraction with R and C, LEF), cells in parallel
+    make          # every view of every cell (GDS, CDL, extraction with R and C, LEF), cells in
+                  # parallel, and the Liberty and Verilog (see Characterisation)
     make block    # the routed block (see below)
     make test     # the unit tests (pytest, with the LEF check and the placed and routed test
                   # case), the template properties of each .mag, `make`, the parasitic views,
@@ -31,6 +32,8 @@ project uses and checks that the rest is there.
 |---|---|
 | `make props` | writes the template properties into the .mag files after a layout edit |
 | `make update-lef` | copies the rebuilt LEFs over the committed ones |
+| `make liberty` | `signoff extract` of every cell, then `char/` at both corners: `build/lib/*.lib`, `build/verilog/wovix.v` |
+| `make update-liberty` | copies the rebuilt Liberty and Verilog over the committed ones |
 | `make check-lef` | every CORE MACRO says SYMMETRY X Y; every signal pin has a Via1 landing on Metal1 tracks 2 to 6 |
 | `make check-pex` | every device of `build/pex/*.spice` has its body on a port and `pre_layout=0` |
 | `make route-case` | places, routes and fills `tests/cases/place/parity40.v` (80 cells) with the block flow and checks its rows; any routing violation fails |
@@ -50,9 +53,8 @@ with the lock; its limits are the specification's, not the project's. The implem
 is `signoff/wovix.toml`.
 
 Cells with no logic: `signoff`'s logic check notes that `wo_tap` and `wo_fill_1` have no
-output and so no logic to simulate, and passes; no stated bench is needed for that check. Their
-Liberty entries come with the characteriser (step 3), where `signoff help models` ("a cell with
-no logic": `bench` and `reason`) applies if the arcs check asks for one.
+output and so no logic to simulate, and its arcs check notes that they and `wo_tiehl` have no
+arc; their Liberty cells hold area and leakage only.
 
 ## Cells
 
@@ -84,11 +86,40 @@ Areas from the `area_um2` figures of `signoff run signoff/wovix.toml` at commit 
 | wo_tap | 3.226 | 0 | none: the kit's cells carry their own ties | | | |
 
 The same widths on 8 tracks instead of 9 give 0.89 of the kit's area; a block also pays for
-its taps (one 0.96 um wo_tap per 17.28 um of an inner row, about 6 % of the row; in the routed block below, 34 taps take 12 % of the row length of its 9 short rows, whose first and last rows and row ends carry more). Delay and power
-beside the kit's cells come with the characteriser (step 3).
+its taps (one 0.96 um wo_tap per 17.28 um of an inner row, about 6 % of the row; in the routed block below, 34 taps take 12 % of the row length of its 9 short rows, whose first and last rows and row ends carry more). Delay, capacitance and leakage
+beside the kit's cells are in `reports/kit_comparison.md` (see Characterisation).
 
 This kit version has no `sg13g2_fa_1`, so the standby-leakage study compares `wo_fa14tg_1` with
 a full adder built from kit cells instead.
+
+## Characterisation
+
+`char/` (Python driving `ngspice -b`) characterises each cell on the netlist that `signoff
+extract` writes (`build/extracted/NAME.spice`, the one that `signoff` simulates), with the
+kit's models (`cornerMOSlv.lib`, section `mos_tt` or `mos_ss`) and the kit's `.spiceinit`, at
+the specification's two corners. You run it with `make liberty`; `char/cells.toml` gives each
+cell's function and table indices.
+
+| output | what |
+|---|---|
+| `lib/wovix_typ_1p20V_25C.lib` | tt, 1.20 V, 25 C |
+| `lib/wovix_slow_1p08V_125C.lib` | ss, 1.08 V, 125 C |
+| `verilog/wovix.v` | each cell's model from `cells/NAME/NAME.v` with `specify` delays from the typical Liberty |
+
+All three are generated and committed; `make` rebuilds them in `build/` and `signoff`'s rebuilt
+check holds them equal. Units are the kit's: 1 ns, 1 pF, 1 pW, energy in pJ.
+
+| figure | how it is measured |
+|---|---|
+| delay, transition | 7 x 7 tables per arc: input transition by output load, with the indices of the kit cell that `char/cells.toml` names as `like`. The input is a straight ramp whose 20-80 % time is the index; delay from 50 % to 50 %, transition 20-80 % of the output's last edge, which must settle within 2 % of its rail |
+| side states | every side state that lets the pin move the output. Where all have one sense, one arc keeps the slowest state at each table entry. Where the senses differ (wo_xnor2tg_1), each state gets its own arc with `when`, and a `non_unate` arc without `when` keeps the slowest, as the kit writes `sg13g2_xnor2_1` |
+| pin capacitance | charge the pin's source delivers over the swing, at the 0.0966 ns input transition, outputs at their largest load, in every side state; the largest is kept, for rise and fall. A pass input (wo_xnor2tg_1 A and B) is so measured with its pass path conducting |
+| leakage | total static power in each input state, from `.op`: VDD and every input source, since a pass-transistor cell draws part of its leakage through its inputs. `when` names the inputs and outputs; `cell_leakage_power` is the mean of the states |
+| internal energy | VDD's energy over the transient, less the static power before and after the input's 50 % point, less C_load x VDD^2 on a rising output. A falling output can give a small negative figure: the input's coupling returns charge to VDD |
+| Verilog delays | each arc's `cell_rise` and `cell_fall` read at 0.0966 ns and 0.0234 pF |
+
+One ngspice process runs all 49 points and both input edges of one arc, one thread each, one
+run folder each (`build/char/`, deleted once read); jobs are spread over the cores.
 
 ## Routed block
 
@@ -134,6 +165,8 @@ Results of `make block` and `signoff run signoff/wovix.toml --only routed` at co
 | `scripts/magic/` | the template procedures (Tcl) and the batch scripts for GDS, CDL, extraction with parasitics, LEF |
 | `scripts/` | the template reader and site LEF generator, the LEF merge and check, the parasitic view's body ties, the placed block check, the DEF layout reader that `block/stream.py` and `decks/tap_distance.py` share (Python) |
 | `block/` | the block netlist and its generator; the block flow (OpenROAD Tcl): `flow.tcl` runs `place.tcl` (floorplan, taps, placement) and `route.tcl` (power grid, routing, fill), `common.tcl` reads their settings and the template; `stream.py` (KLayout) writes the GDS |
+| `char/` | the characteriser (Python, ngspice) and `cells.toml`, its set-up of each cell |
+| `lib/`, `verilog/` | the generated Liberty of each corner and the Verilog models with delays |
 | `decks/` | `tap_distance.py` (KLayout): each placed row's worst distance from a device to a tie of its kind |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
 | `signoff/` | the locked specification, the configuration, `pending` |
