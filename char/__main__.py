@@ -17,6 +17,9 @@ def liberty_command(options):
     if unknown:
         raise setup.SetupError(f"not in char/cells.toml: {', '.join(unknown)}")
     corners = setup.corners()
+    unknown = [c for c in options.corner or [] if c not in corners]
+    if unknown:
+        raise setup.SetupError(f"not a corner of the specification: {', '.join(unknown)}")
     chosen = [corners[c] for c in (options.corner or list(corners))]
     areas = setup.areas(options.lef)
     for name in names:
@@ -69,7 +72,7 @@ def main(argv=None):
     try:
         options.run(options)
     except (setup.SetupError, combinational.CharError, ngspice.SpiceError, measure.MeasureError,
-            libread.LibertyError, OSError) as error:
+            libread.LibertyError, setup.lef_macros.LefError, OSError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 2
     return 0

@@ -31,7 +31,7 @@ def tokens(text):
 
 
 class Parser:
-    """Precedence, loosest first: |, ^, &, !."""
+    """Precedence as Liberty's, loosest first: |, &, ^, !."""
 
     def __init__(self, text):
         self.text = text
@@ -56,21 +56,21 @@ class Parser:
         return tree
 
     def either(self):
-        tree = self.exclusive()
-        while self.take("|"):
-            tree = ("|", tree, self.exclusive())
-        return tree
-
-    def exclusive(self):
         tree = self.both()
-        while self.take("^"):
-            tree = ("^", tree, self.both())
+        while self.take("|"):
+            tree = ("|", tree, self.both())
         return tree
 
     def both(self):
-        tree = self.unary()
+        tree = self.exclusive()
         while self.take("&"):
-            tree = ("&", tree, self.unary())
+            tree = ("&", tree, self.exclusive())
+        return tree
+
+    def exclusive(self):
+        tree = self.unary()
+        while self.take("^"):
+            tree = ("^", tree, self.unary())
         return tree
 
     def unary(self):

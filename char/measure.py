@@ -6,12 +6,19 @@ class MeasureError(ValueError):
     pass
 
 
-def crossings(time, value, level, rising):
-    """Times at which value passes level in the given direction, linearly interpolated."""
+def waveform(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if len(time) < 2 or len(time) != len(value):
-        raise MeasureError("a waveform needs two points or more")
+        raise MeasureError("a waveform needs two points or more, as many times as values")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, value
+
+
+def crossings(time, value, level, rising):
+    """Times at which value passes level in the given direction, linearly interpolated."""
+    time, value = waveform(time, value)
     below = value < level
     if rising:
         index = np.nonzero(below[:-1] & ~below[1:])[0]
@@ -35,20 +42,18 @@ def last_crossing(time, value, level, rising, what="waveform"):
 def edge(time, value, vdd, rising, low=0.2, high=0.8, what="output"):
     """The 50 % time and the low-high transition time of the last edge."""
     t50 = last_crossing(time, value, 0.5 * vdd, rising, what)
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    before = time <= t50
-    after = time >= t50
     first, second = (low, high) if rising else (high, low)
     # Take the start level's last crossing before t50, the end level's first after it.
-    start = crossings(time[before], value[before], first * vdd, rising) if before.sum() > 1 else []
-    end = crossings(time[after], value[after], second * vdd, rising) if after.sum() > 1 else []
+    start = [t for t in crossings(time, value, first * vdd, rising) if t <= t50]
+    end = [t for t in crossings(time, value, second * vdd, rising) if t >= t50]
     if not start or not end:
         raise MeasureError(f"{what} edge at {t50:.4g} s has no full {low:.0%}-{high:.0%} swing")
     return t50, end[0] - start[-1]
 
 
 def settled(value, vdd, high, tolerance=0.02, what="output"):
+    if len(value) == 0:
+        raise MeasureError(f"{what} has no points")
     final = float(np.asarray(value)[-1])
     target = vdd if high else 0.0
     if abs(final - target) > tolerance * vdd:
@@ -57,13 +62,10 @@ def settled(value, vdd, high, tolerance=0.02, what="output"):
 
 def integral(time, value, start=None, stop=None):
     """Trapezoid integral of value over [start, stop] (the whole waveform by default)."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if len(time) < 2 or len(time) != len(value):
-        raise MeasureError("an integral needs two points or more")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
+    time, value = waveform(time, value)
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
+    if not time[0] <= start <= stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     return float(np.trapezoid(np.interp(grid, time, value), grid))

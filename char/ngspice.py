@@ -28,7 +28,7 @@ def model_lines(corner):
     return [f".lib {models} mos_{corner['process']}", f".temp {corner['temp']}"]
 
 
-def run(folder, deck, outputs, timeout_count=None):
+def run(folder, deck, outputs):
     """Run one deck in its own folder; return the output text. Each expected file must exist."""
     folder = pathlib.Path(folder)
     if folder.exists():
@@ -39,7 +39,8 @@ def run(folder, deck, outputs, timeout_count=None):
         raise SpiceError(f"no kit .spiceinit at {spiceinit}")
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    # The kit's .spiceinit names its OSDI files through $PDK_ROOT and $PDK.
+    environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr

@@ -1,0 +1,146 @@
+"""Liberty assembly tests"""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from char import assemble, expr  # noqa: E402
+
+
+def edge(delay, transition, energy):
+    return {"delay": np.array(delay, dtype=float), "transition": np.array(transition, dtype=float),
+            "energy": np.array(energy, dtype=float)}
+
+
+# Make SLOW slower at (0,0) and (1,1) of a 2 x 2 grid, FAST at (0,1) and (1,0).
+SLOW = edge([[0.30, 0.10], [0.20, 0.60]], [[0.031, 0.032], [0.033, 0.034]],
+            [[5.0, 1.0], [1.0, 1.0]])
+FAST = edge([[0.20, 0.40], [0.50, 0.10]], [[0.041, 0.042], [0.043, 0.044]],
+            [[1.0, 7.0], [1.0, 2.0]])
+DELAY = [[0.30, 0.40], [0.50, 0.60]]
+TRANSITION = [[0.031, 0.042], [0.043, 0.034]]
+ENERGY = [[5.0, 7.0], [1.0, 2.0]]
+
+
+# Slowest side state.
+
+@pytest.mark.parametrize("states", [[SLOW, FAST], [FAST, SLOW]], ids=["slow first", "slow last"])
+def test_slowest_per_entry(states):
+    found = assemble.slowest(states)
+    assert found["delay"].tolist() == DELAY
+    # Take the transition from the state whose delay was taken.
+    assert found["transition"].tolist() == TRANSITION
+    assert found["energy"].tolist() == ENERGY
+
+
+def test_slowest_of_three_states():
+    third = edge([[0.10, 0.10], [0.10, 0.70]], [[0.051] * 2] * 2, [[0.0] * 2] * 2)
+    for states in ([SLOW, FAST, third], [third, FAST, SLOW], [FAST, third, SLOW]):
+        found = assemble.slowest(states)
+        assert found["delay"].tolist() == [[0.30, 0.40], [0.50, 0.70]]
+        assert found["transition"].tolist() == [[0.031, 0.042], [0.043, 0.051]]
+
+
+def test_slowest_of_one_state_is_that_state():
+    found = assemble.slowest([SLOW])
+    for key in ("delay", "transition", "energy"):
+        assert found[key].tolist() == SLOW[key].tolist()
+
+
+def test_slowest_of_no_state_fails():
+    with pytest.raises(ValueError):
+        assemble.slowest([])
+
+
+# Timing groups.
+
+def result(rise, fall):
+    return {"rise": rise, "fall": fall}
+
+
+def test_inverter_gives_one_arc_without_when():
+    arcs = [({}, "negative_unate", result(SLOW, FAST))]
+    groups = assemble.timing_groups({"name": "wo_inv_1"}, "Y", "A", arcs)
+    assert len(groups) == 1
+    group = groups[0]
+    assert (group["related_pin"], group["sense"], group["when"]) == ("A", "negative_unate", None)
+    assert group["rise"]["delay"].tolist() == SLOW["delay"].tolist()
+    assert group["fall"]["delay"].tolist() == FAST["delay"].tolist()
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["slow first", "slow last"])
+def test_unate_pin_with_two_side_states_gives_one_arc(order):
+    arcs = [({"B": 0, "C": 1}, "positive_unate", result(SLOW, FAST)),
+            ({"B": 1, "C": 0}, "positive_unate", result(FAST, SLOW))][::order]
+    groups = assemble.timing_groups({"name": "wo_test"}, "Y", "A", arcs)
+    assert len(groups) == 1
+    assert (groups[0]["sense"], groups[0]["when"]) == ("positive_unate", None)
+    for key in ("rise", "fall"):
+        assert groups[0][key]["delay"].tolist() == DELAY
+        assert groups[0][key]["transition"].tolist() == TRANSITION
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["B low first", "B high first"])
+def test_xnor_gives_arc_per_side_state_and_non_unate(order):
+    tree = expr.parse("!(A^B)")
+    found = expr.sensitised(tree, "A", ["A", "B"])
+    # Make B low slower rising and B high slower falling.
+    results = {0: result(SLOW, FAST), 1: result(FAST, SLOW)}
+    arcs = [(side, sense, results[side["B"]]) for side, sense in found][::order]
+    groups = assemble.timing_groups({"name": "wo_xnor2tg_1"}, "Y", "A", arcs)
+    assert len(groups) == 3
+    by_when = {group["when"]: group for group in groups}
+    assert set(by_when) == {"!B", "B", None}
+    assert by_when["!B"]["sense"] == "negative_unate"
+    assert by_when["B"]["sense"] == "positive_unate"
+    assert by_when["!B"]["rise"]["delay"].tolist() == SLOW["delay"].tolist()
+    assert by_when["B"]["rise"]["delay"].tolist() == FAST["delay"].tolist()
+    worst = by_when[None]
+    assert groups[-1] is worst
+    assert (worst["sense"], worst["side"]) == ("non_unate", None)
+    for key in ("rise", "fall"):
+        assert worst[key]["delay"].tolist() == DELAY
+        assert worst[key]["transition"].tolist() == TRANSITION
+        assert worst[key]["energy"].tolist() == ENERGY
+
+
+# Cell model.
+
+def inverter(rise_capacitance, fall_capacitance):
+    cell = {"name": "wo_inv_1", "kind": "logic", "inputs": ["A"],
+            "functions": {"Y": ("!A", expr.parse("!A"))},
+            "slews_ns": [0.0186, 0.174], "loads_pf": [0.001, 0.039]}
+    results = {
+        ("leakage",): [{"state": {"A": 0}, "outputs": {"Y": 1}, "power_pw": 30.0},
+                       {"state": {"A": 1}, "outputs": {"Y": 0}, "power_pw": 70.0}],
+        ("capacitance",): {"A": {"rise": rise_capacitance, "fall": fall_capacitance}},
+        ("arc", "Y", "A", (), "negative_unate"): result(SLOW, FAST),
+    }
+    return assemble.cell_model(cell, 4.8384, results)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.003, 0.002), (0.002, 0.003)])
+def test_pin_capacitance_is_the_larger_edge(rise, fall):
+    model = inverter(rise, fall)
+    pin = model["pins"][0]
+    assert (pin["name"], pin["capacitance"]) == ("A", 0.003)
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (rise, fall)
+    assert pin["max_transition"] == 0.174
+
+
+def test_leakage_states_and_mean():
+    model = inverter(0.003, 0.002)
+    assert [entry["when"] for entry in model["leakage"]] == ["!A&Y", "A&!Y"]
+    assert model["cell_leakage"] == pytest.approx(50.0)
+    output = model["pins"][1]
+    assert (output["max_capacitance"], output["min_capacitance"]) == (0.039, 0.001)
+    assert [group["sense"] for group in output["timing"]] == ["negative_unate"]
+
+
+@pytest.mark.parametrize("kind", ["tap", "fill"])
+def test_cell_without_devices(kind):
+    model = assemble.cell_model({"name": "wo_x", "kind": kind}, 0.5, {})
+    assert (model["cell_leakage"], model["pins"], model["leakage"]) == (0.0, [], [])

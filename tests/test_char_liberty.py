@@ -1,0 +1,286 @@
+"""Committed Liberty and Verilog tests"""
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from char import assemble, expr, liberty, libread  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "char"
+LIMITS = tomllib.loads((ROOT / "signoff" / "wovix.limits.toml").read_text())
+CORNERS = {corner["name"]: corner for corner in LIMITS["corner"]}
+CELLS = tomllib.loads((ROOT / "signoff" / "wovix.toml").read_text())["library"]["cells"]
+LIBRARIES = sorted((ROOT / "lib").glob("wovix_*.lib"))
+TYPICAL = ROOT / "lib" / "wovix_typ_1p20V_25C.lib"
+VERILOG = ROOT / "verilog" / "wovix.v"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def lef_areas(path):
+    """Area of each MACRO, read from its SIZE line."""
+    areas = {}
+    text = path.read_text()
+    for match in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, flags=re.S | re.M):
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(2), flags=re.M)
+        assert size, f"MACRO {match.group(1)} has no SIZE"
+        areas[match.group(1)] = float(size.group(1)) * float(size.group(2))
+    return areas
+
+
+def sta_read(path, tmp_path, cells=()):
+    """OpenSTA's output on reading path and reporting cells."""
+    script = tmp_path / "read.tcl"
+    lines = [f"read_liberty {path}", *(f"report_lib_cell {path.stem}/{cell}" for cell in cells), "exit"]
+    script.write_text("\n".join(lines) + "\n")
+    proc = subprocess.run(["sta", "-no_init", "-no_splash", str(script)], capture_output=True,
+                          text=True, cwd=tmp_path)
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+def yosys_read(path):
+    proc = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+def complaints(text):
+    return [line for line in text.splitlines() if re.search(r"warning|error", line, re.I)]
+
+
+def test_both_corners_committed():
+    assert [path.name for path in LIBRARIES] == [f"wovix_{name}.lib" for name in sorted(CORNERS)]
+
+
+# OpenSTA and Yosys.
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_opensta_reads_without_warning(path, tmp_path):
+    status, text = sta_read(path, tmp_path, CELLS)
+    assert status == 0, text
+    assert complaints(text) == []
+    for cell in CELLS:
+        assert f"Cell {cell}\n" in text
+
+
+def test_opensta_control_cases(tmp_path):
+    # Show that the check above sees a warning and an error.
+    status, text = sta_read(CASES / "unknown_sense.lib", tmp_path)
+    assert "unknown timing_sense sideways_unate" in text and complaints(text)
+    status, text = sta_read(CASES / "unclosed.lib", tmp_path)
+    assert status != 0 or complaints(text)
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_yosys_reads_without_warning(path):
+    status, text = yosys_read(path)
+    assert status == 0, text
+    assert complaints(text) == []
+    assert f"Imported {len(CELLS)} cell types from liberty file." in text
+
+
+@pytest.mark.parametrize("name", ["no_direction.lib", "unclosed.lib"])
+def test_yosys_control_cases(name):
+    status, text = yosys_read(CASES / name)
+    assert status != 0 and complaints(text)
+
+
+# Content read with char/libread.py.
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_cells_and_areas(path):
+    library = libread.parse(path.read_text())
+    assert library.args == [path.stem]
+    names = [cell.args[0] for cell in library.find("cell")]
+    assert sorted(names) == sorted(CELLS)
+    areas = lef_areas(ROOT / "lef" / "wovix.lef")
+    for cell in CELLS:
+        assert float(library.one("cell", cell).get("area")) == pytest.approx(areas[cell], rel=1e-6)
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_nominal_corner(path):
+    library = libread.parse(path.read_text())
+    corner = CORNERS[path.stem.removeprefix("wovix_")]
+    assert float(library.get("nom_voltage")) == corner["vdd"]
+    assert float(library.get("nom_temperature")) == corner["temp"]
+    conditions = library.one("operating_conditions", path.stem)
+    assert float(conditions.get("voltage")) == corner["vdd"]
+    assert float(conditions.get("temperature")) == corner["temp"]
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_every_table_fits_its_indices(path):
+    library = libread.parse(path.read_text())
+    count = 0
+    for cell in library.find("cell"):
+        for pin in cell.find("pin"):
+            for group in pin.find("timing") + pin.find("internal_power"):
+                for kind in TABLES:
+                    for table in group.find(kind):
+                        index_1, index_2, rows = libread.read_table(table)
+                        assert np.all(np.diff(index_1) > 0) and np.all(np.diff(index_2) > 0)
+                        if kind.startswith(("cell_", "rise_tr", "fall_tr")):
+                            assert np.all(np.array(rows) > 0), f"{cell.args[0]} {kind}"
+                        count += 1
+    # Count inv 1 + buf 1 + xnor 6 timing groups, each with 4 timing and 2 power tables.
+    assert count == 8 * 6
+
+
+# Verilog specify delays.
+
+SPECIFY = re.compile(r"^\s*(?:if\s*\((?P<condition>.+?)\)\s+|(?P<none>ifnone)\s+)?"
+                     r"\((?P<related>\w+)\s+(?P<arrow>[+-]?=>)\s+(?P<pin>\w+)\)\s*=\s*"
+                     r"\((?P<rise>[\d.]+),\s*(?P<fall>[\d.]+)\);\s*$")
+ARROWS = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+
+
+def verilog_delays(text):
+    """{module: {(condition, related, arrow, pin): (rise, fall)}} of every specify line."""
+    found = {}
+    for module in re.finditer(r"^module (\w+)\b(.*?)^endmodule", text, flags=re.S | re.M):
+        paths = found.setdefault(module.group(1), {})
+        block = re.search(r"^\s*specify\s*$(.*?)^\s*endspecify\s*$", module.group(2), flags=re.S | re.M)
+        if not block:
+            continue
+        for line in block.group(1).strip().splitlines():
+            match = SPECIFY.match(line)
+            assert match, f"{module.group(1)}: cannot read {line!r}"
+            condition = match["condition"]
+            if condition:
+                terms = re.findall(r"\((\w+) == 1'b([01])\)", condition)
+                assert " && ".join(f"({n} == 1'b{b})" for n, b in terms) == condition, condition
+                condition = "&".join(name if bit == "1" else "!" + name for name, bit in terms)
+            elif match["none"]:
+                condition = "ifnone"
+            key = (condition, match["related"], match["arrow"], match["pin"])
+            assert key not in paths, f"{module.group(1)}: two paths {key}"
+            paths[key] = (float(match["rise"]), float(match["fall"]))
+    return found
+
+
+def liberty_delays(library, slew, load):
+    """Same keys as verilog_delays, delays looked up in the Liberty."""
+    found = {}
+    for cell in library.find("cell"):
+        paths = found.setdefault(cell.args[0], {})
+        for pin in cell.find("pin"):
+            timings = pin.find("timing")
+            for timing in timings:
+                related = timing.get("related_pin")
+                condition = timing.get("when")
+                if not condition:
+                    siblings = [t for t in timings if t.get("related_pin") == related and t.get("when")]
+                    condition = "ifnone" if siblings else None
+                key = (condition, related, ARROWS[timing.get("timing_sense")], pin.args[0])
+                paths[key] = tuple(libread.lookup(libread.read_table(timing.one(kind)), slew, load)
+                                   for kind in ("cell_rise", "cell_fall"))
+    return found
+
+
+def test_verilog_delays_equal_typical_liberty():
+    common = tomllib.loads((ROOT / "char" / "cells.toml").read_text())["common"]
+    library = libread.parse(TYPICAL.read_text())
+    expected = liberty_delays(library, common["slew_ns"], common["load_pf"])
+    found = verilog_delays(VERILOG.read_text())
+    assert sorted(found) == sorted(expected)
+    for cell, paths in expected.items():
+        assert sorted(found[cell], key=str) == sorted(paths, key=str), cell
+        for key, (rise, fall) in paths.items():
+            # Round the lookup to 1 ps, as the file gives ns to 3 places.
+            assert found[cell][key] == (float(f"{rise:.3f}"), float(f"{fall:.3f}")), (cell, key)
+    assert sum(len(paths) for paths in found.values()) == 8
+
+
+def test_verilog_header_names_the_common_point():
+    common = tomllib.loads((ROOT / "char" / "cells.toml").read_text())["common"]
+    text = VERILOG.read_text()
+    assert f"transition {common['slew_ns']:g} ns and load {common['load_pf']:g} pF" in text
+    assert "`timescale 1ns/1ps" in text
+
+
+def test_verilog_compiles_with_block(tmp_path):
+    proc = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "block.vvp"), str(VERILOG),
+                           str(ROOT / "block" / "wo_block.v")], capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert complaints(proc.stdout + proc.stderr) == []
+    assert (tmp_path / "block.vvp").is_file()
+
+
+def test_iverilog_control_case(tmp_path):
+    # Show that a module missing from the models fails the compile.
+    proc = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "block.vvp"),
+                           str(ROOT / "block" / "wo_block.v")], capture_output=True, text=True)
+    assert proc.returncode != 0
+
+
+# Reader on hand-written cases.
+
+def table_case(name="table.lib"):
+    library = libread.parse((CASES / name).read_text())
+    timing = library.one("cell", "wo_table").one("pin", "Y").one("timing")
+    return libread.read_table(timing.one("cell_rise"))
+
+
+def test_read_table():
+    assert table_case() == ([0.1, 0.3], [0.01, 0.02, 0.04], [[1, 2, 4], [3, 5, 9]])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unclosed.lib", "expected '}', found 'end of file'"),
+    ("table_rows.lib", "3 rows does not fit"),
+    ("table_columns.lib", "does not fit"),
+    ("table_word.lib", "not a list of numbers"),
+])
+def test_garbled_liberty_fails(name, message):
+    with pytest.raises(libread.LibertyError, match=re.escape(message)):
+        table_case(name)
+
+
+@pytest.mark.parametrize("text", ["", "/* nothing */", "library (a) { }\nlibrary (b) { }\n",
+                                  "library (a) { area : 1 }", "library (a) { cell (x) { }"])
+def test_garbled_liberty_text_fails(text):
+    with pytest.raises(libread.LibertyError):
+        libread.parse(text)
+
+
+@pytest.mark.parametrize("x, y, value", [
+    (0.1, 0.01, 1.0), (0.3, 0.04, 9.0), (0.1, 0.04, 4.0), (0.3, 0.01, 3.0),
+    (0.2, 0.03, 5.0), (0.15, 0.02, 2.75), (0.3, 0.03, 7.0),
+])
+def test_lookup_inside(x, y, value):
+    assert libread.lookup(table_case(), x, y) == pytest.approx(value, abs=1e-12)
+
+
+@pytest.mark.parametrize("x, y", [(0.1 - 1e-9, 0.02), (0.3 + 1e-9, 0.02),
+                                  (0.2, 0.01 - 1e-9), (0.2, 0.04 + 1e-9)])
+def test_lookup_just_outside_fails(x, y):
+    with pytest.raises(libread.LibertyError, match="outside the table"):
+        libread.lookup(table_case(), x, y)
+
+
+# Writer and reader together.
+
+def test_written_cell_reads_back(tmp_path):
+    delay = np.array([[0.011, 0.052], [0.023, 0.075]])
+    edge = {"delay": delay, "transition": delay * 0.9, "energy": delay * 0.1}
+    cell = {"name": "wo_inv_1", "kind": "logic", "inputs": ["A"],
+            "functions": {"Y": ("!A", expr.parse("!A"))},
+            "slews_ns": [0.0186, 0.174], "loads_pf": [0.001, 0.039]}
+    results = {("leakage",): [{"state": {"A": 0}, "outputs": {"Y": 1}, "power_pw": 30.0},
+                              {"state": {"A": 1}, "outputs": {"Y": 0}, "power_pw": 70.0}],
+               ("capacitance",): {"A": {"rise": 0.0034, "fall": 0.0033}},
+               ("arc", "Y", "A", (), "negative_unate"): {"rise": edge, "fall": edge}}
+    model = assemble.cell_model(cell, 4.8384, results)
+    path = tmp_path / "wo_test_typ_1p20V_25C.lib"
+    liberty.write(path, path.stem, CORNERS["typ_1p20V_25C"], [model], "tests/test_char_liberty.py")
+    library = libread.parse(path.read_text())
+    timing = library.one("cell", "wo_inv_1").one("pin", "Y").one("timing")
+    assert libread.read_table(timing.one("cell_fall"))[2] == delay.tolist()
+    assert libread.lookup(libread.read_table(timing.one("cell_rise")), 0.0186, 0.039) == 0.052
+    status, text = sta_read(path, tmp_path, ["wo_inv_1"])
+    assert status == 0 and complaints(text) == [], text
