@@ -1,6 +1,8 @@
 # Wovix build and tests
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
@@ -148,6 +150,17 @@ block: $(GDS)
 	  || { cat $(BLOCK)/tap_distance.txt; echo "block: tap distance check failed"; exit 1; }
 	@cat $(BLOCK)/tap_distance.txt
 
+# Time the routed block at each corner with our Liberty; reports in build/sta/CORNER/.
+.PHONY: sta
+sta:
+	@test -f $(BLOCK)/wo_block.odb || { echo "sta: $(BLOCK)/wo_block.odb is missing (run make block)"; exit 1; }
+	@for corner in $(CORNERS); do \
+	  mkdir -p build/sta/$$corner; \
+	  WOVIX_TOP=wo_block WOVIX_RUN=$(BLOCK) WOVIX_CORNER=$$corner WOVIX_STA_RUN=build/sta/$$corner \
+	    openroad -exit -no_splash -no_init -threads 1 block/sta.tcl > build/sta/$$corner/sta.log 2>&1 \
+	    || { tail -20 build/sta/$$corner/sta.log; echo "sta: $$corner failed"; exit 1; }; \
+	  grep '^sta ' build/sta/$$corner/sta.log; done
+
 # Parasitic view beside signoff's extraction: B to Y delay of wo_xnor2tg_1 at tt.
 .PHONY: study-pex
 study-pex: build/pex/wo_xnor2tg_1.spice
@@ -162,12 +175,23 @@ study-pex: build/pex/wo_xnor2tg_1.spice
 	    || { echo "study-pex: no delays for $$view"; exit 1; }; \
 	  echo "$$view $$(grep '^delay_ps' build/studies/pex/$$view/run.out)"; done
 
+# Our cells beside the kit's at both corners: the kit cells by char/, then reports/kit_comparison.md.
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_xnor2_1
+.PHONY: report-kit
+report-kit:
+	signoff extract signoff/wovix.toml $(KIT_CELLS)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m char liberty --config char/kit_cells.toml \
+	  --lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+	  --name kit_reference --out build/lib-kit --work build/char-kit --jobs 2
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/kit_comparison.py
+
 # The unit tests already check the committed LEF and place and route the test case.
 test: check-props
 	$(MAKE) all
 	$(MAKE) unit
 	$(MAKE) check-pex
 	$(MAKE) block
+	$(MAKE) sta
 	signoff run signoff/wovix.toml
 
 clean:

@@ -33,11 +33,14 @@ def liberty_command(options):
                                          options.work, options.jobs, options.keep)
     out = pathlib.Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
+    command = f"`{PROGRAM} liberty` (make liberty)"
+    if pathlib.Path(options.config).resolve() != (ROOT / "char/cells.toml") or options.name != "wovix":
+        command = f"`{PROGRAM} liberty --config {options.config} --name {options.name}`"
     for corner in chosen:
         models = [assemble.cell_model(cells[n], areas[n], results.get(corner["name"], {}).get(n, {}))
                   for n in names]
         name = f"{options.name}_{corner['name']}"
-        liberty.write(out / f"{name}.lib", name, corner, models, f"`{PROGRAM} liberty` (make liberty)")
+        liberty.write(out / f"{name}.lib", name, corner, models, command)
         print(f"wrote {out / f'{name}.lib'}")
 
 

@@ -78,9 +78,10 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
     shape = (len(cell["slews_ns"]), len(cell["loads_pf"]))
     result = {edge: {key: np.zeros(shape) for key in ("delay", "transition", "energy")}
               for edge in ("rise", "fall")}
-    for i, j, rising, name in files:
+    waves = {(i, j, rising): ngspice.read_columns(pathlib.Path(folder) / name, 3)
+             for i, j, rising, name in files}
+    for (i, j, rising), (time, (vin, vout, ivdd)) in waves.items():
         load = cell["loads_pf"][j] * 1e-12
-        time, (vin, vout, ivdd) = ngspice.read_columns(pathlib.Path(folder) / name, 3)
         out_rising = rising == (sense == "positive_unate")
         where = f"{cell['name']} {pin}->{output} {expr.condition(side) or 'alone'} point {i},{j}"
         try:
@@ -90,7 +91,9 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
                                              f"output {output}")
         except measure.MeasureError as error:
             raise CharError(f"{where}: {error}") from None
-        energy = internal_energy(time, -vdd * ivdd, t_in, load * vdd * vdd if out_rising else 0.0)
+        # Take the static power after the edge from the other edge's operating point.
+        after = -vdd * waves[(i, j, not rising)][1][2][0]
+        energy = internal_energy(time, -vdd * ivdd, t_in, after, load * vdd * vdd if out_rising else 0.0)
         edge = result["rise" if out_rising else "fall"]
         edge["delay"][i, j] = (t_out - t_in) * 1e9
         edge["transition"][i, j] = transition * 1e9
@@ -98,10 +101,14 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
     return result
 
 
-def internal_energy(time, power, t_switch, load_energy):
-    """Supply energy less the static power before and after the switch and the load's CV^2."""
+def internal_energy(time, power, t_switch, after, load_energy):
+    """Supply energy less the static power before and after the switch and the load's CV^2.
+
+    The static power before is the run's own operating point; after, the caller's (the other
+    edge's operating point), since a large load's tail still flows at the end of the run.
+    """
     total = measure.integral(time, power)
-    static = power[0] * (t_switch - time[0]) + power[-1] * (time[-1] - t_switch)
+    static = power[0] * (t_switch - time[0]) + after * (time[-1] - t_switch)
     return total - static - load_energy
 
 
@@ -148,19 +155,21 @@ def capacitance_job(cell, corner, netlist, pins, common, folder):
         for k, side in enumerate(expr.states(others)):
             for rising in (True, False):
                 name = f"{pin}_{k}_{'r' if rising else 'f'}.txt"
-                files.append((rising, name))
+                files.append((k, rising, name))
                 lines += [f"alterparam ramp={ramp:.6g}", f"alterparam cl={cell['loads_pf'][-1] * 1e-12:.6g}",
                           f"alterparam v0={0 if rising else vdd}", f"alterparam v1={vdd if rising else 0}",
                           *(f"alterparam level_{p}={vdd * b}" for p, b in side.items()),
                           "reset", f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}",
                           f"wrdata {name} v({pin}) i({source_name(pin)})"]
         lines += [".endc", ".end", ""]
-        ngspice.run(pathlib.Path(folder) / pin, "\n".join(lines), [f for _, f in files])
+        ngspice.run(pathlib.Path(folder) / pin, "\n".join(lines), [f for _, _, f in files])
         worst = {"rise": 0.0, "fall": 0.0}
-        for rising, name in files:
-            time, (vin, current) = ngspice.read_columns(pathlib.Path(folder) / pin / name, 2)
+        waves = {(k, rising): ngspice.read_columns(pathlib.Path(folder) / pin / name, 2)
+                 for k, rising, name in files}
+        for (k, rising), (time, (vin, current)) in waves.items():
             t_in = measure.last_crossing(time, vin, 0.5 * vdd, rising, f"input {pin}")
-            charge = internal_energy(time, -current, t_in, 0.0)
+            after = -waves[(k, not rising)][1][1][0]
+            charge = internal_energy(time, -current, t_in, after, 0.0)
             farads = (charge if rising else -charge) / vdd
             if farads <= 0:
                 raise CharError(f"{cell['name']} {pin}: {'rising' if rising else 'falling'} input took "
