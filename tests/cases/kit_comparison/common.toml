@@ -1,0 +1,4 @@
+# Test input: the common point of char/cells.toml
+[common]
+slew_ns = 0.0966
+load_pf = 0.0234
