@@ -128,8 +128,8 @@ def slowest_arc(output, pin, edge, slew, load_pf, where):
     arc(output, pin, where)
     kind = "cell_rise" if edge == "rise" else "cell_fall"
     groups = [g for g in output.find("timing") if g.get("related_pin") == pin]
-    delays = [value_at(g, kind, slew, load_pf, where) for g in groups]
-    return groups[delays.index(max(delays))]
+    # Prefer the group without `when` where two are equally slow.
+    return max(groups, key=lambda g: (value_at(g, kind, slew, load_pf, where), g.get("when") is None))
 
 
 def figures(library, path, name, inputs, output_pins, slew, load_pf):

@@ -160,3 +160,12 @@ def test_no_slower_when_arc(tmp_path):
     proc, out = run(tmp_path)
     assert proc.returncode == 0, proc.stderr
     assert "is a `when` arc" not in out.read_text()
+
+
+# An equally slow `when` arc written first is not named.
+def test_equal_when_arc_not_named(tmp_path):
+    proc, out = run(tmp_path, kit="kit_when_equal.lib")
+    assert proc.returncode == 0, proc.stderr
+    text = out.read_text()
+    assert "is a `when` arc" not in text
+    assert rows(text)["A→Y delay fall (ps)"][1] == "150"

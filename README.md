@@ -24,9 +24,9 @@ project uses and checks that the rest is there.
     make          # every view of every cell (GDS, CDL, extraction with R and C, LEF), cells in
                   # parallel, and the Liberty and Verilog (see Characterisation)
     make block    # the routed block (see below)
-    make test     # the unit tests (pytest, with the LEF check and the placed and routed test
-                  # case), the template properties of each .mag, `make`, the parasitic views,
-                  # `make block`, then the whole `signoff run signoff/wovix.toml`
+    make test     # the template properties of each .mag, `make`, the unit tests (pytest, with
+                  # the LEF check and the placed and routed test case), the parasitic views,
+                  # `make block`, `make sta`, then the whole `signoff run signoff/wovix.toml`
 
 | target | what it does |
 |---|---|
@@ -34,6 +34,8 @@ project uses and checks that the rest is there.
 | `make update-lef` | copies the rebuilt LEFs over the committed ones |
 | `make liberty` | `signoff extract` of every cell, then `char/` at both corners: `build/lib/*.lib`, `build/verilog/wovix.v` |
 | `make update-liberty` | copies the rebuilt Liberty and Verilog over the committed ones |
+| `make sta` | times the routed block at both corners with our Liberty (`block/sta.tcl`, after `make block`) |
+| `make report-kit` | runs `char/` on the kit's sg13g2_inv_1, sg13g2_buf_2 and sg13g2_xnor2_1 and writes `reports/kit_comparison.md` |
 | `make check-lef` | every CORE MACRO says SYMMETRY X Y; every signal pin has a Via1 landing on Metal1 tracks 2 to 6 |
 | `make check-pex` | every device of `build/pex/*.spice` has its body on a port and `pre_layout=0` |
 | `make route-case` | places, routes and fills `tests/cases/place/parity40.v` (80 cells) with the block flow and checks its rows; any routing violation fails |
@@ -121,6 +123,18 @@ check holds them equal. Units are the kit's: 1 ns, 1 pF, 1 pW, energy in pJ.
 One ngspice process runs all 49 points and both input edges of one arc, one thread each, one
 run folder each (`build/char/`, deleted once read); jobs are spread over the cores.
 
+`tests/test_char_second.py` holds the figures that `signoff` judges only within a factor of 1.35
+against second simulations: wo_inv_1's leakage against one-device `.op` runs, its internal
+energy against node capacitances from an `.ac` run, and rise plus fall energy of wo_inv_1 and
+wo_buf_2 against a periodic run.
+
+`reports/kit_comparison.md` sets our three logic cells beside the kit's at both corners, from
+our Liberty, the kit's Liberty, and `char/` run on the kit cells' extracted netlists (which
+tells how far our method lies from the kit's own characterisation). In short: at 0.89 of the
+area, delays are at or below the kit's; wo_xnor2tg_1's outputs have sharper edges, but its pass
+inputs A and B carry more capacitance than sg13g2_xnor2_1's, since a rising A charges the
+internal node through MPI and B feeds it through the TG; leakage is below the kit's.
+
 ## Routed block
 
 `block/wo_block.v` (written by `block/gen_block.py`) is an 8-bit equality comparator that uses
@@ -156,6 +170,16 @@ Results of `make block` and `signoff run signoff/wovix.toml --only routed` at co
 | `signoff` routed | PASS: every row cell as now drawn, kit DRC no violation, LVS 298 devices match |
 | worst tap distance | 8.493 um (ROW_6, a wo_xnor2tg_1 PMOS), 0 devices past the specification's 10 um |
 
+Timing of the routed block with our Liberty (`make sta`, `block/sta.tcl`): parasitics from
+OpenRCX with the platform's `rcx_patterns.rules` (one RC model for both corners), a virtual
+clock, input and output delays of 0, inputs driven by wo_buf_2, each output loaded with one
+wo_inv_1 input and 2 fF of wire. Results at commit d29e38f:
+
+| corner | worst max path | worst min path | endpoints |
+|---|---|---|---|
+| typ_1p20V_25C | 0.695 ns, a[0] to diff_odd (four wo_xnor2tg_1 and wo_inv_1) | 0.153 ns, a[0] to key_bits[0] | 17, none unconstrained |
+| slow_1p08V_125C | 1.135 ns, a[0] to diff_odd | 0.249 ns, a[0] to key_bits[0] | 17, none unconstrained |
+
 ## Folders
 
 | folder | what |
@@ -164,9 +188,10 @@ Results of `make block` and `signoff run signoff/wovix.toml --only routed` at co
 | `cells/NAME/` | `NAME.mag` (hand-placed layout), `NAME.spice` (schematic), `NAME.v` (model) |
 | `scripts/magic/` | the template procedures (Tcl) and the batch scripts for GDS, CDL, extraction with parasitics, LEF |
 | `scripts/` | the template reader and site LEF generator, the LEF merge and check, the parasitic view's body ties, the placed block check, the DEF layout reader that `block/stream.py` and `decks/tap_distance.py` share (Python) |
-| `block/` | the block netlist and its generator; the block flow (OpenROAD Tcl): `flow.tcl` runs `place.tcl` (floorplan, taps, placement) and `route.tcl` (power grid, routing, fill), `common.tcl` reads their settings and the template; `stream.py` (KLayout) writes the GDS |
+| `block/` | the block netlist and its generator; the block flow (OpenROAD Tcl): `flow.tcl` runs `place.tcl` (floorplan, taps, placement) and `route.tcl` (power grid, routing, fill), `common.tcl` reads their settings and the template; `stream.py` (KLayout) writes the GDS; `sta.tcl` times it |
 | `char/` | the characteriser (Python, ngspice) and `cells.toml`, its set-up of each cell |
 | `lib/`, `verilog/` | the generated Liberty of each corner and the Verilog models with delays |
+| `reports/` | generated reports: our cells beside the kit's |
 | `decks/` | `tap_distance.py` (KLayout): each placed row's worst distance from a device to a tie of its kind |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
 | `signoff/` | the locked specification, the configuration, `pending` |

@@ -2,7 +2,8 @@
 
 Measured on 2 cores (`taskset -c 0,1`) of this machine (8 cores, Debian 13, `chip` kind) on
 2026-12-22: views, block flow and `signoff run` at commit fd1bb6d (step 2: six cells and the
-routed block); the unit tests and `make test` at commit acbc303; `.ci/run` as its row says.
+routed block); characterisation, the unit tests and `make test` at commit 6f41bc5 (step 3);
+`.ci/run` as its row says.
 Whole-process wall clock; where three runs were counted, the median is quoted with the range.
 The plan's budgets are in the plan (architecture.md §12).
 
@@ -11,10 +12,24 @@ The plan's budgets are in the plan (architecture.md §12).
 | views (Magic) | `rm -rf build/{gds,cdl,pex,pex-magic,lef,work}; make all`: 6 cells x 4 views (GDS, CDL, extraction with R and C, LEF), the LEF merge and the site LEF | 5.8 s (5.7 to 6.0, 3 runs) | 2 min (15 cells) |
 | block flow | `make block`: wo_block (44 row cells, 294 instances) placed, tapped, routed and filled by OpenROAD (2 threads), its rows checked, streamed to GDS by KLayout, tap distance per row | 5.6 s (5.4 to 6.0, 3 runs) | 5 min (block flow, P&R and GDS) |
 | whole `signoff run signoff/wovix.toml` | every check on the six cells and the routed block (verdict SIGNOFF OPEN) | 42.1 s (41.0 to 45.6, 3 runs) | 25 min (checks and benches, all parts) |
-| unit tests | `python3 -m pytest -q tests` (229 tests; 12 of them run OpenROAD) | 75.8 s (1 run) | 4 min |
-| `make test` | `rm -rf build; make test`: unit tests, check-props, views, check-pex, `make block`, `signoff run` | 142.9 s (1 run) | |
+| characterisation, combinational | `python3 -m char liberty --jobs 2`: six cells at both corners, 12 arcs of 49 points and two input edges each, one ngspice process per arc | 76.4 s (1 run) | 5 min (about 30 arcs) |
+| unit tests | `python3 -m pytest -q tests` (465 tests; some run OpenROAD, OpenSTA or ngspice) | 87.0 s (1 run) | 4 min |
+| `make test` | `rm -rf build; make test`: check-props, views, Liberty, unit tests, check-pex, `make block`, `make sta`, `signoff run` | 215.3 s (1 run) | |
 | `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list, at commit 76c59b7 | 124 s (1 run, 8 cores, HOME empty) | 60 min at most, goal 45 |
 | template probe | `make probe`: 13 kit DRC runs, 2 at a time | 65 s (1 run) | not in CI |
 
-Characterisation, benches and the faults do not exist yet (see `signoff/pending`); their
-figures come with the steps that add them.
+Characterisation per cell, both corners, `python3 -m char liberty --cells NAME --jobs 2` (1 run
+each, commit 6f41bc5):
+
+| cell | arcs per corner | wall, 2 cores |
+|---|---|---|
+| wo_inv_1 | 1 | 4.8 s |
+| wo_buf_2 | 1 | 13.2 s |
+| wo_tiehl | 0 (leakage only) | 0.5 s |
+| wo_xnor2tg_1 | 4 (A and B, each side state) | 51.0 s |
+| wo_tap, wo_fill_1 | 0 (no devices) | 0.3 s each |
+
+An arc takes 4 to 13 s on one core (the step is held to a 40th of a rough output edge); at that
+rate the plan's 30 arcs at two corners would take about 6 min on 2 cores, over its 5 min.
+`make sta` takes under 1 s for both corners. The benches and the faults do not exist yet (see
+`signoff/pending`); their figures come with the steps that add them.

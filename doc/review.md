@@ -13,7 +13,7 @@ signoff/wovix.toml` or `make test`; until then it is "not built yet", with the b
 | DR-2 | Tie cells never resolve from all-X because their gates are set by a diode-connected device | wo_tiehl and the kit's tie cells decide with HI and LO strong | not built yet, step 7 |
 | DR-3 | Magic draws no template pSD strip, so abutted cells leave pSD gaps; 0.28 um rails leave a track-1 Via1 landing too close (M1.b) | kit DRC and abutment in `signoff run` of wo_inv_1 (Y pin with Via1 landings on tracks 1 and 7), wo_tap and wo_fill_1 | covered by `signoff run` drc and abutment (step 1) |
 | DR-4 | The deck's P/PB tolerance differed from the locked spec rows, and pb_layer_diff_um was never printed | 4.9 and 5.1 %, 0.47 and 0.49 um, with P longer and with PB longer; a missing pair gives exit 2 | not built yet, step 8 |
-| DR-5 | Characterisation as first planned took far longer than the CI budget | characterisation time per part on 2 cores, with its run, in `doc/budget.md` | not built yet, steps 3 and 10 |
+| DR-5 | Characterisation as first planned took far longer than the CI budget | characterisation time per part on 2 cores, with its run, in `doc/budget.md`: all points of an arc in one ngspice process, run folders deleted once read | combinational part built (step 3): 76 s for six cells at both corners on 2 cores; the sequential part comes in step 10 |
 | DR-6 | Enumerating all loop nets leaves synchronisers undecided, and a removed latch keeper escapes | a tie cell, a four-bit cell (128 evaluations), a flop with its keeper removed | not built yet, steps 7 and 11 |
 | DR-7 | One exit status for findings and for could-not-run: faults crash the bench, or undecided cells pass | garbled GDS gives 2, a cell past a state limit gives 2, the PMOS-deleted cell gives 1 with `tg_pair = 1` | not built yet, step 7 |
 | DR-8 | The leakage agreement could not disagree: a median reference, and runs on clean cells only | 1 of 2 and 4 of 8 states in excess, in both orders; runs on keeper-removed and PMOS-deleted copies | not built yet, step 14 |
@@ -32,7 +32,7 @@ and stays open as a pending row until that part and its test exist.
 | DR-12 | Cells wider than the free span between fixed taps (17.04 um in inner rows with our two-site wo_tap) cannot be placed | `own:case:wide_cell_tap_span` | 12, 13 |
 | DR-13 | A constraint search seeded with a +-32 ps bracket and 6 steps can return a value it never bracketed | `own:case:constraint_bracket` | 10 |
 | DR-14 | Setup and hold taken at the capture cliff, where CLK-to-Q is far above its table | `own:case:setup_hold_pushout` | 10 |
-| DR-15 | Leakage read from VDD alone misses current delivered by pass inputs | `own:case:leakage_from_all_sources` | 3, 14 |
+| DR-15 | Leakage read from VDD alone misses current delivered by pass inputs | the Liberty's leakage_power sums VDD and every input source (`char/combinational.py`); `signoff run` arcs compares leakage states of each cell with its own all-source ngspice figure; `tests/test_char_second.py` holds wo_inv_1's states against one-device `.op` runs; the leakage benches are `own:case:leakage_from_all_sources` | Liberty built (step 3); the leakage and leak_agree benches come in step 14 |
 | DR-16 | The switch-level evaluator leaves the adder and master-slave flops undecided | `own:case:switch_level_storage_loops` | 7, 11 |
 
 ## Review of step 1 and the work orders: DR-17 to DR-22

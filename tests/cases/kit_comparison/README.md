@@ -18,3 +18,4 @@ around the common point of `common.toml` (0.0966 ns, 0.0234 pF) with one value t
 | `ours_no_leakage_state.lib` | no leakage_power group |
 | `char_thresholds.lib` | slew_lower_threshold_pct_rise 10 |
 | `kit_when_slower.lib` | a `when` arc with a longer fall delay than the arc without |
+| `kit_when_equal.lib` | a `when` arc as slow as the arc without, written before it: the arc without is taken and nothing is named |
