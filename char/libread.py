@@ -1,4 +1,5 @@
 # Liberty reader
+import math
 import re
 
 TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.S)
@@ -101,9 +102,12 @@ def parse(text):
 
 def numbers(text):
     try:
-        return [float(v) for v in re.split(r"[,\s]+", text.strip()) if v]
+        values = [float(v) for v in re.split(r"[,\s]+", text.strip()) if v]
     except ValueError:
         raise LibertyError(f"not a list of numbers: {text[:40]!r}") from None
+    if not all(math.isfinite(v) for v in values):
+        raise LibertyError(f"a value is not finite: {text[:40]!r}")
+    return values
 
 
 def read_table(group):
@@ -113,6 +117,9 @@ def read_table(group):
     rows = [numbers(r) for r in group.get("values", [])]
     if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
         raise LibertyError(f"{group.kind}: table of {len(rows)} rows does not fit its indices")
+    for index in (index_1, index_2):
+        if not index or any(b <= a for a, b in zip(index, index[1:])):
+            raise LibertyError(f"{group.kind}: an index does not rise")
     return index_1, index_2, rows
 
 

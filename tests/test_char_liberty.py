@@ -235,6 +235,8 @@ def test_read_table():
     ("table_rows.lib", "3 rows does not fit"),
     ("table_columns.lib", "does not fit"),
     ("table_word.lib", "not a list of numbers"),
+    ("table_falling_index.lib", "an index does not rise"),
+    ("table_nan.lib", "not finite"),
 ])
 def test_garbled_liberty_fails(name, message):
     with pytest.raises(libread.LibertyError, match=re.escape(message)):
