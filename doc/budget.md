@@ -15,7 +15,7 @@ The plan's budgets are in the plan (architecture.md §12).
 | characterisation, combinational | `python3 -m char liberty --jobs 2`: six cells at both corners, 12 arcs of 49 points and two input edges each, one ngspice process per arc | 76.4 s (1 run) | 5 min (about 30 arcs) |
 | unit tests | `python3 -m pytest -q tests` (465 tests; some run OpenROAD, OpenSTA or ngspice) | 87.0 s (1 run) | 4 min |
 | `make test` | `rm -rf build; make test`: check-props, views, Liberty, unit tests, check-pex, `make block`, `make sta`, `signoff run` | 215.3 s (1 run) | |
-| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list, at commit 76c59b7 | 124 s (1 run, 8 cores, HOME empty) | 60 min at most, goal 45 |
+| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list, at commit 6673678 | 147 s (1 run, 8 cores, HOME empty) | 60 min at most, goal 45 |
 | template probe | `make probe`: 13 kit DRC runs, 2 at a time | 65 s (1 run) | not in CI |
 
 Characterisation per cell, both corners, `python3 -m char liberty --cells NAME --jobs 2` (1 run
