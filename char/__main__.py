@@ -25,7 +25,7 @@ def liberty_command(options):
     for name in names:
         if cells[name]["kind"] != "logic":
             netlist = pathlib.Path(options.extracted) / f"{name}.spice"
-            if setup.devices(netlist):
+            if setup.devices(netlist, name):
                 raise setup.SetupError(f"{netlist}: kind {cells[name]['kind']} but it holds devices")
         if name not in areas:
             raise setup.SetupError(f"{options.lef}: no MACRO {name}")
@@ -75,7 +75,7 @@ def main(argv=None):
     try:
         options.run(options)
     except (setup.SetupError, combinational.CharError, ngspice.SpiceError, measure.MeasureError,
-            libread.LibertyError, setup.lef_macros.LefError, OSError) as error:
+            libread.LibertyError, verilog.VerilogError, setup.lef_macros.LefError, OSError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 2
     return 0

@@ -2,6 +2,7 @@
 import numpy as np
 
 from . import expr
+from .combinational import CharError
 
 
 def slowest(states):
@@ -20,7 +21,7 @@ def slowest(states):
             "energy": np.max(np.stack([s["energy"] for s in states]), axis=0)}
 
 
-def timing_groups(cell, output, pin, arcs):
+def timing_groups(pin, arcs):
     """Liberty timing and internal power groups of one pin to one output.
 
     arcs: list of (side state dict, sense, result) from the arc jobs.
@@ -32,11 +33,11 @@ def timing_groups(cell, output, pin, arcs):
     if len(senses) > 1:
         for side, sense, result in arcs:
             groups.append({"related_pin": pin, "sense": sense, "when": expr.condition(side),
-                           "side": side, "rise": result["rise"], "fall": result["fall"]})
+                           "rise": result["rise"], "fall": result["fall"]})
         sense = "non_unate"
     else:
         sense = senses.pop()
-    groups.append({"related_pin": pin, "sense": sense, "when": None, "side": None,
+    groups.append({"related_pin": pin, "sense": sense, "when": None,
                    "rise": slowest([r["rise"] for _, _, r in arcs]),
                    "fall": slowest([r["fall"] for _, _, r in arcs])})
     return groups
@@ -65,11 +66,15 @@ def cell_model(cell, area, results):
             pin_model["max_capacitance"] = cell["loads_pf"][-1]
             pin_model["min_capacitance"] = cell["loads_pf"][0]
             for pin in cell["inputs"]:
-                arcs = [(dict(key[3]), key[4], result) for key, result in results.items()
-                        if key[0] == "arc" and key[1] == output and key[2] == pin]
-                arcs.sort(key=lambda arc: sorted(arc[0].items()))
+                arcs = []
+                for side, sense in expr.sensitised(tree, pin, cell["inputs"]):
+                    key = ("arc", output, pin, tuple(side.items()), sense)
+                    if key not in results:
+                        raise CharError(f"{cell['name']}: no result for {pin} to {output} "
+                                         f"{expr.condition(side) or 'alone'}")
+                    arcs.append((side, sense, results[key]))
                 if arcs:
-                    pin_model["timing"] += timing_groups(cell, output, pin, arcs)
+                    pin_model["timing"] += timing_groups(pin, arcs)
         model["pins"].append(pin_model)
     model["slews_ns"] = cell.get("slews_ns")
     model["loads_pf"] = cell.get("loads_pf")

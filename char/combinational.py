@@ -52,6 +52,15 @@ def transient(slew_ns, load_pf):
     return ramp, tmax, HOLD_S + ramp + settle, tmax
 
 
+def edge_lines(vdd, slew_ns, load_pf, rising, side, save):
+    """Control lines of one transient: the ramp, the load, the side state, and what to save."""
+    ramp, tstep, tstop, tmax = transient(slew_ns, load_pf)
+    return [f"alterparam ramp={ramp:.6g}", f"alterparam cl={load_pf * 1e-12:.6g}",
+            f"alterparam v0={0 if rising else vdd}", f"alterparam v1={vdd if rising else 0}",
+            *(f"alterparam level_{p}={vdd * b}" for p, b in side.items()),
+            "reset", f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}", f"wrdata {save}"]
+
+
 def points(cell):
     for i, slew in enumerate(cell["slews_ns"]):
         for j, load in enumerate(cell["loads_pf"]):
@@ -64,15 +73,10 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
     lines = deck_head(cell, corner, netlist, pins, ramped=pin, load_outputs=(output,))
     files = []
     for i, j, slew, load in points(cell):
-        ramp, tstep, tstop, tmax = transient(slew, load)
         for rising in (True, False):
             name = f"p{i}_{j}_{'r' if rising else 'f'}.txt"
             files.append((i, j, rising, name))
-            lines += [f"alterparam ramp={ramp:.6g}", f"alterparam cl={load * 1e-12:.6g}",
-                      f"alterparam v0={0 if rising else vdd}", f"alterparam v1={vdd if rising else 0}",
-                      *(f"alterparam level_{p}={vdd * b}" for p, b in side.items()),
-                      "reset", f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}",
-                      f"wrdata {name} v({pin}) v({output}) i(Vvdd)"]
+            lines += edge_lines(vdd, slew, load, rising, side, f"{name} v({pin}) v({output}) i(Vvdd)")
     lines += [".endc", ".end", ""]
     ngspice.run(folder, "\n".join(lines), [f[3] for f in files])
     shape = (len(cell["slews_ns"]), len(cell["loads_pf"]))
@@ -146,7 +150,6 @@ def leakage_job(cell, corner, netlist, pins, folder):
 def capacitance_job(cell, corner, netlist, pins, common, folder):
     """Charge over swing of each input, in every side state, output at its largest load."""
     vdd = corner["vdd"]
-    ramp, tstep, tstop, tmax = transient(common["slew_ns"], cell["loads_pf"][-1])
     result = {}
     for pin in cell["inputs"]:
         lines = deck_head(cell, corner, netlist, pins, ramped=pin, load_outputs=tuple(cell["functions"]))
@@ -156,11 +159,8 @@ def capacitance_job(cell, corner, netlist, pins, common, folder):
             for rising in (True, False):
                 name = f"{pin}_{k}_{'r' if rising else 'f'}.txt"
                 files.append((k, rising, name))
-                lines += [f"alterparam ramp={ramp:.6g}", f"alterparam cl={cell['loads_pf'][-1] * 1e-12:.6g}",
-                          f"alterparam v0={0 if rising else vdd}", f"alterparam v1={vdd if rising else 0}",
-                          *(f"alterparam level_{p}={vdd * b}" for p, b in side.items()),
-                          "reset", f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}",
-                          f"wrdata {name} v({pin}) i({source_name(pin)})"]
+                lines += edge_lines(vdd, common["slew_ns"], cell["loads_pf"][-1], rising, side,
+                                    f"{name} v({pin}) i({source_name(pin)})")
         lines += [".endc", ".end", ""]
         ngspice.run(pathlib.Path(folder) / pin, "\n".join(lines), [f for _, _, f in files])
         worst = {"rise": 0.0, "fall": 0.0}
@@ -210,12 +210,16 @@ def characterise(cells, corners, common, extracted, work, workers, keep=False):
             for key, function, arguments in plan(cell, corner, netlist.resolve(), common, folder):
                 jobs.append((corner["name"], cell["name"], key, function, arguments))
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        running = {pool.submit(function, *arguments): (corner, cell, key, arguments)
-                   for corner, cell, key, function, arguments in jobs}
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
+    running = {pool.submit(function, *arguments): (corner, cell, key, arguments)
+               for corner, cell, key, function, arguments in jobs}
+    try:
         for future in concurrent.futures.as_completed(running):
             corner, cell, key, arguments = running[future]
             results.setdefault(corner, {}).setdefault(cell, {})[key] = future.result()
             if not keep:
                 shutil.rmtree(arguments[-1], ignore_errors=True)
+    finally:
+        # Drop the jobs not started once one has failed.
+        pool.shutdown(wait=True, cancel_futures=True)
     return results

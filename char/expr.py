@@ -125,6 +125,15 @@ def condition(values):
     return "&".join(name if bit else "!" + name for name, bit in values.items())
 
 
+def sdf_condition(when):
+    """A when string 'A&!B' as SDF and Verilog write it: '(A == 1'b1) && (B == 1'b0)'."""
+    parts = []
+    for term in when.split("&"):
+        name = term.lstrip("!")
+        parts.append(f"({name} == 1'b{0 if term.startswith('!') else 1})")
+    return " && ".join(parts)
+
+
 def sensitised(tree, pin, inputs):
     """Side states in which pin moves the output, each with its sense."""
     others = [name for name in inputs if name != pin]

@@ -1,4 +1,5 @@
 # Liberty writer
+from .expr import sdf_condition
 
 
 def number(value):
@@ -19,15 +20,6 @@ def table(kind, template, index_1, index_2, values, indent):
     lines.append(", \\\n".join(rows) + " \\")
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
-
-
-def sdf_condition(when):
-    """Liberty 'A&!B' as SDF '(A == 1'b1) && (B == 1'b0)'."""
-    parts = []
-    for term in when.split("&"):
-        name = term.lstrip("!")
-        parts.append(f"({name} == 1'b{0 if term.startswith('!') else 1})")
-    return " && ".join(parts)
 
 
 def header(name, corner, command):

@@ -1,6 +1,5 @@
 # Characterisation inputs
 import pathlib
-import re
 import sys
 import tomllib
 
@@ -9,6 +8,7 @@ from . import expr
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import lef_macros  # noqa: E402
+import pex_view  # noqa: E402
 
 KINDS = ("logic", "tap", "fill")
 
@@ -41,19 +41,27 @@ def areas(lef=ROOT / "lef/wovix.lef"):
     return result
 
 
+def subcircuit(netlist, cell):
+    """The .subckt of cell in a netlist, read by the parasitic view's reader."""
+    path = pathlib.Path(netlist)
+    try:
+        circuits = pex_view.parse(path.read_text(), path)
+    except pex_view.NetlistError as error:
+        raise SetupError(str(error)) from None
+    for circuit in circuits:
+        if circuit["name"].lower() == cell.lower():
+            return circuit
+    raise SetupError(f"{netlist}: no .subckt {cell}")
+
+
 def ports(netlist, cell):
     """Port names of the .subckt line, in order."""
-    text = pathlib.Path(netlist).read_text()
-    text = re.sub(r"\n\+", " ", text)
-    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, flags=re.M | re.I)
-    if not found:
-        raise SetupError(f"{netlist}: no .subckt {cell}")
-    return found.group(1).split()
+    return subcircuit(netlist, cell)["ports"]
 
 
-def devices(netlist):
-    text = pathlib.Path(netlist).read_text()
-    return [line for line in text.splitlines() if line[:1].upper() in ("X", "M")]
+def devices(netlist, cell):
+    """The MOS devices of the cell."""
+    return subcircuit(netlist, cell)["devices"]
 
 
 def cells(path=ROOT / "char/cells.toml"):

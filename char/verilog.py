@@ -3,9 +3,13 @@ import pathlib
 import re
 
 from . import libread
-from .liberty import sdf_condition
+from .expr import sdf_condition
 
 ARROW = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+
+
+class VerilogError(ValueError):
+    pass
 
 
 def body(path):
@@ -13,7 +17,7 @@ def body(path):
     text = pathlib.Path(path).read_text()
     text = re.sub(r"^\s*//.*\n|^\s*`timescale.*\n", "", text, flags=re.M)
     if not re.search(r"^\s*endmodule\s*$", text, flags=re.M):
-        raise libread.LibertyError(f"{path}: no endmodule")
+        raise VerilogError(f"{path}: no endmodule")
     return text.strip()
 
 

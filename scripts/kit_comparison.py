@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 from char import libread, setup  # noqa: E402
 
 KIT_LIB = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
-PAIRS = ("wo_inv_1=sg13g2_inv_1", "wo_buf_2=sg13g2_buf_2", "wo_xnor2tg_1=sg13g2_xnor2_1")
 COMMAND = "`python3 scripts/kit_comparison.py` (`make report-kit`)"
 # The display units below hold only for these library units.
 UNITS = {"time_unit": "1ns", "capacitive_load_unit": "1 pf", "leakage_power_unit": "1pW"}
@@ -256,19 +255,23 @@ def relative(path, pdk):
 
 
 def report(options):
-    _, common = setup.cells(options.config)
+    cells, common = setup.cells(options.config)
     slew, load_pf = common["slew_ns"], common["load_pf"]
     all_corners = setup.corners()
     # Check the corners and pairs asked for.
     unknown = [c for c in options.corner if c not in all_corners]
     if unknown:
         raise ComparisonError(f"no corner {', '.join(unknown)} in the specification")
+    # Pair each logic cell with inputs with the kit cell its set-up is `like`.
+    default = [f"{c['name']}={c['like']}" for c in cells.values() if c["inputs"] and c["like"]]
     pairs = []
-    for text in options.pair:
+    for text in options.pair or default:
         ours, _, kit = text.partition("=")
         if not ours or not kit:
             raise ComparisonError(f"--pair {text!r}: write OURS=KIT")
         pairs.append((ours, kit))
+    if not pairs:
+        raise ComparisonError(f"no pair given, and no cell of {options.config} with inputs names its `like`")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     # Compare all three Liberty files of each corner.
     sections, ours_paths, kit_paths, char_paths = [], [], [], []
@@ -315,11 +318,11 @@ def main(argv=None):
     parser.add_argument("--ours", default=str(ROOT / "lib/wovix_{corner}.lib"))
     parser.add_argument("--kit", default=KIT_LIB)
     parser.add_argument("--kit-char", default=str(ROOT / "build/lib-kit/kit_reference_{corner}.lib"))
-    parser.add_argument("--pair", action="append", help="OURS=KIT; default: " + " ".join(PAIRS))
+    parser.add_argument("--pair", action="append",
+                        help="OURS=KIT; default: each cell of --config with inputs and its `like`")
     parser.add_argument("--config", default=str(ROOT / "char/cells.toml"), help="the common point")
     parser.add_argument("--out", default=str(ROOT / "reports/kit_comparison.md"))
     options = parser.parse_args(argv)
-    options.pair = options.pair or list(PAIRS)
     try:
         options.corner = options.corner or list(setup.corners())
         report(options)

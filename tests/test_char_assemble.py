@@ -8,6 +8,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from char import assemble, expr  # noqa: E402
+from char.combinational import CharError  # noqa: E402
 
 
 def edge(delay, transition, energy):
@@ -63,7 +64,7 @@ def result(rise, fall):
 
 def test_inverter_gives_one_arc_without_when():
     arcs = [({}, "negative_unate", result(SLOW, FAST))]
-    groups = assemble.timing_groups({"name": "wo_inv_1"}, "Y", "A", arcs)
+    groups = assemble.timing_groups("A", arcs)
     assert len(groups) == 1
     group = groups[0]
     assert (group["related_pin"], group["sense"], group["when"]) == ("A", "negative_unate", None)
@@ -75,7 +76,7 @@ def test_inverter_gives_one_arc_without_when():
 def test_unate_pin_with_two_side_states_gives_one_arc(order):
     arcs = [({"B": 0, "C": 1}, "positive_unate", result(SLOW, FAST)),
             ({"B": 1, "C": 0}, "positive_unate", result(FAST, SLOW))][::order]
-    groups = assemble.timing_groups({"name": "wo_test"}, "Y", "A", arcs)
+    groups = assemble.timing_groups("A", arcs)
     assert len(groups) == 1
     assert (groups[0]["sense"], groups[0]["when"]) == ("positive_unate", None)
     for key in ("rise", "fall"):
@@ -90,7 +91,7 @@ def test_xnor_gives_arc_per_side_state_and_non_unate(order):
     # Make B low slower rising and B high slower falling.
     results = {0: result(SLOW, FAST), 1: result(FAST, SLOW)}
     arcs = [(side, sense, results[side["B"]]) for side, sense in found][::order]
-    groups = assemble.timing_groups({"name": "wo_xnor2tg_1"}, "Y", "A", arcs)
+    groups = assemble.timing_groups("A", arcs)
     assert len(groups) == 3
     by_when = {group["when"]: group for group in groups}
     assert set(by_when) == {"!B", "B", None}
@@ -100,7 +101,7 @@ def test_xnor_gives_arc_per_side_state_and_non_unate(order):
     assert by_when["B"]["rise"]["delay"].tolist() == FAST["delay"].tolist()
     worst = by_when[None]
     assert groups[-1] is worst
-    assert (worst["sense"], worst["side"]) == ("non_unate", None)
+    assert worst["sense"] == "non_unate"
     for key in ("rise", "fall"):
         assert worst[key]["delay"].tolist() == DELAY
         assert worst[key]["transition"].tolist() == TRANSITION
@@ -144,3 +145,16 @@ def test_leakage_states_and_mean():
 def test_cell_without_devices(kind):
     model = assemble.cell_model({"name": "wo_x", "kind": kind}, 0.5, {})
     assert (model["cell_leakage"], model["pins"], model["leakage"]) == (0.0, [], [])
+
+
+def test_missing_arc_result_fails():
+    cell = {"name": "wo_inv_1", "kind": "logic", "inputs": ["A"],
+            "functions": {"Y": ("!A", expr.parse("!A"))},
+            "slews_ns": [0.0186, 0.174], "loads_pf": [0.001, 0.039]}
+    results = {
+        ("leakage",): [{"state": {"A": 0}, "outputs": {"Y": 1}, "power_pw": 30.0},
+                       {"state": {"A": 1}, "outputs": {"Y": 0}, "power_pw": 70.0}],
+        ("capacitance",): {"A": {"rise": 0.003, "fall": 0.003}},
+    }
+    with pytest.raises(CharError, match="no result for A to Y alone"):
+        assemble.cell_model(cell, 4.8384, results)

@@ -184,3 +184,16 @@ def test_read_columns_wrong_count_fails():
 def test_read_columns_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         ngspice.read_columns(tmp_path / "none.txt", 2)
+
+
+# A cell set up as a tap must hold no transistor.
+def test_tap_with_devices_fails(tmp_path):
+    netlists = extracted(tmp_path / "extracted", "wo_inv_1")
+    shutil.copy(netlists / "wo_inv_1.spice", netlists / "wo_tap.spice")
+    text = (netlists / "wo_tap.spice").read_text().replace("wo_inv_1", "wo_tap")
+    (netlists / "wo_tap.spice").write_text(text)
+    args = liberty_args(tmp_path, netlists)
+    args[args.index("wo_inv_1")] = "wo_tap"
+    proc = char(*args)
+    assert proc.returncode == 2
+    assert "kind tap but it holds devices" in proc.stderr

@@ -169,3 +169,12 @@ def test_equal_when_arc_not_named(tmp_path):
     text = out.read_text()
     assert "is a `when` arc" not in text
     assert rows(text)["A→Y delay fall (ps)"][1] == "150"
+
+
+# With no --pair, the pairs come from the set-up's `like`; none there fails.
+def test_no_pair_fails(tmp_path):
+    proc = subprocess.run([sys.executable, SCRIPT, "--corner", CORNER, "--config", case("common.toml"),
+                           "--ours", case("ours.lib"), "--kit", case("kit.lib"), "--kit-char", case("char.lib"),
+                           "--out", str(tmp_path / "r.md")], capture_output=True, text=True, timeout=60)
+    assert proc.returncode == 1
+    assert "no pair given" in proc.stderr
