@@ -76,15 +76,15 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
         for rising in (True, False):
             name = f"p{i}_{j}_{'r' if rising else 'f'}.txt"
             files.append((i, j, rising, name))
-            lines += edge_lines(vdd, slew, load, rising, side, f"{name} v({pin}) v({output}) i(Vvdd)")
+            lines += edge_lines(vdd, slew, load, rising, side, f"{name} v({pin}) v({output}) i(Vvdd) i(Vvss)")
     lines += [".endc", ".end", ""]
     ngspice.run(folder, "\n".join(lines), [f[3] for f in files])
     shape = (len(cell["slews_ns"]), len(cell["loads_pf"]))
     result = {edge: {key: np.zeros(shape) for key in ("delay", "transition", "energy")}
               for edge in ("rise", "fall")}
-    waves = {(i, j, rising): ngspice.read_columns(pathlib.Path(folder) / name, 3)
+    waves = {(i, j, rising): ngspice.read_columns(pathlib.Path(folder) / name, 4)
              for i, j, rising, name in files}
-    for (i, j, rising), (time, (vin, vout, ivdd)) in waves.items():
+    for (i, j, rising), (time, (vin, vout, ivdd, ivss)) in waves.items():
         load = cell["loads_pf"][j] * 1e-12
         out_rising = rising == (sense == "positive_unate")
         where = f"{cell['name']} {pin}->{output} {expr.condition(side) or 'alone'} point {i},{j}"
@@ -95,9 +95,11 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
                                              f"output {output}")
         except measure.MeasureError as error:
             raise CharError(f"{where}: {error}") from None
-        # Take the static power after the edge from the other edge's operating point.
-        after = -vdd * waves[(i, j, not rising)][1][2][0]
-        energy = internal_energy(time, -vdd * ivdd, t_in, after, load * vdd * vdd if out_rising else 0.0)
+        # Take the static current after the edge from the other edge's operating point.
+        other = waves[(i, j, not rising)][1]
+        drawn = vdd * supply_charge(time, -ivdd, t_in, -other[2][0])
+        returned = vdd * supply_charge(time, ivss, t_in, other[3][0])
+        energy = internal_energy(drawn, returned, load * vdd * vdd)
         edge = result["rise" if out_rising else "fall"]
         edge["delay"][i, j] = (t_out - t_in) * 1e9
         edge["transition"][i, j] = transition * 1e9
@@ -105,15 +107,27 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
     return result
 
 
-def internal_energy(time, power, t_switch, after, load_energy):
-    """Supply energy less the static power before and after the switch and the load's CV^2.
+def supply_charge(time, current, t_switch, after):
+    """Charge of one source less its static current before and after the switch.
 
-    The static power before is the run's own operating point; after, the caller's (the other
+    The static current before is the run's own operating point; after, the caller's (the other
     edge's operating point), since a large load's tail still flows at the end of the run.
     """
-    total = measure.integral(time, power)
-    static = power[0] * (t_switch - time[0]) + after * (time[-1] - t_switch)
-    return total - static - load_energy
+    total = measure.integral(time, current)
+    static = current[0] * (t_switch - time[0]) + after * (time[-1] - t_switch)
+    return total - static
+
+
+def internal_energy(drawn, returned, load_energy):
+    """Internal energy of one output edge, as the kit's Liberty counts it.
+
+    The mean of the energy drawn from VDD and the energy returned to VSS (VDD times the charge
+    that flows into it), less half the load's CV^2. Rise and fall then each carry half of the
+    cell's own charging and their own short-circuit energy, and add up to a cycle's supply energy
+    less the load's CV^2. Charging the load on rise alone, as first written, put all of the
+    cell's internal charging on the rising edge and left the falling one near zero or negative.
+    """
+    return 0.5 * (drawn + returned) - 0.5 * load_energy
 
 
 def leakage_job(cell, corner, netlist, pins, folder):
@@ -163,21 +177,27 @@ def capacitance_job(cell, corner, netlist, pins, common, folder):
                                     f"{name} v({pin}) i({source_name(pin)})")
         lines += [".endc", ".end", ""]
         ngspice.run(pathlib.Path(folder) / pin, "\n".join(lines), [f for _, _, f in files])
-        worst = {"rise": 0.0, "fall": 0.0}
+        found = {"rise": [], "fall": []}
         waves = {(k, rising): ngspice.read_columns(pathlib.Path(folder) / pin / name, 2)
                  for k, rising, name in files}
         for (k, rising), (time, (vin, current)) in waves.items():
             t_in = measure.last_crossing(time, vin, 0.5 * vdd, rising, f"input {pin}")
-            after = -waves[(k, not rising)][1][1][0]
-            charge = internal_energy(time, -current, t_in, after, 0.0)
+            charge = supply_charge(time, -current, t_in, -waves[(k, not rising)][1][1][0])
             farads = (charge if rising else -charge) / vdd
             if farads <= 0:
                 raise CharError(f"{cell['name']} {pin}: {'rising' if rising else 'falling'} input took "
                                 f"charge {charge:.3g} C, not a capacitance")
-            edge = "rise" if rising else "fall"
-            worst[edge] = max(worst[edge], farads * 1e12)
-        result[pin] = worst
+            found["rise" if rising else "fall"].append(farads * 1e12)
+        result[pin] = {edge: largest(values, f"{cell['name']} {pin} {edge} capacitance")
+                       for edge, values in found.items()}
     return result
+
+
+def largest(values, what):
+    """The largest of the side states' figures; none fails."""
+    if not values:
+        raise CharError(f"{what}: no side state measured")
+    return max(values)
 
 
 def plan(cell, corner, netlist, common, folder):
