@@ -14,12 +14,13 @@ from char import libread, setup  # noqa: E402
 KIT_LIB = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 COMMAND = "`python3 scripts/kit_comparison.py` (`make report-kit`)"
 # The display units below hold only for these library units.
-UNITS = {"time_unit": "1ns", "capacitive_load_unit": "1 pf", "leakage_power_unit": "1pW"}
+UNITS = {"time_unit": "1ns", "capacitive_load_unit": "1 pf", "leakage_power_unit": "1pW", "voltage_unit": "1V"}
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
 TABLES = (("delay rise", "cell_rise"), ("delay fall", "cell_fall"),
           ("transition rise", "rise_transition"), ("transition fall", "fall_transition"))
+ENERGY = (("internal energy rise", "rise_power"), ("internal energy fall", "fall_power"))
 # A kit-by-char/ figure further than this from the kit's own is named in the report.
 SPREAD = 0.10
 
@@ -98,6 +99,14 @@ def arc(output, pin, where):
     return groups[0]
 
 
+def power_group(output, pin, where):
+    """The internal_power group of pin to output without `when`."""
+    groups = [g for g in output.find("internal_power") if g.get("related_pin") == pin and g.get("when") is None]
+    if len(groups) != 1:
+        raise ComparisonError(f"{where}: {len(groups)} internal_power groups from {pin} without when, need one")
+    return groups[0]
+
+
 def value_at(group, kind, slew, load_pf, where):
     """One table of a timing group, looked up at the point."""
     table = one(group, kind, None, where)
@@ -155,6 +164,11 @@ def figures(library, path, name, inputs, output_pins, slew, load_pf):
                         result[f"{pin}→{output_name} {label} (ps)"] = (value * 1e3, "")
                 if timing.get("when") is not None:
                     slower.append(f"{name} {pin}→{output_name} {edge} when {timing.get('when')}")
+            # Read the energy of each output edge; pJ in these units.
+            power = power_group(output, pin, f"{where} pin {output_name}")
+            for label, kind in ENERGY:
+                value = value_at(power, kind, slew, load_pf, f"{where} {pin}→{output_name}")
+                result[f"{pin}→{output_name} {label} (fJ)"] = (value * 1e3, "")
     # Read pin capacitance and leakage.
     for pin in inputs:
         group = one(cell, "pin", pin, where)
@@ -301,7 +315,9 @@ def report(options):
              "edge, as STA takes the worst; the transition comes from the same group. In our Liberty (a, c) the "
              "group without `when` already holds, per table entry, the slowest side state; in the kit's Liberty "
              "(b) it can be faster than a `when` group. Capacitance is the pin's "
-             "rise_capacitance and fall_capacitance; char/ writes the largest over side states. Leakage is "
+             "rise_capacitance and fall_capacitance; char/ writes the largest over side states. Internal energy "
+             "is that of the pin's internal_power group without `when`, for a rising and a falling output. "
+             "Leakage is "
              "cell_leakage_power and the largest leakage_power state, with its `when`; char/ counts the "
              "static power of the input sources as well as VDD's. In a/b and c/b, above 1 means larger than "
              "the kit's Liberty.", ""]

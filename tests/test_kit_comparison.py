@@ -54,6 +54,8 @@ def test_report(tmp_path):
     assert table["A→Y delay rise (ps)"] == ["100", "200", "0.50", "218", "1.09"]
     assert table["A→Y delay fall (ps)"] == ["300", "150", "2.00", "166.5", "**1.11**"]
     assert table["A rise capacitance (fF)"] == ["2", "2", "1.00", "2", "1.00"]
+    assert table["A→Y internal energy rise (fJ)"] == ["1", "2", "0.50", "2.1", "1.05"]
+    assert table["A→Y internal energy fall (fJ)"] == ["3", "2", "1.50", "1.9", "0.95"]
     assert "more than 10 % (bold c/b) in: sg13g2_inv_1 A→Y delay fall." in text
 
 
@@ -123,6 +125,7 @@ def test_load_on_table_edge(tmp_path):
     ("ours", "ours_no_pin.lib", "cell wo_inv_1: no input pin"),
     ("char", "char_no_arc.lib", "0 timing groups from A without when"),
     ("kit", "kit_no_table.lib", "0 fall_transition groups"),
+    ("kit", "kit_no_power.lib", "0 internal_power groups from A without when"),
     ("kit", "kit_garbled_table.lib", "does not fit its indices"),
     ("ours", "ours_word_table.lib", "not a list of numbers"),
     ("ours", "ours_unclosed.lib", "expected"),
@@ -146,10 +149,11 @@ def test_unknown_corner_fails(tmp_path):
     assert "no corner nokit_corner" in proc.stderr
 
 
-# A slower `when` arc is taken, and named.
+# A slower `when` arc is taken, and named, written after the arc without `when` or before it.
 
-def test_slower_when_arc_named(tmp_path):
-    proc, out = run(tmp_path, kit="kit_when_slower.lib")
+@pytest.mark.parametrize("kit", ["kit_when_slower.lib", "kit_when_slower_first.lib"])
+def test_slower_when_arc_named(tmp_path, kit):
+    proc, out = run(tmp_path, kit=kit)
     assert proc.returncode == 0, proc.stderr
     text = out.read_text()
     assert "in: kit sg13g2_inv_1 A→Y fall when A." in text

@@ -3,6 +3,7 @@ library (kit) {
   capacitive_load_unit (1,pf);
   leakage_power_unit : "1pW";
   time_unit : "1ns";
+  voltage_unit : "1V";
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -53,6 +54,19 @@ library (kit) {
           index_1 ("0.05, 0.2");
           index_2 ("0.01, 0.05");
           values ("0.06, 0.06", "0.06, 0.06");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.01, 0.05");
+          values ("0.002, 0.002", "0.002, 0.002");
+        }
+        fall_power (energy_2x2) {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.01, 0.05");
+          values ("0.002, 0.002", "0.002, 0.002");
         }
       }
     }

@@ -3,6 +3,7 @@ library (ours) {
   capacitive_load_unit (1,pf);
   leakage_power_unit : "1pW";
   time_unit : "1ns";
+  voltage_unit : "1V";
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
