@@ -41,3 +41,14 @@ def test_committed_rise_and_fall_agree():
     rise, fall = float(pin.get("rise_capacitance")), float(pin.get("fall_capacitance"))
     assert rise == pytest.approx(fall, rel=0.02)
     assert 0.002 < rise < 0.0035
+
+
+# Keep the largest side state, in either order; none fails.
+@pytest.mark.parametrize("values", [[4.6, 9.8], [9.8, 4.6], [4.6, 9.8, 5.8], [5.8, 9.8, 4.6]])
+def test_largest_side_state(values):
+    assert combinational.largest(values, "wo_xnor2tg_1 A rise capacitance") == 9.8
+
+
+def test_no_side_state_fails():
+    with pytest.raises(combinational.CharError, match="wo_xnor2tg_1 A rise capacitance: no side state"):
+        combinational.largest([], "wo_xnor2tg_1 A rise capacitance")

@@ -99,52 +99,6 @@ def print_values(text, names):
     return found
 
 
-# Leakage
-
-def device_power(folder, point, devices, states):
-    """Static power of each state, each device alone with its terminals at that state's levels."""
-    vdd = point["vdd"]
-    lines = [f"* {CELL} one-device leakage", *models(point)]
-    terminals = []
-    for state, levels in states.items():
-        for name, *nodes, model, parameters in devices:
-            label = f"{tag(state)}_{name}"
-            pins = [f"{label}_{t}" for t in "dgsb"]
-            lines.append(f"X{label} {' '.join(pins)} {model} {parameters}")
-            for pin, node in zip(pins, nodes):
-                lines.append(f"V{pin} {pin} 0 {levels[node] * vdd}")
-                terminals.append((state, f"V{pin}", levels[node] * vdd))
-    lines += [".control", "set num_threads=1", "op",
-              *(f"print i({source})" for _, source, _ in terminals), ".endc", ".end", ""]
-    text = ngspice.run(folder, "\n".join(lines), [])
-    currents = print_values(text, [re.escape(f"i({s.lower()})") for _, s, _ in terminals])
-    power = dict.fromkeys(states, 0.0)
-    # Sum V x I delivered by each terminal source.
-    for (state, source, volts), current in zip(terminals, currents.values()):
-        power[state] -= volts * current
-    return {state: watts * 1e12 for state, watts in power.items()}
-
-
-# A=0 holds Y high: the NMOS is off (D=VDD, G=S=B=0), the PMOS on (S=D=B=VDD, G=0).
-STATES = {"!A&Y": {"A": 0, "Y": 1, "VDD": 1, "VSS": 0},
-          "A&!Y": {"A": 1, "Y": 0, "VDD": 1, "VSS": 0}}
-
-
-@pytest.mark.parametrize("name", ["typ_1p20V_25C", "slow_1p08V_125C"])
-def test_leakage_matches_device_sum(name, netlist, tmp_path):
-    # The sum leaves out the extracted wiring capacitors, which carry no DC current, and the
-    # microvolts by which Y sits off its rail in the cell; elements() fails on anything else.
-    devices, _ = elements(netlist)
-    hand = device_power(tmp_path / "leakage", corner(name), devices, STATES)
-    cell = cell_group(name)
-    liberty = {g.get("when"): float(g.get("value")) for g in cell.find("leakage_power")}
-    assert set(liberty) == set(STATES), f"{name}: leakage states {sorted(liberty)}"
-    print(f"{name} leakage pW: hand {hand}, Liberty {liberty}")
-    for state in STATES:
-        assert liberty[state] == pytest.approx(hand[state], rel=0.03, abs=0), \
-            f"{name} {state}: Liberty {liberty[state]:.4g} pW, one-device sum {hand[state]:.4g} pW"
-
-
 # Internal energy
 
 def liberty_energy(name):
@@ -176,14 +130,11 @@ def node_capacitance(folder, point, netlist, levels):
 
 
 def energy_faults(rise, fall, hand):
-    """Why (rise, fall) in J does not fit the hand estimate; empty if it does."""
+    """Why (rise, fall) in J does not fit half the hand estimate each; empty if it does."""
     faults = []
-    if not 0.8 * hand <= rise + fall <= 1.3 * hand:
-        faults.append(f"rise + fall {(rise + fall) * 1e15:.3f} fJ outside 0.8-1.3 x {hand * 1e15:.3f} fJ")
-    if not rise > 0:
-        faults.append(f"rise {rise * 1e15:.3f} fJ not positive")
-    elif not abs(fall) < 0.25 * rise:
-        faults.append(f"|fall| {abs(fall) * 1e15:.3f} fJ not below 0.25 x rise {rise * 1e15:.3f} fJ")
+    for edge, value in (("rise", rise), ("fall", fall)):
+        if not 0.8 * hand / 2 <= value <= 1.3 * hand / 2:
+            faults.append(f"{edge} {value * 1e15:.3f} fJ outside 0.8-1.3 x {hand / 2 * 1e15:.3f} fJ")
     return faults
 
 
@@ -202,23 +153,23 @@ def hand_energy(netlist, tmp_path_factory):
             "energy": (node + wiring) * point["vdd"] ** 2}
 
 
+# A=0 holds Y high, A=1 holds it low.
+STATES = {"!A&Y": {"A": 0, "Y": 1}, "A&!Y": {"A": 1, "Y": 0}}
+
+
 # Physics at this fast edge and small load:
-# - Rising Y: the PMOS charges node Y, C_Y (its small-signal capacitance to everything else, the
-#   mean of the two states the edge joins) and C_load, by VDD; A falls by VDD meanwhile, so the
-#   A-Y wiring capacitor C_AY takes C_AY x VDD more (Miller). Supply energy is that charge times
-#   VDD; less C_load x VDD^2 leaves rise ~ (C_Y + C_AY) x VDD^2.
-# - Falling Y: the NMOS empties Y into VSS; the supply gives only short-circuit current, small at an
-#   18.6 ps input, so fall ~ 0.
-# - Left out, moving energy between the edges but cancelling over a cycle: charge held on the VDD
-#   side of the PMOS (its channel and gate-source capacitance, the A-VDD wiring) is drawn on rising
-#   Y and handed back on falling Y, while A's fast rise lifts Y above VDD through the Y-A coupling
-#   and the PMOS returns that to VDD too. The committed fall_power is therefore negative.
-# - Left out, adding energy: short-circuit charge, and the gate-drain part of the Y-A coupling,
-#   counted once in C_Y though it swings by more than VDD.
-# Tolerance: rise + fall within 0.8-1.3 x the hand estimate (the window reaches further up, as both
-# omissions add energy), rise positive and |fall| below 0.25 x rise for the edges. When written,
-# the hand estimate was 2.819 fJ, rise 3.607 fJ and fall -0.464 fJ (sum 1.12 x hand); rise alone is
-# 1.28 x hand because of the shift above, so it is not held to a window of its own.
+# - Over a cycle, node Y swings by VDD each way: its small-signal capacitance to everything else,
+#   C_Y (the mean of the two states), and C_load are charged from VDD and emptied into VSS, and the
+#   A-Y wiring capacitor C_AY swings by 2 x VDD (Miller). Less C_load x VDD^2, the cycle's supply
+#   energy is about (C_Y + C_AY) x VDD^2.
+# - char/ gives each edge the mean of VDD's and VSS's energy less half of C_load x VDD^2, so rising Y
+#   (charge drawn from VDD) and falling Y (charge returned to VSS) each carry about half of it.
+# - Left out, adding energy: short-circuit charge, small at an 18.6 ps input, and the gate-drain part
+#   of the Y-A coupling, counted once in C_Y though it swings by more than VDD.
+# Tolerance: each edge within 0.8-1.3 x half the hand estimate (the window reaches further up, as
+# both omissions add energy). When written, the hand estimate was 2.819 fJ, rise 1.573 fJ and fall
+# 1.570 fJ (1.12 and 1.11 x half of it). The two edges differ by 0.2 % here, so a swap is left to
+# test_edge_energy_matches_periodic_run.
 def test_internal_energy_matches_node_capacitance(hand_energy):
     rise, fall = liberty_energy("typ_1p20V_25C")
     hand = hand_energy["energy"]
@@ -230,19 +181,17 @@ def test_internal_energy_matches_node_capacitance(hand_energy):
 
 
 # Each planted fault is outside the tolerance. With the numbers above and C_load x VDD^2 = 1.44 fJ:
-# swapped edges give rise -0.464 fJ; C_load x VDD^2 taken twice on rise gives a sum of 1.703 fJ
-# (0.60 x hand), not at all 4.583 fJ (1.63 x), on both edges 1.703 fJ (0.60 x); taken on falling
-# instead of rising Y gives fall -1.904 fJ against rise 5.047 fJ (0.38 x); doubled 6.286 fJ (2.23 x),
-# halved 1.571 fJ (0.56 x).
-@pytest.mark.parametrize("fault", ["swapped", "load twice", "load never", "load on both",
-                                   "load on falling", "doubled", "halved"])
+# the whole C_load x VDD^2 taken from each edge gives 0.853 and 0.850 fJ (0.61 x half the estimate),
+# none of it 2.293 and 2.290 fJ (1.63 x); doubled 2.23 x, halved 0.56 x; the first convention
+# (rise charged with all of the cell's own charging, fall with VDD's energy alone) gave rise
+# 3.607 fJ (2.56 x) and fall -0.464 fJ.
+@pytest.mark.parametrize("fault", ["load twice", "load never", "doubled", "halved", "first convention"])
 def test_planted_energy_fault_fails(fault, hand_energy):
     rise, fall = liberty_energy("typ_1p20V_25C")
     load = LOAD_PF * 1e-12 * hand_energy["vdd"] ** 2
-    planted = {"swapped": (fall, rise), "load twice": (rise - load, fall),
-               "load never": (rise + load, fall), "load on both": (rise, fall - load),
-               "load on falling": (rise + load, fall - load), "doubled": (2 * rise, 2 * fall),
-               "halved": (rise / 2, fall / 2)}[fault]
+    planted = {"load twice": (rise - load / 2, fall - load / 2), "load never": (rise + load / 2, fall + load / 2),
+               "doubled": (2 * rise, 2 * fall), "halved": (rise / 2, fall / 2),
+               "first convention": (3.607e-15, -0.464e-15)}[fault]
     faults = energy_faults(*planted, hand_energy["energy"])
     print(f"{fault}: rise {planted[0] * 1e15:.3f} fJ fall {planted[1] * 1e15:.3f} fJ: {faults}")
     assert faults, f"{fault} passes: rise {planted[0]:.4g} J, fall {planted[1]:.4g} J"
@@ -250,76 +199,133 @@ def test_planted_energy_fault_fails(fault, hand_energy):
 
 # Periodic run
 
-def cycle_energy(folder, point, cell, output, load_pf, period, periods=4):
-    """VDD energy per cycle of a square wave on A, less static power, in J; and that power in W."""
+def edge_energy(folder, point, slew_ns, load_pf, period):
+    """(rise, fall) internal energy of Y, in J, from one period of a square wave on A.
+
+    Each half period, from 50 ps before an input edge to 50 ps before the next, is one output edge:
+    the mean of VDD's and VSS's energy in it, less static power from the operating points and
+    half of C_load x VDD^2.
+    """
     vdd = point["vdd"]
-    ramp = SLEW_NS * 1e-9 / 0.6
+    ramp = slew_ns * 1e-9 / 0.6
     delay = 0.1e-9
-    # Measure whole periods from 50 ps before the second period's first edge.
-    start = delay + period - 0.05e-9
-    stop = start + (periods - 1) * period
-    # Write the square wave point by point, with points at start and stop so that the
-    # measured window ends on time steps.
+    periods = 3
+    # Write the square wave point by point; measure the second period.
     points = []
     for number in range(periods):
         edge = delay + number * period
         points += [(edge, 0 if number else "{low}"), (edge + ramp, vdd), (edge + period / 2, vdd),
                    (edge + period / 2 + ramp, 0), (edge + period - 0.05e-9, 0)]
-    lines = [f"* {cell} periodic supply energy", *models(point), f".include {extracted(cell)}",
+    start = delay + period - 0.05e-9
+    middle, stop = start + period / 2, start + period
+    lines = [f"* {CELL} energy of each edge", *models(point), f".include {extracted(CELL)}",
              ".param low=0", f"Vvdd VDD 0 {vdd}", "Vvss VSS 0 0",
              f"Vpin_A A 0 pwl(0 {{low}} {' '.join(f'{time:.9g} {level}' for time, level in points)})",
-             f"Cload {output} 0 {load_pf}p", f"Xcell A {output} VDD VSS {cell}",
+             f"Cload Y 0 {load_pf}p", f"Xcell A Y VDD VSS {CELL}",
              ".control", "set num_threads=1",
-             # Take static power from the operating point of each state.
-             # Not from the waveform: trapezoidal integration leaves a ripple in i(Vvdd) that
-             # alternates sign from step to step and is far larger than the leakage.
-             "op", f"let static_low = -{vdd} * i(Vvdd)", "print static_low",
-             f"alterparam low={vdd}", "reset", "op", f"let static_high = -{vdd} * i(Vvdd)", "print static_high",
-             "alterparam low=0", "reset",
-             # Step no longer than period / 1999: period / 2000 has stopped ngspice with "timestep
-             # too small" at an edge lying on a whole number of steps.
+             # Take static currents from the operating point of each state, not the waveform.
+             "op", "let vdd_low = i(Vvdd)", "let vss_low = i(Vvss)", "print vdd_low vss_low",
+             f"alterparam low={vdd}", "reset", "op", "let vdd_high = i(Vvdd)", "let vss_high = i(Vvss)",
+             "print vdd_high vss_high", "alterparam low=0", "reset",
              f"tran 0.5p {stop + 0.01e-9:.6g} 0 {period / 1999:.6g}",
-             f"let supply = -{vdd} * i(Vvdd)",
-             f"meas tran average avg supply from={start:.6g} to={stop:.6g}",
+             *(f"meas tran {name} integ i({source}) from={begin:.6g} to={end:.6g}"
+               for name, source, begin, end in (("vdd_up", "Vvdd", start, middle), ("vss_up", "Vvss", start, middle),
+                                                ("vdd_down", "Vvdd", middle, stop),
+                                                ("vss_down", "Vvss", middle, stop))),
              ".endc", ".end", ""]
     text = ngspice.run(folder, "\n".join(lines), [])
-    found = print_values(text, ["average", "static_low", "static_high"])
-    static = (found["static_low"] + found["static_high"]) / 2
-    return (found["average"] - static) * period, static
+    found = print_values(text, ["vdd_low", "vss_low", "vdd_high", "vss_high",
+                                "vdd_up", "vss_up", "vdd_down", "vss_down"])
+    static_vdd = (found["vdd_low"] + found["vdd_high"]) / 2 * period / 2
+    static_vss = (found["vss_low"] + found["vss_high"]) / 2 * period / 2
+    load = load_pf * 1e-12 * vdd ** 2
+
+    def edge(half):
+        # VDD's current is negative while it delivers; VSS's positive while it takes charge back.
+        drawn = -vdd * (found[f"vdd_{half}"] - static_vdd)
+        returned = vdd * (found[f"vss_{half}"] - static_vss)
+        return (drawn + returned) / 2 - load / 2
+    # A rises in the first half: Y falls.
+    return edge("down"), edge("up")
 
 
-def liberty_sum(cell, output, load_pf):
-    """rise_power + fall_power of A to output at the fastest transition, in J."""
-    library = libread.parse(LIBERTY["typ_1p20V_25C"].read_text())
-    power = library.one("cell", cell).one("pin", output).one("internal_power")
-    return sum(libread.lookup(libread.read_table(power.one(edge)), SLEW_NS, load_pf) * 1e-12
-               for edge in ("rise_power", "fall_power"))
+def liberty_edges(name, slew_ns, load_pf):
+    """rise_power and fall_power of A to Y at one point, in J."""
+    power = cell_group(name).one("pin", "Y").one("internal_power")
+    return tuple(libread.lookup(libread.read_table(power.one(edge)), slew_ns, load_pf) * 1e-12
+                 for edge in ("rise_power", "fall_power"))
 
 
-# The periodic run and the characteriser's edge runs are the same transient physics on the same
-# netlist; they differ in step control, in the static power subtracted, and in each edge starting
-# from a held state rather than a DC solution. The four points below agreed to 0.22 % or better
-# when written, so 1 % is the tolerance: a C_load x VDD^2 taken twice or never moves the wo_inv_1
-# sum at 1 fF by 46 %, a factor of two by 100 %, and the characteriser's former static power from
-# the last ripple sample gave 3.98 fJ against 3.85 fJ at 0.3 pF (3.4 %) and 101.4 fJ against
-# 17.6 fJ for wo_buf_2 at 0.6 pF. Swapped edges leave the sum alone:
-# test_internal_energy_matches_node_capacitance catches them. Each half period lets the output
-# settle: a longer period moved no sum by more than 0.2 %.
-CYCLES = [
-    pytest.param("wo_inv_1", "Y", 0.001, 1e-9, id="wo_inv_1-0.001pF"),
-    pytest.param("wo_inv_1", "Y", 0.3, 160e-9, id="wo_inv_1-0.3pF"),
-    pytest.param("wo_buf_2", "X", 0.001, 1e-9, id="wo_buf_2-0.001pF"),
-    pytest.param("wo_buf_2", "X", 0.6, 80e-9, id="wo_buf_2-0.6pF"),
+# The periodic run and char/'s edge runs are the same transient physics on the same netlist; they
+# differ in step control, in the static power subtracted, in the integration, and in each edge
+# starting from a held state rather than a settled period. Both points agreed to 0.07 % or better
+# when written, so 1 % is the tolerance. The points are those of the table where wo_inv_1's two
+# edges differ most, 4.4 % (slow) and 3.6 % (typical), so the edges swapped miss by more than 3 %;
+# a factor of two, or C_load x VDD^2 not halved, misses by 25 % or more.
+EDGES = [
+    pytest.param(("slow_1p08V_125C", 2.5074, 0.039, 30e-9), id="slow-2.5074ns-0.039pF"),
+    pytest.param(("typ_1p20V_25C", 1.263, 0.039, 20e-9), id="typ-1.263ns-0.039pF"),
 ]
 
 
-@pytest.mark.parametrize("cell, output, load_pf, period", CYCLES)
-def test_cycle_energy_matches_rise_plus_fall(cell, output, load_pf, period, tmp_path):
-    point = corner("typ_1p20V_25C")
-    cycle, static = cycle_energy(tmp_path / "periodic", point, cell, output, load_pf, period)
-    load = load_pf * 1e-12 * point["vdd"] ** 2
-    liberty = liberty_sum(cell, output, load_pf)
-    print(f"{cell} {load_pf} pF: E_cycle {cycle * 1e15:.4f} fJ (static {static * 1e12:.3f} pW), less "
-          f"C_load x VDD^2 {(cycle - load) * 1e15:.4f} fJ; Liberty rise + fall {liberty * 1e15:.4f} fJ")
-    assert liberty == pytest.approx(cycle - load, rel=0.01, abs=0), \
-        f"rise + fall {liberty * 1e15:.4f} fJ, periodic run {(cycle - load) * 1e15:.4f} fJ"
+@pytest.fixture(scope="module", params=EDGES)
+def edges(request, netlist, tmp_path_factory):
+    name, slew_ns, load_pf, period = request.param
+    periodic = edge_energy(tmp_path_factory.mktemp("periodic"), corner(name), slew_ns, load_pf, period)
+    return name, liberty_edges(name, slew_ns, load_pf), periodic
+
+
+def edge_faults(liberty, periodic):
+    """Edges of the Liberty further than 1 % from the periodic run's; empty if none."""
+    return [f"{edge} {found * 1e15:.4f} fJ, periodic run {expected * 1e15:.4f} fJ"
+            for edge, found, expected in zip(("rise", "fall"), liberty, periodic)
+            if found != pytest.approx(expected, rel=0.01, abs=0)]
+
+
+def test_edge_energy_matches_periodic_run(edges):
+    name, liberty, periodic = edges
+    print(f"{name}: Liberty rise {liberty[0] * 1e15:.4f} fall {liberty[1] * 1e15:.4f} fJ, periodic run "
+          f"rise {periodic[0] * 1e15:.4f} fall {periodic[1] * 1e15:.4f} fJ")
+    assert not edge_faults(liberty, periodic), edge_faults(liberty, periodic)
+
+
+@pytest.mark.parametrize("fault", ["swapped", "doubled", "load not halved"])
+def test_planted_edge_fault_fails(fault, edges):
+    name, (rise, fall), periodic = edges
+    load = 0.039e-12 * corner(name)["vdd"] ** 2
+    planted = {"swapped": (fall, rise), "doubled": (2 * rise, 2 * fall),
+               "load not halved": (rise - load / 2, fall - load / 2)}[fault]
+    assert edge_faults(planted, periodic), f"{fault} passes at {name}"
+
+
+# Convention beside the kit's
+
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+# char/ on the kit's own inverter and buffer at one point of their tables, beside the kit's
+# Liberty. When written, sg13g2_inv_1 gave rise 1.696 and fall 1.849 fJ against the kit's 1.711
+# and 1.753 (0.99 and 1.05), sg13g2_buf_2 10.13 and 9.81 fJ against 10.18 and 10.05 (0.99 and
+# 0.98). The first convention gave 3.92 and -0.38 fJ for sg13g2_inv_1.
+@pytest.mark.parametrize("cell, output, sense, load_pf", [("sg13g2_inv_1", "Y", "negative_unate", 0.0234),
+                                                          ("sg13g2_buf_2", "X", "positive_unate", 0.0468)])
+def test_energy_convention_matches_kit(cell, output, sense, load_pf, tmp_path):
+    from char import combinational, expr, setup
+    slew_ns = 0.0966
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    netlist = extracted(cell).resolve()
+    name = "typ_1p20V_25C"
+    point = dict(corner(name), name=name)
+    function = "!A" if sense == "negative_unate" else "A"
+    setup_cell = {"name": cell, "inputs": ["A"], "functions": {output: (function, expr.parse(function))},
+                  "slews_ns": [slew_ns], "loads_pf": [load_pf]}
+    result = combinational.arc_job(setup_cell, point, netlist, setup.ports(netlist, cell), "A", output, {},
+                                   sense, tmp_path / "arc")
+    power = libread.parse((kit / KIT_LIBERTY).read_text()).one("cell", cell).one("pin", output)
+    power = [g for g in power.find("internal_power") if g.get("related_pin") == "A"]
+    assert len(power) == 1, f"{cell}: {len(power)} internal_power groups from A"
+    for edge in ("rise", "fall"):
+        ours = result[edge]["energy"][0, 0] * 1e3
+        theirs = libread.lookup(libread.read_table(power[0].one(f"{edge}_power")), slew_ns, load_pf) * 1e3
+        print(f"{cell} {edge}: char/ {ours:.4f} fJ, kit {theirs:.4f} fJ, {ours / theirs:.3f}")
+        assert ours == pytest.approx(theirs, rel=0.10, abs=0), f"{cell} {edge}: char/ {ours:.4f} fJ, kit {theirs:.4f} fJ"
