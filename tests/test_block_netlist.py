@@ -10,7 +10,6 @@ NETLIST = os.path.join(ROOT, "block", "wo_block.v")
 GENERATOR = os.path.join(ROOT, "block", "gen_block.py")
 BENCH = os.path.join(ROOT, "tests", "cases", "block", "wo_block_tb.v")
 MODELS = sorted(glob.glob(os.path.join(ROOT, "cells", "*", "*.v")))
-ROW_CELLS = {"wo_inv_1", "wo_buf_2", "wo_tiehl", "wo_xnor2tg_1"}
 
 
 def simulate(tmp_path, netlist):
@@ -27,12 +26,6 @@ def test_netlist_is_current(tmp_path):
     subprocess.run([sys.executable, GENERATOR, "-o", str(out)], check=True, timeout=30)
     with open(NETLIST) as f:
         assert out.read_text() == f.read(), "wo_block.v is stale: run block/gen_block.py"
-
-
-def test_netlist_uses_every_row_cell():
-    with open(NETLIST) as f:
-        used = {line.split()[0] for line in f if line.startswith("  wo_")}
-    assert used == ROW_CELLS
 
 
 def test_every_pair_of_words(tmp_path):

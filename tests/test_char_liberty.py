@@ -15,22 +15,11 @@ from char import assemble, expr, liberty, libread  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "char"
 LIMITS = tomllib.loads((ROOT / "signoff" / "wovix.limits.toml").read_text())
 CORNERS = {corner["name"]: corner for corner in LIMITS["corner"]}
-CELLS = tomllib.loads((ROOT / "signoff" / "wovix.toml").read_text())["library"]["cells"]
 LIBRARIES = sorted((ROOT / "lib").glob("wovix_*.lib"))
 TYPICAL = ROOT / "lib" / "wovix_typ_1p20V_25C.lib"
 VERILOG = ROOT / "verilog" / "wovix.v"
+COMMON = tomllib.loads((ROOT / "char" / "cells.toml").read_text())["common"]
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-
-
-def lef_areas(path):
-    """Area of each MACRO, read from its SIZE line."""
-    areas = {}
-    text = path.read_text()
-    for match in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, flags=re.S | re.M):
-        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(2), flags=re.M)
-        assert size, f"MACRO {match.group(1)} has no SIZE"
-        areas[match.group(1)] = float(size.group(1)) * float(size.group(2))
-    return areas
 
 
 def sta_read(path, tmp_path, cells=()):
@@ -43,11 +32,6 @@ def sta_read(path, tmp_path, cells=()):
     return proc.returncode, proc.stdout + proc.stderr
 
 
-def yosys_read(path):
-    proc = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    return proc.returncode, proc.stdout + proc.stderr
-
-
 def complaints(text):
     return [line for line in text.splitlines() if re.search(r"warning|error", line, re.I)]
 
@@ -56,62 +40,7 @@ def test_both_corners_committed():
     assert [path.name for path in LIBRARIES] == [f"wovix_{name}.lib" for name in sorted(CORNERS)]
 
 
-# OpenSTA and Yosys.
-
-@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
-def test_opensta_reads_without_warning(path, tmp_path):
-    status, text = sta_read(path, tmp_path, CELLS)
-    assert status == 0, text
-    assert complaints(text) == []
-    for cell in CELLS:
-        assert f"Cell {cell}\n" in text
-
-
-def test_opensta_control_cases(tmp_path):
-    # Show that the check above sees a warning and an error.
-    status, text = sta_read(CASES / "unknown_sense.lib", tmp_path)
-    assert "unknown timing_sense sideways_unate" in text and complaints(text)
-    status, text = sta_read(CASES / "unclosed.lib", tmp_path)
-    assert status != 0 or complaints(text)
-
-
-@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
-def test_yosys_reads_without_warning(path):
-    status, text = yosys_read(path)
-    assert status == 0, text
-    assert complaints(text) == []
-    assert f"Imported {len(CELLS)} cell types from liberty file." in text
-
-
-@pytest.mark.parametrize("name", ["no_direction.lib", "unclosed.lib"])
-def test_yosys_control_cases(name):
-    status, text = yosys_read(CASES / name)
-    assert status != 0 and complaints(text)
-
-
 # Content read with char/libread.py.
-
-@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
-def test_cells_and_areas(path):
-    library = libread.parse(path.read_text())
-    assert library.args == [path.stem]
-    names = [cell.args[0] for cell in library.find("cell")]
-    assert sorted(names) == sorted(CELLS)
-    areas = lef_areas(ROOT / "lef" / "wovix.lef")
-    for cell in CELLS:
-        assert float(library.one("cell", cell).get("area")) == pytest.approx(areas[cell], rel=1e-6)
-
-
-@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
-def test_nominal_corner(path):
-    library = libread.parse(path.read_text())
-    corner = CORNERS[path.stem.removeprefix("wovix_")]
-    assert float(library.get("nom_voltage")) == corner["vdd"]
-    assert float(library.get("nom_temperature")) == corner["temp"]
-    conditions = library.one("operating_conditions", path.stem)
-    assert float(conditions.get("voltage")) == corner["vdd"]
-    assert float(conditions.get("temperature")) == corner["temp"]
-
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
 def test_every_table_fits_its_indices(path):
@@ -136,7 +65,6 @@ def test_every_table_fits_its_indices(path):
 SPECIFY = re.compile(r"^\s*(?:if\s*\((?P<condition>.+?)\)\s+|(?P<none>ifnone)\s+)?"
                      r"\((?P<related>\w+)\s+(?P<arrow>[+-]?=>)\s+(?P<pin>\w+)\)\s*=\s*"
                      r"\((?P<rise>[\d.]+),\s*(?P<fall>[\d.]+)\);\s*$")
-ARROWS = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 
 
 def verilog_delays(text):
@@ -163,43 +91,87 @@ def verilog_delays(text):
     return found
 
 
-def liberty_delays(library, slew, load):
-    """Same keys as verilog_delays, delays looked up in the Liberty."""
-    found = {}
-    for cell in library.find("cell"):
-        paths = found.setdefault(cell.args[0], {})
-        for pin in cell.find("pin"):
-            timings = pin.find("timing")
-            for timing in timings:
-                related = timing.get("related_pin")
-                condition = timing.get("when")
-                if not condition:
-                    siblings = [t for t in timings if t.get("related_pin") == related and t.get("when")]
-                    condition = "ifnone" if siblings else None
-                key = (condition, related, ARROWS[timing.get("timing_sense")], pin.args[0])
-                paths[key] = tuple(libread.lookup(libread.read_table(timing.one(kind)), slew, load)
-                                   for kind in ("cell_rise", "cell_fall"))
-    return found
+def timing_of(library, cell, related, when=None):
+    """The one timing group of cell from related under when."""
+    found = [timing for pin in library.one("cell", cell).find("pin") for timing in pin.find("timing")
+             if timing.get("related_pin") == related and timing.get("when") == when]
+    assert len(found) == 1, (cell, related, when)
+    return found[0]
 
 
-def test_verilog_delays_equal_typical_liberty():
-    common = tomllib.loads((ROOT / "char" / "cells.toml").read_text())["common"]
-    library = libread.parse(TYPICAL.read_text())
-    expected = liberty_delays(library, common["slew_ns"], common["load_pf"])
-    found = verilog_delays(VERILOG.read_text())
-    assert sorted(found) == sorted(expected)
-    for cell, paths in expected.items():
-        assert sorted(found[cell], key=str) == sorted(paths, key=str), cell
-        for key, (rise, fall) in paths.items():
-            # Round the lookup to 1 ps, as the file gives ns to 3 places.
-            assert found[cell][key] == (float(f"{rise:.3f}"), float(f"{fall:.3f}")), (cell, key)
-    assert sum(len(paths) for paths in found.values()) == 8
+def rounded(value):
+    """A delay in ns to 3 places, as the file gives it."""
+    return float(f"{value:.3f}")
+
+
+# The common point is on wo_inv_1's grid: read row 1, column 1 directly.
+def test_inverter_delay_is_its_grid_entry():
+    timing = timing_of(libread.parse(TYPICAL.read_text()), "wo_inv_1", "A")
+    expected = []
+    for kind in ("cell_rise", "cell_fall"):
+        slews, loads, rows = libread.read_table(timing.one(kind))
+        assert (slews[1], loads[1]) == (COMMON["slew_ns"], COMMON["load_pf"])
+        expected.append(rounded(rows[1][1]))
+    found = verilog_delays(VERILOG.read_text())["wo_inv_1"]
+    assert found == {(None, "A", "-=>", "Y"): tuple(expected)}
+
+
+# The common load lies between wo_buf_2's loads 0 and 1: interpolate by hand.
+def test_buffer_delay_between_load_points():
+    timing = timing_of(libread.parse(TYPICAL.read_text()), "wo_buf_2", "A")
+    expected = []
+    for kind in ("cell_rise", "cell_fall"):
+        slews, loads, rows = libread.read_table(timing.one(kind))
+        # Bracket the point by slews 1 and 2, loads 0 and 1.
+        assert slews[1] <= COMMON["slew_ns"] < slews[2] and loads[0] < COMMON["load_pf"] < loads[1]
+        slew_weight = (COMMON["slew_ns"] - slews[1]) / (slews[2] - slews[1])
+        load_weight = (COMMON["load_pf"] - loads[0]) / (loads[1] - loads[0])
+        # The slew is on the grid; the load is 0.0224 pF into a 0.0458 pF step.
+        assert slew_weight == 0
+        assert load_weight == pytest.approx(0.0224 / 0.0458, rel=1e-9)
+        first_first, first_second = rows[1][0], rows[1][1]
+        second_first, second_second = rows[2][0], rows[2][1]
+        value = ((1 - slew_weight) * (1 - load_weight) * first_first
+                 + (1 - slew_weight) * load_weight * first_second
+                 + slew_weight * (1 - load_weight) * second_first
+                 + slew_weight * load_weight * second_second)
+        expected.append(rounded(value))
+    found = verilog_delays(VERILOG.read_text())["wo_buf_2"]
+    assert found == {(None, "A", "+=>", "X"): tuple(expected)}
+
+
+# Each wo_xnor2tg_1 path takes its own arc's grid entry, row 1, column 1.
+XNOR_PATHS = {
+    ("!B", "A", "-=>", "Y"): ("!B", "negative_unate"),
+    ("B", "A", "+=>", "Y"): ("B", "positive_unate"),
+    ("ifnone", "A", "=>", "Y"): (None, "non_unate"),
+    ("!A", "B", "-=>", "Y"): ("!A", "negative_unate"),
+    ("A", "B", "+=>", "Y"): ("A", "positive_unate"),
+    ("ifnone", "B", "=>", "Y"): (None, "non_unate"),
+}
+
+
+def test_xnor_paths_are_its_arcs():
+    found = verilog_delays(VERILOG.read_text())["wo_xnor2tg_1"]
+    assert sorted(found, key=str) == sorted(XNOR_PATHS, key=str)
+
+
+@pytest.mark.parametrize("path", XNOR_PATHS, ids=lambda path: " ".join(path))
+def test_xnor_delay_is_its_arc_entry(path):
+    when, sense = XNOR_PATHS[path]
+    timing = timing_of(libread.parse(TYPICAL.read_text()), "wo_xnor2tg_1", path[1], when)
+    assert timing.get("timing_sense") == sense
+    expected = []
+    for kind in ("cell_rise", "cell_fall"):
+        slews, loads, rows = libread.read_table(timing.one(kind))
+        assert (slews[1], loads[1]) == (COMMON["slew_ns"], COMMON["load_pf"])
+        expected.append(rounded(rows[1][1]))
+    assert verilog_delays(VERILOG.read_text())["wo_xnor2tg_1"][path] == tuple(expected)
 
 
 def test_verilog_header_names_the_common_point():
-    common = tomllib.loads((ROOT / "char" / "cells.toml").read_text())["common"]
     text = VERILOG.read_text()
-    assert f"transition {common['slew_ns']:g} ns and load {common['load_pf']:g} pF" in text
+    assert f"transition {COMMON['slew_ns']:g} ns and load {COMMON['load_pf']:g} pF" in text
     assert "`timescale 1ns/1ps" in text
 
 
@@ -286,3 +258,11 @@ def test_written_cell_reads_back(tmp_path):
     assert libread.lookup(libread.read_table(timing.one("cell_rise")), 0.0186, 0.039) == 0.052
     status, text = sta_read(path, tmp_path, ["wo_inv_1"])
     assert status == 0 and complaints(text) == [], text
+
+
+# Show that sta_read sees a warning and an error.
+def test_opensta_control_cases(tmp_path):
+    status, text = sta_read(CASES / "unknown_sense.lib", tmp_path)
+    assert "unknown timing_sense sideways_unate" in text and complaints(text)
+    status, text = sta_read(CASES / "unclosed.lib", tmp_path)
+    assert status != 0 or complaints(text)

@@ -15,5 +15,4 @@ Written by hand for the `tests/test_char_*.py` tests of `char/`.
 | `unclosed.lib` | `table.lib` without its last `}` | fail |
 | `table_rows.lib`, `table_columns.lib`, `table_word.lib` | `table.lib` with a third row, a short row, a word in a row | fail |
 | `unknown_sense.lib` | an inverter with `timing_sense : sideways_unate` | OpenSTA warns |
-| `no_direction.lib` | an inverter whose input has no direction | Yosys fails |
 | `table_falling_index.lib`, `table_nan.lib` | `table.lib` with index_1 falling; with `nan` in index_2 and the rows | fail |
