@@ -21,8 +21,6 @@ UNIT_UM = 0.005
 # Cell width of the 2-site test cells (NWell from -41 to 233 units).
 SITES = 2
 
-pytestmark = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh not installed")
-
 
 @pytest.fixture(scope="module")
 def tpl():
@@ -45,6 +43,7 @@ def case(tmp_path, name, as_name=None):
 
 
 def run_props(*paths, env_template=None):
+    assert shutil.which("tclsh"), "tclsh is not on PATH"
     env = dict(os.environ)
     env.pop("WOVIX_TEMPLATE", None)
     if env_template is not None:

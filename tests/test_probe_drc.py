@@ -1,6 +1,8 @@
 """Template DRC probe tests"""
 
 import os
+import shutil
+import subprocess
 import sys
 import textwrap
 
@@ -138,18 +140,30 @@ def test_format_counts():
     assert pd.format_counts({"pSD.c": 1, "LU.a": 2}) == "LU.a 2, pSD.c 1"
 
 
-def test_report_written_by_klayout_rdb(tmp_path):
-    rdb_mod = pytest.importorskip("klayout.rdb")
-    db_mod = pytest.importorskip("klayout.db")
-    rdb = rdb_mod.ReportDatabase("probe")
-    cell = rdb.create_cell("probe")
+# Write a report with KLayout's own rdb module; argv[1] is the .lyrdb.
+KLAYOUT_RDB = textwrap.dedent("""\
+    import sys
+    import klayout.db as db
+    import klayout.rdb as rdb
+    report = rdb.ReportDatabase("probe")
+    cell = report.create_cell("probe")
     for name in ("NW.c", "pSD.j"):
-        rdb.create_category(name)
-    cat = rdb.category_by_path("'NW.c'")
-    item = rdb.create_item(cell.rdb_id(), cat.rdb_id())
-    item.add_value(db_mod.DBox(0, 0, 1, 1))
-    path = str(tmp_path / "k.lyrdb")
-    rdb.save(path)
+        report.create_category(name)
+    category = report.category_by_path("'NW.c'")
+    item = report.create_item(cell.rdb_id(), category.rdb_id())
+    item.add_value(db.DBox(0, 0, 1, 1))
+    report.save(sys.argv[1])
+""")
+
+
+# The unit tests' python3 may lack klayout; $PYTHON_EXE has it.
+def test_report_written_by_klayout_rdb(tmp_path):
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    assert shutil.which(python), f"PYTHON_EXE {python} is missing"
+    path = tmp_path / "k.lyrdb"
+    proc = subprocess.run([python, "-c", KLAYOUT_RDB, str(path)], capture_output=True,
+                          text=True, timeout=60)
+    assert proc.returncode == 0, proc.stderr
     declared, counts = pd.read_lyrdb(path)
     assert {"NW.c", "pSD.j"} <= declared
     assert counts == {"NW.c": 1}

@@ -51,6 +51,7 @@ def test_pins_next_to_rails_fail(tmp_path):
              if l.startswith("violation type:")]
     assert kinds and set(kinds) <= {"Metal Spacing", "Cut Spacing"}
     sources = [l for l in report.splitlines() if "srcs:" in l]
+    assert sources, "parity40.drc.rpt names no sources"
     assert all("net:VDD" in l or "net:VSS" in l for l in sources)
     assert not (run / "parity40.def").exists()
 

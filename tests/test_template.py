@@ -13,10 +13,8 @@ SCRIPTS = os.path.join(ROOT, "scripts")
 sys.path.insert(0, SCRIPTS)
 
 import wovix_template as wt  # noqa: E402
-import gen_site_lef  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "template", "wovix_template.json")
-SITE_LEF = os.path.join(ROOT, "lef", "wovix_site.lef")
 
 
 @pytest.fixture(scope="module")
@@ -86,18 +84,13 @@ def test_cell_width_ok(tpl):
 
 # Site LEF.
 
-def test_site_lef_matches_committed(tmp_path):
+# Write the site LEF from the committed template; signoff's rebuilt holds lef/ equal to it.
+def test_site_lef_content(tmp_path):
     out = tmp_path / "wovix_site.lef"
-    assert gen_site_lef.main(["-o", str(out)]) == 0
-    with open(SITE_LEF, encoding="utf-8") as fh:
-        committed = fh.read()
-    assert out.read_text(encoding="utf-8") == committed
-
-
-def test_site_lef_content():
-    with open(SITE_LEF, encoding="utf-8") as fh:
-        text = fh.read()
-    lines = text.splitlines()
+    proc = subprocess.run([sys.executable, os.path.join(SCRIPTS, "gen_site_lef.py"), "-o", str(out)],
+                          capture_output=True, text=True, timeout=30)
+    assert proc.returncode == 0, proc.stderr
+    lines = out.read_text(encoding="utf-8").splitlines()
     assert lines[0].startswith("#") and "scripts/gen_site_lef.py" in lines[0]
     assert "template/wovix_template.json" in lines[0]
     assert lines[1].startswith("#") and "by hand" in lines[1]
@@ -126,8 +119,9 @@ def test_generator_fails_on_bad_template(tmp_path, raw):
 # Failing templates, each just past its limit.
 
 def test_height_not_whole_tracks(tmp_path, raw):
-    with pytest.raises(wt.TemplateError, match="whole number of Metal1 tracks"):
-        load_variant(tmp_path, raw, ("row", "height"), 3.38)
+    with pytest.raises(wt.TemplateError,
+                       match=r"row\.height 3\.365 is not a whole number of Metal1 tracks"):
+        load_variant(tmp_path, raw, ("row", "height"), 3.365)
 
 
 def test_tracks_not_integer(tmp_path, raw):
@@ -147,8 +141,8 @@ def test_rail_width_off_grid(tmp_path, raw):
 
 def test_rail_too_wide_for_via1_landing(tmp_path, raw):
     with pytest.raises(wt.TemplateError,
-                       match="rails.width 0.28 is too wide for a Via1 landing on track 1"):
-        load_variant(tmp_path, raw, ("rails", "width"), 0.28)
+                       match=r"rails\.width 0\.275 is too wide for a Via1 landing on track 1"):
+        load_variant(tmp_path, raw, ("rails", "width"), 0.275)
 
 
 def test_rail_at_limit_passes(tmp_path, raw):
