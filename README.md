@@ -117,23 +117,34 @@ check holds them equal. Units are the kit's: 1 ns, 1 pF, 1 pW, energy in pJ.
 | side states | every side state that lets the pin move the output. Where all have one sense, one arc keeps the slowest state at each table entry. Where the senses differ (wo_xnor2tg_1), each state gets its own arc with `when`, and a `non_unate` arc without `when` keeps the slowest, as the kit writes `sg13g2_xnor2_1` |
 | pin capacitance | charge the pin's source delivers over the swing, at the 0.0966 ns input transition, outputs at their largest load, in every side state; the largest is kept, for rise and fall. A pass input (wo_xnor2tg_1 A and B) is so measured with its pass path conducting |
 | leakage | total static power in each input state, from `.op`: VDD and every input source, since a pass-transistor cell draws part of its leakage through its inputs. `when` names the inputs and outputs; `cell_leakage_power` is the mean of the states |
-| internal energy | VDD's energy over the transient, less the static power before and after the input's 50 % point, less C_load x VDD^2 on a rising output. A falling output can give a small negative figure: the input's coupling returns charge to VDD |
+| internal energy | per output edge, as the kit writes it: the mean of the energy drawn from VDD and the energy returned to VSS (VDD times its charge), each less its static part before and after the input's 50 % point, less half of C_load x VDD^2. Each edge carries half of the cell's own charging and its own short-circuit energy; rise plus fall is a cycle's supply energy less C_load x VDD^2. Energy that a pass input's driver delivers through the cell is not in it: it is in that pin's capacitance |
 | Verilog delays | each arc's `cell_rise` and `cell_fall` read at 0.0966 ns and 0.0234 pF |
 
 One ngspice process runs all 49 points and both input edges of one arc, one thread each, one
 run folder each (`build/char/`, deleted once read); jobs are spread over the cores.
 
-`tests/test_char_second.py` holds the figures that `signoff` judges only within a factor of 1.35
-against second simulations: wo_inv_1's leakage against one-device `.op` runs, its internal
-energy against node capacitances from an `.ac` run, and rise plus fall energy of wo_inv_1 and
-wo_buf_2 against a periodic run.
+`signoff`'s arcs check simulates leakage, pin capacitance and each pin's rise plus fall energy
+again; the split of energy between the edges is ours, and `tests/test_char_second.py` holds it:
+
+| test | what it compares |
+|---|---|
+| edge energy against a periodic run | wo_inv_1's rise and fall energy within 1 % of each half period of a square wave, at the two points where its edges differ most (slow corner, 2.5074 ns, 0.039 pF: 4.4 %; typical, 1.263 ns, 0.039 pF: 3.6 %), so swapped edges fail |
+| energy against node capacitance | each edge of wo_inv_1 within 0.8 to 1.3 x half of (C_Y + C_AY) x VDD^2, C_Y from an `.ac` run, at the fastest transition and smallest load |
+| convention against the kit | `char/` on sg13g2_inv_1 and sg13g2_buf_2 within 10 % of the kit's Liberty on each edge at 0.0966 ns (0.0234 and 0.0468 pF) |
+
+At the point of the kit comparison, the first convention gave wo_inv_1 rise 3.75 fJ and fall
+-0.32 fJ beside sg13g2_inv_1's 1.71 and 1.75 fJ; it now gives 1.71 and 1.72 fJ.
 
 `reports/kit_comparison.md` sets our three logic cells beside the kit's at both corners, from
 our Liberty, the kit's Liberty, and `char/` run on the kit cells' extracted netlists (which
 tells how far our method lies from the kit's own characterisation). In short: at 0.89 of the
 area, delays are at or below the kit's; wo_xnor2tg_1's outputs have sharper edges, but its pass
 inputs A and B carry more capacitance than sg13g2_xnor2_1's, since a rising A charges the
-internal node through MPI and B feeds it through the TG; leakage is below the kit's.
+internal node through MPI and B feeds it through the TG; leakage is below the kit's. Internal
+energy is near the kit's for wo_inv_1 and below it for wo_buf_2 and wo_xnor2tg_1, far below on
+wo_xnor2tg_1's B falling edge, since B's driver delivers that charge through the TG and pays for
+it in B's larger capacitance. Our characteriser on sg13g2_xnor2_1 lies more than 10 % from the
+kit's Liberty on B's falling edge at both corners and on both rising edges at the typical one.
 
 ## Routed block
 

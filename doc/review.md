@@ -1,6 +1,6 @@
 # Review table
 
-You find here, for each finding of the design review (design-review.md, DR-1 to DR-22), the
+You find here, for each finding of the design review (design-review.md, DR-1 to DR-27), the
 test or run that shows its fix holds and where it stands. The first review of the plan (DR-1 to
 DR-11) found eleven faults before work started; the plan was changed for each. A finding
 counts as covered only when that test or run exists and passes in `signoff run
@@ -32,7 +32,7 @@ and stays open as a pending row until that part and its test exist.
 | DR-12 | Cells wider than the free span between fixed taps (17.04 um in inner rows with our two-site wo_tap) cannot be placed | `own:case:wide_cell_tap_span` | 12, 13 |
 | DR-13 | A constraint search seeded with a +-32 ps bracket and 6 steps can return a value it never bracketed | `own:case:constraint_bracket` | 10 |
 | DR-14 | Setup and hold taken at the capture cliff, where CLK-to-Q is far above its table | `own:case:setup_hold_pushout` | 10 |
-| DR-15 | Leakage read from VDD alone misses current delivered by pass inputs | the Liberty's leakage_power sums VDD and every input source (`char/combinational.py`); `signoff run` arcs compares leakage states of each cell with its own all-source ngspice figure; `tests/test_char_second.py` holds wo_inv_1's states against one-device `.op` runs; the leakage benches are `own:case:leakage_from_all_sources` | Liberty built (step 3); the leakage and leak_agree benches come in step 14 |
+| DR-15 | Leakage read from VDD alone misses current delivered by pass inputs | the Liberty's leakage_power sums VDD and every input source (`char/combinational.py`); `signoff run` arcs compares leakage states of each cell with its own all-source ngspice figure (the one-device `.op` test of `tests/test_char_second.py` repeated that judgement and was removed in issue 19); the leakage benches are `own:case:leakage_from_all_sources` | Liberty built (step 3); the leakage and leak_agree benches come in step 14 |
 | DR-16 | The switch-level evaluator leaves the adder and master-slave flops undecided | `own:case:switch_level_storage_loops` | 7, 11 |
 
 ## Review of step 1 and the work orders: DR-17 to DR-22
@@ -45,3 +45,13 @@ and stays open as a pending row until that part and its test exist.
 | DR-20 | Width caps below what a Metal1-only TG cell can reach | the LEF SIZE of wo_mux2tg_1 (at most 10 sites) and wo_fa14tg_1 (at most 17) | not built yet, steps 4 and 5a |
 | DR-21 | Steps twice their size | the build-out order (architecture.md §11): repairs in their own order, step 5 split into 5a and 5b | applied |
 | DR-22 | The adder compared with a kit adder that drives its own outputs | one ngspice bench of both adder bits, restoring cells included, same drivers and loads | not built yet, step 5b |
+
+## Review of the deck orders: DR-23 to DR-27
+
+| id | finding | test or run | status |
+|---|---|---|---|
+| DR-23 | A removed keeper unpairs P and PB, so WO.TG.2 never judges P and the fault run is undecided | the keeper-removed adder flags P degraded in (0,0,0) with exit 1 | not built yet, step 7b |
+| DR-24 | Keepers defined through switches leave the clean adder undecided | wo_fa14tg_1 decides in all 8 states | not built yet, step 7a |
+| DR-25 | WO.TG.3 flags every series-stack node | sg13g2_nand2_1 and sg13g2_dfrbp_1 give no WO.TG.3 finding, sg13g2_ebufn_2 with TE_B = 1 gives one | not built yet, step 7b |
+| DR-26 | Row cells have no ties, and a proof on kit cells cannot show it; the kit's `sg13g2.map` lacks Activ, GatPoly, pSD and NWell | wo_inv_1 and wo_fill_1 extract clean and wo_inv_1 equals its schematic | not built yet, step 6 |
+| DR-27 | `signoff extract` refuses a faulted copy whose device count differs from its schematic | the keeper-removed copy's settle level, and the confirmation runs, each with the device removed from the copy's schematic too | not built yet, steps 5a and 7b |
