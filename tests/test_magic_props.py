@@ -250,7 +250,7 @@ def test_tie_near_cell_side_fails(tmp_path, name):
     mag = case(tmp_path, name)
     proc = run_props(mag)
     assert proc.returncode == 1
-    assert "pSD" in proc.stderr
+    assert re.search(r"the pSD piece left of the NWell tie is \S+ um, under pSD\.a", proc.stderr), proc.stderr
 
 
 def test_missing_mag(tmp_path):
@@ -349,6 +349,11 @@ def stale_diff(committed, tmp_path):
 
 
 COMMITTED = sorted(glob.glob(os.path.join(CELLS, "*", "*.mag")))
+
+
+# An empty glob would leave the test below with no case, which pytest skips.
+def test_committed_cells_found():
+    assert len(COMMITTED) >= 6, COMMITTED
 
 
 @pytest.mark.parametrize("src", COMMITTED, ids=[os.path.basename(c) for c in COMMITTED])

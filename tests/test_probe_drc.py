@@ -91,17 +91,17 @@ def test_missing_report_is_an_error(tmp_path):
         evaluate("at", ["NW.c"], tmp_path / "none.lyrdb")
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "not xml at all",
-    "<?xml version='1.0'?>\n<report-database>\n <categories>\n",
-    "<?xml version='1.0'?>\n<layout/>\n",
-    "<?xml version='1.0'?>\n<report-database><items/></report-database>\n",
+@pytest.mark.parametrize("text, message", [
+    ("", "no readable report"),
+    ("not xml at all", "no readable report"),
+    ("<?xml version='1.0'?>\n<report-database>\n <categories>\n", "no readable report"),
+    ("<?xml version='1.0'?>\n<layout/>\n", "not a marker database"),
+    ("<?xml version='1.0'?>\n<report-database><items/></report-database>\n", "not a marker database"),
 ])
-def test_garbled_report_is_an_error(tmp_path, text):
+def test_garbled_report_is_an_error(tmp_path, text, message):
     rdb = tmp_path / "bad.lyrdb"
     rdb.write_text(text, encoding="utf-8")
-    with pytest.raises(pd.ReportError):
+    with pytest.raises(pd.ReportError, match=message):
         evaluate("at", ["NW.c"], rdb)
 
 
@@ -217,11 +217,13 @@ def test_run_that_ran_gives_its_report(fake_kit, mode, counts):
     assert got == counts
 
 
-@pytest.mark.parametrize("mode", ["crash", "dirty_report_crash", "no_report",
-                                  "no_report_rc1", "rc2", "dirty_report_rc0",
-                                  "clean_report_rc1"])
-def test_run_that_did_not_run_is_an_error(fake_kit, mode):
-    with pytest.raises(pd.ReportError):
+@pytest.mark.parametrize("mode, message", [
+    ("crash", "run_drc.py failed, exit 1"), ("dirty_report_crash", "run_drc.py failed, exit 1"),
+    ("no_report", "no readable report"), ("no_report_rc1", "no readable report"),
+    ("rc2", "run_drc.py failed, exit 2"), ("dirty_report_rc0", "exit 0 does not match the report"),
+    ("clean_report_rc1", "exit 1 does not match the report")])
+def test_run_that_did_not_run_is_an_error(fake_kit, mode, message):
+    with pytest.raises(pd.ReportError, match=message):
         fake_kit(mode)
 
 
@@ -231,7 +233,7 @@ def test_run_that_timed_out_is_an_error(fake_kit):
 
 
 def test_missing_run_drc_is_an_error(fake_kit, tmp_path):
-    with pytest.raises(pd.ReportError):
+    with pytest.raises(pd.ReportError, match="run_drc.py failed, exit 2"):
         fake_kit("clean_report", script=tmp_path / "none" / "run_drc.py")
 
 
@@ -256,7 +258,7 @@ def test_row_plan_fills_the_row():
 
 
 def test_row_plan_rejects_overlapping_taps():
-    with pytest.raises(pd.ReportError):
+    with pytest.raises(pd.ReportError, match=r"taps at \[0, 9\] overlap"):
         pd.row_plan(10, 2, 3, [0, 9])
 
 
@@ -287,9 +289,9 @@ def test_probes_are_one_grid_step_past_the_template():
             assert c.probe.endswith("_template")
         assert c.probe in probes
     # Every AT measure meets its kit rule; every PAST measure misses it by a grid step.
-    for c in checks:
-        if c.measure is None:
-            continue
+    measured = [c for c in checks if c.measure is not None]
+    assert sorted(c.kind for c in measured) == ["at"] * 8 + ["past"] * 8
+    for c in measured:
         dist, rule = c.measure[1](params[c.probe]), c.rules[0]
         if c.kind == "at":
             assert dist >= t["kit_rules"][rule] - 1e-9

@@ -197,7 +197,8 @@ def test_hand_calculation():
     expected = math.hypot(nmos_right - tie_right, tie_bottom - nmos_bottom)  # 4.3096
     rows, _, _, _, _ = report(run("orientations.def"))
     assert rows["ROW_1"][1:] == ("inverter_s", "wo_inv_1", "nmos")
-    assert abs(rows["ROW_1"][0] - expected) <= 0.005
+    # Allow the rounding of the script's 3 decimals
+    assert abs(rows["ROW_1"][0] - expected) <= 0.0005 + 1e-9
 
 
 def test_placed_block_within_limit(tmp_path):
