@@ -1,9 +1,10 @@
 # Time budget
 
 Measured on 2 cores (`taskset -c 0,1`) of this machine (8 cores, Debian 13, `chip` kind) on
-2026-12-22: views, block flow and `signoff run` at commit fd1bb6d (step 2: six cells and the
-routed block); characterisation, the unit tests and `make test` at commit 6f41bc5 (step 3);
-`.ci/run` as its row says.
+2026-12-22: views and block flow at commit fd1bb6d (step 2: six cells and the routed block);
+`make test` and the characterisation of each cell at commit 6f41bc5 (step 3); characterisation
+of all cells, the unit tests and `signoff run` at commit acbeb30 (issue 19); `.ci/run` as its
+row says.
 Whole-process wall clock; where three runs were counted, the median is quoted with the range.
 The plan's budgets are in the plan (architecture.md §12).
 
@@ -11,11 +12,11 @@ The plan's budgets are in the plan (architecture.md §12).
 |---|---|---|---|
 | views (Magic) | `rm -rf build/{gds,cdl,pex,pex-magic,lef,work}; make all`: 6 cells x 4 views (GDS, CDL, extraction with R and C, LEF), the LEF merge and the site LEF | 5.8 s (5.7 to 6.0, 3 runs) | 2 min (15 cells) |
 | block flow | `make block`: wo_block (44 row cells, 294 instances) placed, tapped, routed and filled by OpenROAD (2 threads), its rows checked, streamed to GDS by KLayout, tap distance per row | 5.6 s (5.4 to 6.0, 3 runs) | 5 min (block flow, P&R and GDS) |
-| whole `signoff run signoff/wovix.toml` | every check on the six cells and the routed block (verdict SIGNOFF OPEN) | 42.1 s (41.0 to 45.6, 3 runs) | 25 min (checks and benches, all parts) |
-| characterisation, combinational | `python3 -m char liberty --jobs 2`: six cells at both corners, 12 arcs of 49 points and two input edges each, one ngspice process per arc | 76.4 s (1 run) | 5 min (about 30 arcs) |
-| unit tests | `python3 -m pytest -q tests` (465 tests; some run OpenROAD, OpenSTA or ngspice) | 87.0 s (1 run) | 4 min |
+| whole `signoff run signoff/wovix.toml` | every check on the six cells and the routed block, logic, liberty and arcs included (verdict SIGNOFF OPEN) | 25.9 s (1 run) | 25 min (checks and benches, all parts) |
+| characterisation, combinational | `python3 -m char liberty --jobs 2`: six cells at both corners, 12 arcs of 49 points and two input edges each, one ngspice process per arc | 49.9 s (1 run) | 5 min (about 30 arcs) |
+| unit tests | `python3 -m pytest -q tests` (476 tests; some run OpenROAD, OpenSTA or ngspice) | 65.0 s (1 run) | 4 min |
 | `make test` | `rm -rf build; make test`: check-props, views, Liberty, unit tests, check-pex, `make block`, `make sta`, `signoff run` | 215.3 s (1 run) | |
-| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list, at commit 6673678 | 147 s (1 run, 8 cores, HOME empty) | 60 min at most, goal 45 |
+| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list, at commit 1ea40e4 | 98 s (1 run, 8 cores, HOME empty) | 60 min at most, goal 45 |
 | template probe | `make probe`: 13 kit DRC runs, 2 at a time | 65 s (1 run) | not in CI |
 
 Characterisation per cell, both corners, `python3 -m char liberty --cells NAME --jobs 2` (1 run
