@@ -119,13 +119,14 @@ def supply_charge(time, current, t_switch, after):
 
 
 def internal_energy(drawn, returned, load_energy):
-    """Internal energy of one output edge, as the kit's Liberty counts it.
+    """Internal energy of one output edge.
 
     The mean of the energy drawn from VDD and the energy returned to VSS (VDD times the charge
     that flows into it), less half the load's CV^2. Rise and fall then each carry half of the
     cell's own charging and their own short-circuit energy, and add up to a cycle's supply energy
-    less the load's CV^2. Charging the load on rise alone, as first written, put all of the
-    cell's internal charging on the rising edge and left the falling one near zero or negative.
+    less the load's CV^2. With this, char/ on sg13g2_inv_1 and sg13g2_buf_2 lies within 10 % of
+    the kit's Liberty on each edge; VDD's energy alone, less the load's CV^2 on rise, put all of
+    the cell's own charging on the rising edge and left the falling one near zero or negative.
     """
     return 0.5 * (drawn + returned) - 0.5 * load_energy
 

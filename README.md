@@ -117,7 +117,7 @@ check holds them equal. Units are the kit's: 1 ns, 1 pF, 1 pW, energy in pJ.
 | side states | every side state that lets the pin move the output. Where all have one sense, one arc keeps the slowest state at each table entry. Where the senses differ (wo_xnor2tg_1), each state gets its own arc with `when`, and a `non_unate` arc without `when` keeps the slowest, as the kit writes `sg13g2_xnor2_1` |
 | pin capacitance | charge the pin's source delivers over the swing, at the 0.0966 ns input transition, outputs at their largest load, in every side state; the largest is kept, for rise and fall. A pass input (wo_xnor2tg_1 A and B) is so measured with its pass path conducting |
 | leakage | total static power in each input state, from `.op`: VDD and every input source, since a pass-transistor cell draws part of its leakage through its inputs. `when` names the inputs and outputs; `cell_leakage_power` is the mean of the states |
-| internal energy | per output edge, as the kit writes it: the mean of the energy drawn from VDD and the energy returned to VSS (VDD times its charge), each less its static part before and after the input's 50 % point, less half of C_load x VDD^2. Each edge carries half of the cell's own charging and its own short-circuit energy; rise plus fall is a cycle's supply energy less C_load x VDD^2. Energy that a pass input's driver delivers through the cell is not in it: it is in that pin's capacitance |
+| internal energy | per output edge, in the convention with which `char/` on sg13g2_inv_1 and sg13g2_buf_2 lies within 10 % of the kit's Liberty: the mean of the energy drawn from VDD and the energy returned to VSS (VDD times its charge), each less its static part before and after the input's 50 % point, less half of C_load x VDD^2. Each edge carries half of the cell's own charging and its own short-circuit energy; rise plus fall is a cycle's supply energy less C_load x VDD^2. Energy that a pass input's driver delivers through the cell is not in it: it is in that pin's capacitance |
 | Verilog delays | each arc's `cell_rise` and `cell_fall` read at 0.0966 ns and 0.0234 pF |
 
 One ngspice process runs all 49 points and both input edges of one arc, one thread each, one
