@@ -91,19 +91,11 @@ def pins(cell, direction, where):
     return found
 
 
-def arc(output, pin, where):
-    """The timing group of pin to output without `when`."""
-    groups = [g for g in output.find("timing") if g.get("related_pin") == pin and g.get("when") is None]
+def ungated(output, kind, pin, where):
+    """The timing or internal_power group of pin to output without `when`."""
+    groups = [g for g in output.find(kind) if g.get("related_pin") == pin and g.get("when") is None]
     if len(groups) != 1:
-        raise ComparisonError(f"{where}: {len(groups)} timing groups from {pin} without when, need one")
-    return groups[0]
-
-
-def power_group(output, pin, where):
-    """The internal_power group of pin to output without `when`."""
-    groups = [g for g in output.find("internal_power") if g.get("related_pin") == pin and g.get("when") is None]
-    if len(groups) != 1:
-        raise ComparisonError(f"{where}: {len(groups)} internal_power groups from {pin} without when, need one")
+        raise ComparisonError(f"{where}: {len(groups)} {kind} groups from {pin} without when, need one")
     return groups[0]
 
 
@@ -133,7 +125,7 @@ def worst_leakage(cell, where):
 
 def slowest_arc(output, pin, edge, slew, load_pf, where):
     """The timing group of pin with the longest delay of one output edge at the point."""
-    arc(output, pin, where)
+    ungated(output, "timing", pin, where)
     kind = "cell_rise" if edge == "rise" else "cell_fall"
     groups = [g for g in output.find("timing") if g.get("related_pin") == pin]
     # Prefer the group without `when` where two are equally slow.
@@ -165,7 +157,7 @@ def figures(library, path, name, inputs, output_pins, slew, load_pf):
                 if timing.get("when") is not None:
                     slower.append(f"{name} {pin}→{output_name} {edge} when {timing.get('when')}")
             # Read the energy of each output edge; pJ in these units.
-            power = power_group(output, pin, f"{where} pin {output_name}")
+            power = ungated(output, "internal_power", pin, f"{where} pin {output_name}")
             for label, kind in ENERGY:
                 value = value_at(power, kind, slew, load_pf, f"{where} {pin}→{output_name}")
                 result[f"{pin}→{output_name} {label} (fJ)"] = (value * 1e3, "")

@@ -101,13 +101,12 @@ def print_values(text, names):
 
 # Internal energy
 
-def liberty_energy(name):
-    """rise_power and fall_power of A to Y at the fastest transition and smallest load, in J."""
-    pin = cell_group(name).one("pin", "Y")
-    power = pin.one("internal_power")
+def liberty_edges(name, slew_ns, load_pf):
+    """rise_power and fall_power of A to Y at one point, in J."""
+    power = cell_group(name).one("pin", "Y").one("internal_power")
     assert power.get("related_pin") == "A", f"internal_power related to {power.get('related_pin')}"
-    return [libread.lookup(libread.read_table(power.one(edge)), SLEW_NS, LOAD_PF) * 1e-12
-            for edge in ("rise_power", "fall_power")]
+    return tuple(libread.lookup(libread.read_table(power.one(edge)), slew_ns, load_pf) * 1e-12
+                 for edge in ("rise_power", "fall_power"))
 
 
 def node_capacitance(folder, point, netlist, levels):
@@ -171,7 +170,7 @@ STATES = {"!A&Y": {"A": 0, "Y": 1}, "A&!Y": {"A": 1, "Y": 0}}
 # 1.570 fJ (1.12 and 1.11 x half of it). The two edges differ by 0.2 % here, so a swap is left to
 # test_edge_energy_matches_periodic_run.
 def test_internal_energy_matches_node_capacitance(hand_energy):
-    rise, fall = liberty_energy("typ_1p20V_25C")
+    rise, fall = liberty_edges("typ_1p20V_25C", SLEW_NS, LOAD_PF)
     hand = hand_energy["energy"]
     print(f"C_Y {hand_energy['node'] * 1e15:.4f} fF by state "
           f"{ {s: {k: round(v * 1e15, 4) for k, v in f.items()} for s, f in hand_energy['states'].items()} }, "
@@ -187,7 +186,7 @@ def test_internal_energy_matches_node_capacitance(hand_energy):
 # 3.607 fJ (2.56 x) and fall -0.464 fJ.
 @pytest.mark.parametrize("fault", ["load twice", "load never", "doubled", "halved", "first convention"])
 def test_planted_energy_fault_fails(fault, hand_energy):
-    rise, fall = liberty_energy("typ_1p20V_25C")
+    rise, fall = liberty_edges("typ_1p20V_25C", SLEW_NS, LOAD_PF)
     load = LOAD_PF * 1e-12 * hand_energy["vdd"] ** 2
     planted = {"load twice": (rise - load / 2, fall - load / 2), "load never": (rise + load / 2, fall + load / 2),
                "doubled": (2 * rise, 2 * fall), "halved": (rise / 2, fall / 2),
@@ -249,13 +248,6 @@ def edge_energy(folder, point, slew_ns, load_pf, period):
     return edge("down"), edge("up")
 
 
-def liberty_edges(name, slew_ns, load_pf):
-    """rise_power and fall_power of A to Y at one point, in J."""
-    power = cell_group(name).one("pin", "Y").one("internal_power")
-    return tuple(libread.lookup(libread.read_table(power.one(edge)), slew_ns, load_pf) * 1e-12
-                 for edge in ("rise_power", "fall_power"))
-
-
 # The periodic run and char/'s edge runs are the same transient physics on the same netlist; they
 # differ in step control, in the static power subtracted, in the integration, and in each edge
 # starting from a held state rather than a settled period. Both points agreed to 0.07 % or better
@@ -272,7 +264,7 @@ EDGES = [
 def edges(request, netlist, tmp_path_factory):
     name, slew_ns, load_pf, period = request.param
     periodic = edge_energy(tmp_path_factory.mktemp("periodic"), corner(name), slew_ns, load_pf, period)
-    return name, liberty_edges(name, slew_ns, load_pf), periodic
+    return name, load_pf, liberty_edges(name, slew_ns, load_pf), periodic
 
 
 def edge_faults(liberty, periodic):
@@ -283,7 +275,7 @@ def edge_faults(liberty, periodic):
 
 
 def test_edge_energy_matches_periodic_run(edges):
-    name, liberty, periodic = edges
+    name, _, liberty, periodic = edges
     print(f"{name}: Liberty rise {liberty[0] * 1e15:.4f} fall {liberty[1] * 1e15:.4f} fJ, periodic run "
           f"rise {periodic[0] * 1e15:.4f} fall {periodic[1] * 1e15:.4f} fJ")
     assert not edge_faults(liberty, periodic), edge_faults(liberty, periodic)
@@ -291,8 +283,8 @@ def test_edge_energy_matches_periodic_run(edges):
 
 @pytest.mark.parametrize("fault", ["swapped", "doubled", "load not halved"])
 def test_planted_edge_fault_fails(fault, edges):
-    name, (rise, fall), periodic = edges
-    load = 0.039e-12 * corner(name)["vdd"] ** 2
+    name, load_pf, (rise, fall), periodic = edges
+    load = load_pf * 1e-12 * corner(name)["vdd"] ** 2
     planted = {"swapped": (fall, rise), "doubled": (2 * rise, 2 * fall),
                "load not halved": (rise - load / 2, fall - load / 2)}[fault]
     assert edge_faults(planted, periodic), f"{fault} passes at {name}"
