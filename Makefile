@@ -176,7 +176,7 @@ study-pex: build/pex/wo_xnor2tg_1.spice
 	  echo "$$view $$(grep '^delay_ps' build/studies/pex/$$view/run.out)"; done
 
 # Our cells beside the kit's at both corners: the kit cells by char/, then reports/kit_comparison.md.
-KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_xnor2_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_xnor2_1 sg13g2_mux2_1
 .PHONY: report-kit
 report-kit:
 	signoff extract signoff/wovix.toml $(KIT_CELLS)

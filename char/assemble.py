@@ -21,13 +21,49 @@ def slowest(states):
             "energy": np.max(np.stack([s["energy"] for s in states]), axis=0)}
 
 
-def timing_groups(pin, arcs):
+def check_sides(pin, output, arcs, expected):
+    """Refuse side states that are garbled, repeated, missing or not in the function.
+
+    arcs: list of (side state, sense, result); expected: (side state, sense) pairs from
+    expr.sensitised, each side state a dict of the other inputs to 0 or 1.
+    """
+    where = f"{pin} to {output}"
+    names = sorted(expected[0][0]) if expected else None
+    seen = set()
+    for side, sense, _ in arcs:
+        if not isinstance(side, dict) or sorted(side) != names or any(v not in (0, 1) for v in side.values()):
+            raise CharError(f"{where}: side state {side!r} is not a 0/1 state of {', '.join(names or [])}")
+        key = (tuple(sorted(side.items())), sense)
+        if key in seen:
+            raise CharError(f"{where}: side state {expr.condition(side) or 'alone'} ({sense}) given twice")
+        seen.add(key)
+    wanted = {(tuple(sorted(side.items())), sense) for side, sense in expected}
+    for side, sense in sorted(wanted - seen):
+        raise CharError(f"{where}: no arc for side state {expr.condition(dict(side)) or 'alone'} ({sense})")
+    for side, sense in sorted(seen - wanted):
+        raise CharError(f"{where}: side state {expr.condition(dict(side)) or 'alone'} ({sense}) "
+                        f"is not one in which {pin} moves {output} that way")
+
+
+def cube(sides):
+    """The literals every side state shares, if the states are exactly those the literals allow."""
+    shared = {name: bit for name, bit in sides[0].items() if all(s[name] == bit for s in sides)}
+    if not shared or len(sides) != 2 ** (len(sides[0]) - len(shared)):
+        return None
+    return shared
+
+
+def timing_groups(pin, output, arcs, expected):
     """Liberty timing and internal power groups of one pin to one output.
 
-    arcs: list of (side state dict, sense, result) from the arc jobs.
-    One sense: one arc with the slowest side state. Both senses: one arc per side state with
-    its when, and a non-unate arc with the slowest of all (as the kit writes sg13g2_xnor2_1).
+    arcs: list of (side state dict, sense, result) from the arc jobs; expected: the (side state,
+    sense) pairs of the function, which arcs must hold exactly.
+    Both senses: one arc per side state with its when, and a non-unate arc with the slowest of
+    all (as the kit writes sg13g2_xnor2_1 and the S arc of sg13g2_mux2_1). One sense: an arc
+    with the slowest side state, and where the side states are exactly those of some literals
+    (A0 of a mux moves X only while !S), one more arc with those literals as its when.
     """
+    check_sides(pin, output, arcs, expected)
     senses = {sense for _, sense, _ in arcs}
     groups = []
     if len(senses) > 1:
@@ -37,10 +73,32 @@ def timing_groups(pin, arcs):
         sense = "non_unate"
     else:
         sense = senses.pop()
-    groups.append({"related_pin": pin, "sense": sense, "when": None,
-                   "rise": slowest([r["rise"] for _, _, r in arcs]),
-                   "fall": slowest([r["fall"] for _, _, r in arcs])})
+    rise = slowest([r["rise"] for _, _, r in arcs])
+    fall = slowest([r["fall"] for _, _, r in arcs])
+    shared = cube([side for side, _, _ in arcs]) if sense != "non_unate" else None
+    if shared:
+        groups.append({"related_pin": pin, "sense": sense, "when": expr.condition(shared),
+                       "rise": rise, "fall": fall})
+    groups.append({"related_pin": pin, "sense": sense, "when": None, "rise": rise, "fall": fall})
     return groups
+
+
+def check_leakage(cell, entries):
+    """Refuse a leakage list that misses, repeats or garbles a static input state."""
+    inputs = sorted(cell["inputs"])
+    seen = set()
+    for entry in entries:
+        state = entry.get("state")
+        if not isinstance(state, dict) or sorted(state) != inputs or any(v not in (0, 1) for v in state.values()):
+            raise CharError(f"{cell['name']} leakage: state {state!r} is not a 0/1 state of "
+                            f"{', '.join(inputs) or 'no input'}")
+        key = tuple(sorted(state.items()))
+        if key in seen:
+            raise CharError(f"{cell['name']} leakage: state {expr.condition(state) or 'static'} given twice")
+        seen.add(key)
+    for state in expr.states(cell["inputs"]):
+        if tuple(sorted(state.items())) not in seen:
+            raise CharError(f"{cell['name']} leakage: no figure for state {expr.condition(state) or 'static'}")
 
 
 def cell_model(cell, area, results):
@@ -49,6 +107,7 @@ def cell_model(cell, area, results):
     if cell["kind"] != "logic":
         model["cell_leakage"] = 0.0
         return model
+    check_leakage(cell, results[("leakage",)])
     for entry in results[("leakage",)]:
         values = {**entry["state"], **entry["outputs"]}
         model["leakage"].append({"when": expr.condition(entry["state"]) and expr.condition(values),
@@ -67,14 +126,15 @@ def cell_model(cell, area, results):
             pin_model["min_capacitance"] = cell["loads_pf"][0]
             for pin in cell["inputs"]:
                 arcs = []
-                for side, sense in expr.sensitised(tree, pin, cell["inputs"]):
+                expected = expr.sensitised(tree, pin, cell["inputs"])
+                for side, sense in expected:
                     key = ("arc", output, pin, tuple(side.items()), sense)
                     if key not in results:
                         raise CharError(f"{cell['name']}: no result for {pin} to {output} "
                                          f"{expr.condition(side) or 'alone'}")
                     arcs.append((side, sense, results[key]))
                 if arcs:
-                    pin_model["timing"] += timing_groups(pin, arcs)
+                    pin_model["timing"] += timing_groups(pin, output, arcs, expected)
         model["pins"].append(pin_model)
     model["slews_ns"] = cell.get("slews_ns")
     model["loads_pf"] = cell.get("loads_pf")

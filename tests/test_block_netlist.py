@@ -28,9 +28,9 @@ def test_netlist_is_current(tmp_path):
         assert out.read_text() == f.read(), "wo_block.v is stale: run block/gen_block.py"
 
 
-def test_every_pair_of_words(tmp_path):
+def test_every_pair_of_words_with_each_select(tmp_path):
     out = simulate(tmp_path, NETLIST)
-    assert "wo_block_tb: 65536 pairs, 0 errors" in out, out
+    assert "wo_block_tb: 131072 words, 0 errors" in out, out
 
 
 # A swapped tie (key bit 0 from LO) must show in the bench.
@@ -42,4 +42,16 @@ def test_wrong_key_bit_fails(tmp_path):
     broken = tmp_path / "wo_block.v"
     broken.write_text(text.replace(old, ".B(zero[0]), .Y(key_eq[0])"))
     out = simulate(tmp_path, broken)
-    assert "wo_block_tb: 65536 pairs, 65536 errors" in out, out
+    assert "wo_block_tb: 131072 words, 131072 errors" in out, out
+
+
+# A mux with its data pins swapped (bit 3, where c differs from b) must show in the bench.
+def test_swapped_operand_select_fails(tmp_path):
+    with open(NETLIST) as f:
+        text = f.read()
+    old = ".A0(b[3]), .A1(c[3])"
+    assert text.count(old) == 1
+    broken = tmp_path / "wo_block.v"
+    broken.write_text(text.replace(old, ".A0(c[3]), .A1(b[3])"))
+    out = simulate(tmp_path, broken)
+    assert "wo_block_tb: 131072 words, 131072 errors" in out, out

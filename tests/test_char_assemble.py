@@ -64,7 +64,7 @@ def result(rise, fall):
 
 def test_inverter_gives_one_arc_without_when():
     arcs = [({}, "negative_unate", result(SLOW, FAST))]
-    groups = assemble.timing_groups("A", arcs)
+    groups = assemble.timing_groups("A", "Y", arcs, expr.sensitised(expr.parse("!A"), "A", ["A"]))
     assert len(groups) == 1
     group = groups[0]
     assert (group["related_pin"], group["sense"], group["when"]) == ("A", "negative_unate", None)
@@ -74,9 +74,11 @@ def test_inverter_gives_one_arc_without_when():
 
 @pytest.mark.parametrize("order", [1, -1], ids=["slow first", "slow last"])
 def test_unate_pin_with_two_side_states_gives_one_arc(order):
+    # A moves Y only while B differs from C: two side states that no literal holds.
+    expected = expr.sensitised(expr.parse("A&(B^C)"), "A", ["A", "B", "C"])
     arcs = [({"B": 0, "C": 1}, "positive_unate", result(SLOW, FAST)),
             ({"B": 1, "C": 0}, "positive_unate", result(FAST, SLOW))][::order]
-    groups = assemble.timing_groups("A", arcs)
+    groups = assemble.timing_groups("A", "Y", arcs, expected)
     assert len(groups) == 1
     assert (groups[0]["sense"], groups[0]["when"]) == ("positive_unate", None)
     for key in ("rise", "fall"):
@@ -91,7 +93,7 @@ def test_xnor_gives_arc_per_side_state_and_non_unate(order):
     # Make B low slower rising and B high slower falling.
     results = {0: result(SLOW, FAST), 1: result(FAST, SLOW)}
     arcs = [(side, sense, results[side["B"]]) for side, sense in found][::order]
-    groups = assemble.timing_groups("A", arcs)
+    groups = assemble.timing_groups("A", "Y", arcs, found)
     assert len(groups) == 3
     by_when = {group["when"]: group for group in groups}
     assert set(by_when) == {"!B", "B", None}
@@ -106,6 +108,92 @@ def test_xnor_gives_arc_per_side_state_and_non_unate(order):
         assert worst[key]["delay"].tolist() == DELAY
         assert worst[key]["transition"].tolist() == TRANSITION
         assert worst[key]["energy"].tolist() == ENERGY
+
+
+# The mux: X = S ? A1 : A0.
+
+MUX = expr.parse("(S&A1)|(!S&A0)")
+MUX_INPUTS = ["A0", "A1", "S"]
+
+
+def mux_arcs(pin, results):
+    """The sensitised side states of pin, each with the result named by its condition."""
+    return [(side, sense, results[expr.condition(side)])
+            for side, sense in expr.sensitised(MUX, pin, MUX_INPUTS)]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["!A0&A1 first", "A0&!A1 first"])
+def test_mux_select_gives_both_senses_with_when(order):
+    expected = expr.sensitised(MUX, "S", MUX_INPUTS)
+    # Make the positive state slower rising and the negative one slower falling.
+    arcs = mux_arcs("S", {"!A0&A1": result(SLOW, FAST), "A0&!A1": result(FAST, SLOW)})[::order]
+    groups = assemble.timing_groups("S", "X", arcs, expected)
+    assert [(g["when"], g["sense"]) for g in groups][-1] == (None, "non_unate")
+    by_when = {group["when"]: group for group in groups}
+    assert set(by_when) == {"!A0&A1", "A0&!A1", None}
+    assert by_when["!A0&A1"]["sense"] == "positive_unate"
+    assert by_when["A0&!A1"]["sense"] == "negative_unate"
+    assert by_when["!A0&A1"]["rise"]["delay"].tolist() == SLOW["delay"].tolist()
+    assert by_when["A0&!A1"]["fall"]["delay"].tolist() == SLOW["delay"].tolist()
+    for key in ("rise", "fall"):
+        assert by_when[None][key]["delay"].tolist() == DELAY
+
+
+@pytest.mark.parametrize("pin, when", [("A0", "!S"), ("A1", "S")])
+@pytest.mark.parametrize("order", [1, -1], ids=["slow first", "slow last"])
+def test_mux_data_pin_gives_arc_when_select_and_default(pin, when, order):
+    expected = expr.sensitised(MUX, pin, MUX_INPUTS)
+    other = {"A0": "A1", "A1": "A0"}[pin]
+    arcs = mux_arcs(pin, {f"!{other}&{when}": result(SLOW, FAST),
+                          f"{other}&{when}": result(FAST, SLOW)})[::order]
+    groups = assemble.timing_groups(pin, "X", arcs, expected)
+    assert [(g["when"], g["sense"]) for g in groups] == [(when, "positive_unate"), (None, "positive_unate")]
+    for group in groups:
+        for key in ("rise", "fall"):
+            assert group[key]["delay"].tolist() == DELAY
+            assert group[key]["transition"].tolist() == TRANSITION
+
+
+def test_mux_select_with_a_state_missing_fails():
+    expected = expr.sensitised(MUX, "S", MUX_INPUTS)
+    arcs = [({"A0": 0, "A1": 1}, "positive_unate", result(SLOW, FAST))]
+    with pytest.raises(CharError, match=r"S to X: no arc for side state A0&!A1 \(negative_unate\)"):
+        assemble.timing_groups("S", "X", arcs, expected)
+
+
+@pytest.mark.parametrize("side", [{"A0": 2, "A1": 0}, {"A0": 1, "B": 0}, {"A0": 1}, {"A0": "1", "A1": 0}],
+                         ids=["value 2", "unknown pin", "pin missing", "text value"])
+def test_mux_select_with_a_garbled_state_fails(side):
+    expected = expr.sensitised(MUX, "S", MUX_INPUTS)
+    arcs = [({"A0": 0, "A1": 1}, "positive_unate", result(SLOW, FAST)),
+            (side, "negative_unate", result(FAST, SLOW))]
+    with pytest.raises(CharError, match="S to X: side state .* is not a 0/1 state of A0, A1"):
+        assemble.timing_groups("S", "X", arcs, expected)
+
+
+def test_mux_select_with_a_wrong_sense_fails():
+    expected = expr.sensitised(MUX, "S", MUX_INPUTS)
+    arcs = [({"A0": 0, "A1": 1}, "positive_unate", result(SLOW, FAST)),
+            ({"A0": 1, "A1": 0}, "positive_unate", result(FAST, SLOW))]
+    with pytest.raises(CharError, match=r"no arc for side state A0&!A1 \(negative_unate\)"):
+        assemble.timing_groups("S", "X", arcs, expected)
+
+
+def test_mux_select_with_a_state_twice_fails():
+    expected = expr.sensitised(MUX, "S", MUX_INPUTS)
+    arcs = mux_arcs("S", {"!A0&A1": result(SLOW, FAST), "A0&!A1": result(FAST, SLOW)})
+    with pytest.raises(CharError, match="given twice"):
+        assemble.timing_groups("S", "X", arcs + arcs[:1], expected)
+
+
+@pytest.mark.parametrize("sides, found", [
+    ([{"A1": 0, "S": 0}, {"A1": 1, "S": 0}], {"S": 0}),
+    ([{"A1": 1, "S": 0}, {"A1": 0, "S": 0}], {"S": 0}),
+    ([{"B": 1}], {"B": 1}),
+    ([{"B": 0, "C": 1}, {"B": 1, "C": 0}], None),
+    ([{}], None)], ids=["two states", "two states reversed", "one state", "no shared literal", "no side"])
+def test_cube_of_side_states(sides, found):
+    assert assemble.cube(sides) == found
 
 
 # Cell model.
@@ -158,3 +246,30 @@ def test_missing_arc_result_fails():
     }
     with pytest.raises(CharError, match="no result for A to Y alone"):
         assemble.cell_model(cell, 4.8384, results)
+
+
+def mux_leakage(states):
+    cell = {"name": "wo_mux2tg_1", "kind": "logic", "inputs": MUX_INPUTS,
+            "functions": {"X": ("(S&A1)|(!S&A0)", MUX)}, "slews_ns": [0.0186, 0.174], "loads_pf": [0.001, 0.039]}
+    entries = [{"state": state, "outputs": {"X": 0}, "power_pw": 100.0} for state in states]
+    return assemble.cell_model(cell, 14.5152, {("leakage",): entries, ("capacitance",): {}})
+
+
+def test_mux_leakage_with_a_state_missing_fails():
+    states = list(expr.states(MUX_INPUTS))
+    with pytest.raises(CharError, match="wo_mux2tg_1 leakage: no figure for state A0&!A1&S"):
+        mux_leakage(states[:5] + states[6:])
+
+
+@pytest.mark.parametrize("garbled", [{"A0": 1, "A1": 0, "S": 2}, {"A0": 1, "A1": 0}, {"A0": 1, "A1": 0, "T": 1}],
+                         ids=["value 2", "pin missing", "unknown pin"])
+def test_mux_leakage_with_a_garbled_state_fails(garbled):
+    states = list(expr.states(MUX_INPUTS))
+    with pytest.raises(CharError, match="wo_mux2tg_1 leakage: state .* is not a 0/1 state of A0, A1, S"):
+        mux_leakage(states[:5] + [garbled] + states[6:])
+
+
+def test_mux_leakage_with_a_state_twice_fails():
+    states = list(expr.states(MUX_INPUTS))
+    with pytest.raises(CharError, match="given twice"):
+        mux_leakage(states + states[:1])

@@ -56,8 +56,8 @@ def test_every_table_fits_its_indices(path):
                         if kind.startswith(("cell_", "rise_tr", "fall_tr")):
                             assert np.all(np.array(rows) > 0), f"{cell.args[0]} {kind}"
                         count += 1
-    # Count inv 1 + buf 1 + xnor 6 timing groups, each with 4 timing and 2 power tables.
-    assert count == 8 * 6
+    # Count inv 1 + buf 1 + xnor 6 + mux 7 timing groups, each with 4 timing and 2 power tables.
+    assert count == 15 * 6
 
 
 # Verilog specify delays.
@@ -167,6 +167,36 @@ def test_xnor_delay_is_its_arc_entry(path):
         assert (slews[1], loads[1]) == (COMMON["slew_ns"], COMMON["load_pf"])
         expected.append(rounded(rows[1][1]))
     assert verilog_delays(VERILOG.read_text())["wo_xnor2tg_1"][path] == tuple(expected)
+
+
+# Each wo_mux2tg_1 path takes its own arc's grid entry, row 1, column 1.
+MUX_PATHS = {
+    ("!S", "A0", "+=>", "X"): ("!S", "positive_unate"),
+    ("ifnone", "A0", "+=>", "X"): (None, "positive_unate"),
+    ("S", "A1", "+=>", "X"): ("S", "positive_unate"),
+    ("ifnone", "A1", "+=>", "X"): (None, "positive_unate"),
+    ("!A0&A1", "S", "+=>", "X"): ("!A0&A1", "positive_unate"),
+    ("A0&!A1", "S", "-=>", "X"): ("A0&!A1", "negative_unate"),
+    ("ifnone", "S", "=>", "X"): (None, "non_unate"),
+}
+
+
+def test_mux_paths_are_its_arcs():
+    found = verilog_delays(VERILOG.read_text())["wo_mux2tg_1"]
+    assert sorted(found, key=str) == sorted(MUX_PATHS, key=str)
+
+
+@pytest.mark.parametrize("path", MUX_PATHS, ids=lambda path: " ".join(path))
+def test_mux_delay_is_its_arc_entry(path):
+    when, sense = MUX_PATHS[path]
+    timing = timing_of(libread.parse(TYPICAL.read_text()), "wo_mux2tg_1", path[1], when)
+    assert timing.get("timing_sense") == sense
+    expected = []
+    for kind in ("cell_rise", "cell_fall"):
+        slews, loads, rows = libread.read_table(timing.one(kind))
+        assert (slews[1], loads[1]) == (COMMON["slew_ns"], COMMON["load_pf"])
+        expected.append(rounded(rows[1][1]))
+    assert verilog_delays(VERILOG.read_text())["wo_mux2tg_1"][path] == tuple(expected)
 
 
 def test_verilog_header_names_the_common_point():

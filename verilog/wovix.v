@@ -35,6 +35,21 @@ module wo_xnor2tg_1 (Y, A, B);
   endspecify
 endmodule
 
+module wo_mux2tg_1 (X, A0, A1, S);
+  output X;
+  input A0, A1, S;
+  assign X = S ? A1 : A0;
+  specify
+    if ((S == 1'b0)) (A0 +=> X) = (0.187, 0.190);
+    ifnone (A0 +=> X) = (0.187, 0.190);
+    if ((S == 1'b1)) (A1 +=> X) = (0.187, 0.195);
+    ifnone (A1 +=> X) = (0.187, 0.195);
+    if ((A0 == 1'b0) && (A1 == 1'b1)) (S +=> X) = (0.167, 0.173);
+    if ((A0 == 1'b1) && (A1 == 1'b0)) (S -=> X) = (0.198, 0.201);
+    ifnone (S => X) = (0.198, 0.201);
+  endspecify
+endmodule
+
 module wo_tiehl (HI, LO);
   output HI;
   output LO;
