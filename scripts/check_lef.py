@@ -7,6 +7,9 @@ import sys
 import lef_macros
 import wovix_template
 
+# Widest each cell may be, in sites: the brief's caps (design review DR-20).
+WIDTH_CAPS = {"wo_mux2tg_1": 10, "wo_fa14tg_1": 17}
+
 
 def heads(text, path):
     """(name, class, symmetry, block) of each MACRO; symmetry is None when it has none."""
@@ -99,6 +102,10 @@ def check(text, path, t):
             problems.append(f"{path}: MACRO {name} says SYMMETRY {' '.join(sym)}, the template "
                             f"asks for {' '.join(want)}: a cell without X fits no MX row")
         width, _ = lef_macros.size(name, body, path)
+        cap = WIDTH_CAPS.get(name)
+        sites = width / t["site"]["width"]
+        if cap is not None and sites > cap + 1e-6:
+            problems.append(f"{path}: MACRO {name} is {sites:g} sites wide, the brief caps it at {cap}")
         for pin, rects in signal_pins(body, path, name).items():
             if not inner_landings(rects, width, t):
                 problems.append(f"{path}: MACRO {name} PIN {pin} has no Via1 landing on "

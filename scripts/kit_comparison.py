@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -123,6 +124,38 @@ def worst_leakage(cell, where):
     return worst
 
 
+def literals(when, where):
+    """A when string as (pin, bit) pairs; the kit's '(!A0 * A1)' and our '!A0&A1' read alike."""
+    found = set()
+    for term in re.split(r"[&*]", when.replace("(", " ").replace(")", " ")):
+        match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", term)
+        if not match:
+            raise ComparisonError(f"{where}: cannot read when {when!r}")
+        found.add((match.group(2), 0 if match.group(1) else 1))
+    return frozenset(found)
+
+
+def canonical(pairs):
+    """Literals in pin order: '!A0&A1'."""
+    return "&".join(("" if bit else "!") + name for name, bit in sorted(pairs))
+
+
+def when_rows(output, output_name, pin, slew, load_pf, where):
+    """Delay and transition of each `when` group of pin at the point, by its literals."""
+    rows = {}
+    for timing in output.find("timing"):
+        if timing.get("related_pin") != pin or timing.get("when") is None:
+            continue
+        condition = canonical(literals(timing.get("when"), f"{where} {pin}->{output_name}"))
+        prefix = f"{pin}→{output_name} when {condition}"
+        if f"{prefix} delay rise (ps)" in rows:
+            raise ComparisonError(f"{where}: two timing groups from {pin} when {condition}")
+        for label, kind in TABLES:
+            value = value_at(timing, kind, slew, load_pf, f"{where} {pin}->{output_name} when {condition}")
+            rows[f"{prefix} {label} (ps)"] = (value * 1e3, "")
+    return rows
+
+
 def slowest_arc(output, pin, edge, slew, load_pf, where):
     """The timing group of pin with the longest delay of one output edge at the point."""
     ungated(output, "timing", pin, where)
@@ -156,6 +189,8 @@ def figures(library, path, name, inputs, output_pins, slew, load_pf):
                         result[f"{pin}→{output_name} {label} (ps)"] = (value * 1e3, "")
                 if timing.get("when") is not None:
                     slower.append(f"{name} {pin}→{output_name} {edge} when {timing.get('when')}")
+            # Read each `when` group too; compare() keeps those all three Liberty files hold.
+            result.update(when_rows(output, output_name, pin, slew, load_pf, f"{where} pin {output_name}"))
             # Read the energy of each output edge; pJ in these units.
             power = ungated(output, "internal_power", pin, f"{where} pin {output_name}")
             for label, kind in ENERGY:
@@ -198,6 +233,10 @@ def compare(libraries, paths, pairs, slew, load_pf):
         slower += [("ours", t) for t in ours_slower] + [("kit", t) for t in kit_slower]
         slower += [("kit by char/", t) for t in char_slower]
         for label in ours:
+            if label not in kit or label not in by_char:
+                if " when " in label:
+                    continue
+                raise ComparisonError(f"{ours_name} / {kit_name}: no {label} in the kit's figures")
             rows.append({"pair": f"{ours_name} / {kit_name}", "kit_cell": kit_name, "label": label,
                          "ours": ours[label], "kit": kit[label], "char": by_char[label],
                          "ratio": ours[label][0] / kit[label][0],
@@ -304,7 +343,8 @@ def report(options):
              f"from `signoff extract`, areas from the kit's LEF: {listed(char_paths)} |",
              "", *sections,
              "Delays and transitions are those of each pin's slowest timing group at the point, for each output "
-             "edge, as STA takes the worst; the transition comes from the same group. In our Liberty (a, c) the "
+             "edge, as STA takes the worst; the transition comes from the same group. Rows that name a `when` "
+             "are that group's own, where all three files hold a group with the same literals. In our Liberty (a, c) the "
              "group without `when` already holds, per table entry, the slowest side state; in the kit's Liberty "
              "(b) it can be faster than a `when` group. Capacitance is the pin's "
              "rise_capacitance and fall_capacitance; char/ writes the largest over side states. Internal energy "

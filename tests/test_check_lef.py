@@ -96,3 +96,25 @@ def test_library_before_inner_landings_fails():
     assert "MACRO wo_inv_1 PIN Y has no Via1 landing" in proc.stderr
     assert "MACRO wo_xnor2tg_1 PIN A has no Via1 landing" in proc.stderr
     assert proc.stderr.count("has no Via1 landing") == 2
+
+
+# Width caps: the mux at its cap of 10 sites, and one site past it.
+def test_mux_at_width_cap_passes():
+    proc = run("mux_10_sites.lef")
+    assert proc.returncode == 0, proc.stderr
+
+
+def test_mux_past_width_cap_fails():
+    proc = run("mux_11_sites.lef")
+    assert proc.returncode == 1
+    assert "MACRO wo_mux2tg_1 is 11 sites wide, the brief caps it at 10" in proc.stderr
+
+
+def test_library_mux_is_within_its_cap():
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    import lef_macros
+    path = os.path.join(ROOT, "lef", "wovix.lef")
+    with open(path) as f:
+        macros = dict(lef_macros.macros(f.read(), path))
+    width, _ = lef_macros.size("wo_mux2tg_1", macros["wo_mux2tg_1"], path)
+    assert width <= 10 * 0.48 + 1e-9

@@ -182,3 +182,27 @@ def test_no_pair_fails(tmp_path):
                            "--out", str(tmp_path / "r.md")], capture_output=True, text=True, timeout=60)
     assert proc.returncode == 1
     assert "no pair given" in proc.stderr
+
+
+# Rows of a `when` group that all three files hold, however each writes it.
+def test_when_group_rows(tmp_path):
+    proc, out = run(tmp_path, ours="ours_when.lib", kit="kit_when_slower.lib", char="char_when.lib")
+    assert proc.returncode == 0, proc.stderr
+    table = rows(out.read_text())
+    assert table["A→Y when A delay rise (ps)"] == ["90", "200", "0.45", "200", "1.00"]
+    assert table["A→Y when A delay fall (ps)"] == ["250", "160", "1.56", "160", "1.00"]
+    assert table["A→Y when A transition rise (ps)"] == ["70", "80", "0.88", "75", "0.94"]
+    assert table["A→Y when A transition fall (ps)"] == ["50", "60", "0.83", "55", "0.92"]
+
+
+def test_when_group_in_one_file_gives_no_row(tmp_path):
+    proc, out = run(tmp_path, ours="ours_when.lib")
+    assert proc.returncode == 0, proc.stderr
+    assert not [label for label in rows(out.read_text()) if " when " in label]
+
+
+def test_garbled_when_fails(tmp_path):
+    proc, out = run(tmp_path, ours="ours_when_garbled.lib", kit="kit_when_slower.lib", char="char_when.lib")
+    assert proc.returncode == 1
+    assert "cannot read when 'A+B'" in proc.stderr
+    assert not out.exists()

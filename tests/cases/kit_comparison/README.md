@@ -21,3 +21,5 @@ around the common point of `common.toml` (0.0966 ns, 0.0234 pF) with one value t
 | `kit_when_slower.lib` | a `when` arc with a longer fall delay than the arc without, written after it |
 | `kit_when_slower_first.lib` | the same `when` arc written before the arc without |
 | `kit_when_equal.lib` | a `when` arc as slow as the arc without, written before it: the arc without is taken and nothing is named |
+| `ours_when.lib`, `char_when.lib` | a `when` group beside the one without, written "A" in ours and "(A)" in char/'s, with `kit_when_slower.lib`'s "A": one row set for the `when` group |
+| `ours_when_garbled.lib` | a `when` joined by `+`, which the report does not read |
