@@ -109,18 +109,26 @@ def value_at(group, kind, slew, load_pf, where):
         raise ComparisonError(f"{where} {kind}: {error}") from None
 
 
-def worst_leakage(cell, where):
-    """(value, when) of the leakage_power state with the largest value."""
+def leakage_states(cell, where):
+    """(value, when) of each leakage_power state."""
     states = cell.find("leakage_power")
     if not states:
         raise ComparisonError(f"{where}: no leakage_power states")
-    worst = None
+    found = []
     for state in states:
         value = attribute(state, "value", f"{where} leakage_power")
         if state.get("when") is None:
             raise ComparisonError(f"{where}: leakage_power without when")
+        found.append((value, state.get("when")))
+    return found
+
+
+def worst_leakage(cell, where):
+    """(value, when) of the leakage_power state with the largest value."""
+    worst = None
+    for value, when in leakage_states(cell, where):
         if worst is None or value > worst[0]:
-            worst = (value, state.get("when"))
+            worst = (value, when)
     return worst
 
 
@@ -203,6 +211,8 @@ def figures(library, path, name, inputs, output_pins, slew, load_pf):
             value = attribute(group, f"{edge}_capacitance", f"{where} pin {pin}")
             result[f"{pin} {edge} capacitance (fF)"] = (value * 1e3, "")
     result["leakage, cell (pW)"] = (attribute(cell, "cell_leakage_power", where), "")
+    states = leakage_states(cell, where)
+    result["leakage, mean of states (pW)"] = (sum(v for v, _ in states) / len(states), f"{len(states)} states")
     value, when = worst_leakage(cell, where)
     result["leakage, worst state (pW)"] = (value, when)
     return result, slower
@@ -350,7 +360,8 @@ def report(options):
              "rise_capacitance and fall_capacitance; char/ writes the largest over side states. Internal energy "
              "is that of the pin's internal_power group without `when`, for a rising and a falling output. "
              "Leakage is "
-             "cell_leakage_power and the largest leakage_power state, with its `when`; char/ counts the "
+             "cell_leakage_power, the mean of the leakage_power states (each state weighted alike) and the "
+             "largest state, with its `when`; char/ counts the "
              "static power of the input sources as well as VDD's. In a/b and c/b, above 1 means larger than "
              "the kit's Liberty.", ""]
     # Write only when every figure was found.

@@ -151,7 +151,8 @@ def test_flow_fails_with_cells_that_cannot_flip(tmp_path):
     tree = copy_tree(tmp_path)
     lef = tree / "lef" / "wovix.lef"
     text = lef.read_text()
-    assert text.count("SYMMETRY X Y ;") == 6
+    # Flip every MACRO of the library.
+    assert text.count("SYMMETRY X Y ;") == text.count("\nMACRO ") > 0
     lef.write_text(text.replace("SYMMETRY X Y ;", "SYMMETRY Y ;"))
     proc = flow(tmp_path / "run", script=tree / "block" / "flow.tcl")
     assert proc.returncode != 0

@@ -95,6 +95,8 @@ def test_worst_leakage_in_report(tmp_path):
     proc, out = run(tmp_path)
     assert proc.returncode == 0, proc.stderr
     assert rows(out.read_text())["leakage, worst state (pW)"][:2] == ["90 (A&!Y)", "80 (A&!Y)"]
+    # Mean by hand: ours (90 + 30) / 2, the kit's (20 + 80) / 2.
+    assert rows(out.read_text())["leakage, mean of states (pW)"][:3] == ["60 (2 states)", "50 (2 states)", "1.20"]
 
 
 # Spread of char/ from the kit, just either side of 10 %, above and below.

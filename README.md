@@ -6,8 +6,8 @@ hand-placed Magic layouts on an 8-track template, hand-written schematics, Veril
 (in later steps) characterised Liberty and a routed block. The checks a library designer does
 by eye in KLayout become decks that run every day.
 
-Built so far (steps 1 to 3): the 8-track template and its SITE, the Magic view scripts,
-`wo_inv_1`, `wo_buf_2`, `wo_tiehl`, `wo_xnor2tg_1` (the first TG cell), `wo_tap`, `wo_fill_1`,
+Built so far (steps 1 to 4): the 8-track template and its SITE, the Magic view scripts,
+`wo_inv_1`, `wo_buf_2`, `wo_tiehl`, `wo_xnor2tg_1` and `wo_mux2tg_1` (the TG cells), `wo_tap`, `wo_fill_1`,
 the block flow with a routed block of every row cell, the tap distance of placed rows, the
 characteriser with Liberty at both corners and Verilog delays, and the whole sign-off run in CI. What is not built
 yet is listed, a row each with its reason, in `signoff/pending`.
@@ -35,8 +35,8 @@ project uses and checks that the rest is there.
 | `make liberty` | `signoff extract` of every cell, then `char/` at both corners: `build/lib/*.lib`, `build/verilog/wovix.v` |
 | `make update-liberty` | copies the rebuilt Liberty and Verilog over the committed ones |
 | `make sta` | times the routed block at both corners with our Liberty (`block/sta.tcl`, after `make block`) |
-| `make report-kit` | runs `char/` on the kit's sg13g2_inv_1, sg13g2_buf_2 and sg13g2_xnor2_1 and writes `reports/kit_comparison.md` |
-| `make check-lef` | every CORE MACRO says SYMMETRY X Y; every signal pin has a Via1 landing on Metal1 tracks 2 to 6 |
+| `make report-kit` | runs `char/` on the kit's sg13g2_inv_1, sg13g2_buf_2, sg13g2_xnor2_1 and sg13g2_mux2_1 and writes `reports/kit_comparison.md` |
+| `make check-lef` | every CORE MACRO says SYMMETRY X Y; every signal pin has a Via1 landing on Metal1 tracks 2 to 6; no cell is wider than the brief's cap (wo_mux2tg_1 10 sites, wo_fa14tg_1 17) |
 | `make check-pex` | every device of `build/pex/*.spice` has its body on a port and `pre_layout=0` |
 | `make route-case` | places, routes and fills `tests/cases/place/parity40.v` (80 cells) with the block flow and checks its rows; any routing violation fails |
 | `make probe` | the template's DRC probe (`doc/template_probe.md`) |
@@ -66,6 +66,7 @@ arc; their Liberty cells hold area and leakage only.
 | wo_buf_2 | X = A: an inverter into a 2x inverter (two output fingers of wo_inv_1's devices) | 6 | 2.40 x 3.36 |
 | wo_tiehl | HI = 1, LO = 0: each output device's gate set by a diode-connected device, no gate on a rail | 4 | 1.92 x 3.36 |
 | wo_xnor2tg_1 | Y = !(A ^ B): local inverter on A, TG passing B while A = 0, an A/AB-powered inverter on B while A = 1, restoring inverter | 8 | 3.84 x 3.36 |
+| wo_mux2tg_1 | X = S ? A1 : A0: A0, A1 and S inverted on entry, a TG passing A0B while S = 0 and one passing A1B while S = 1, restoring inverter; every input drives gates only | 12 | 4.32 x 3.36 |
 | wo_tap | substrate tie and NWell tie (also the endcap) | 0 | 0.96 x 3.36 |
 | wo_fill_1 | rails, NWell and pSD only | 0 | 0.48 x 3.36 |
 
@@ -114,7 +115,7 @@ check holds them equal. Units are the kit's: 1 ns, 1 pF, 1 pW, energy in pJ.
 | figure | how it is measured |
 |---|---|
 | delay, transition | 7 x 7 tables per arc: input transition by output load, with the indices of the kit cell that `char/cells.toml` names as `like`. The input is a straight ramp whose 20-80 % time is the index; delay from 50 % to 50 %, transition 20-80 % of the output's last edge, which must settle within 2 % of its rail |
-| side states | every side state that lets the pin move the output. Where all have one sense, one arc keeps the slowest state at each table entry. Where the senses differ (wo_xnor2tg_1), each state gets its own arc with `when`, and a `non_unate` arc without `when` keeps the slowest, as the kit writes `sg13g2_xnor2_1` |
+| side states | every side state that lets the pin move the output. Where all have one sense, one arc keeps the slowest state at each table entry; where those states are exactly the ones some literals allow (wo_mux2tg_1's A0 moves X only while !S, A1 only while S), a second arc with the same tables carries those literals as its `when`. Where the senses differ (wo_xnor2tg_1 A and B, wo_mux2tg_1 S), each state gets its own arc with `when` and `sdf_cond`, and a `non_unate` arc without `when` keeps the slowest, as the kit writes `sg13g2_xnor2_1` and the S arc of `sg13g2_mux2_1`. A side state that is missing, repeated, garbled or of the wrong sense fails the run, and so does a leakage list without each input state once |
 | pin capacitance | charge the pin's source delivers over the swing, at the 0.0966 ns input transition, outputs at their largest load, in every side state; the largest is kept, for rise and fall. A pass input (wo_xnor2tg_1 A and B) is so measured with its pass path conducting |
 | leakage | total static power in each input state, from `.op`: VDD and every input source, since a pass-transistor cell draws part of its leakage through its inputs. `when` names the inputs and outputs; `cell_leakage_power` is the mean of the states |
 | internal energy | per output edge, in the convention with which `char/` on sg13g2_inv_1 and sg13g2_buf_2 lies within 10 % of the kit's Liberty: the mean of the energy drawn from VDD and the energy returned to VSS (VDD times its charge), each less its static part before and after the input's 50 % point, less half of C_load x VDD^2. Each edge carries half of the cell's own charging and its own short-circuit energy; rise plus fall is a cycle's supply energy less C_load x VDD^2. Energy that a pass input's driver delivers through the cell is not in it: it is in that pin's capacitance |
@@ -154,14 +155,16 @@ prints each row's worst tap distance. It grows with each later cell (the plan, Â
 
 | port | direction | function |
 |---|---|---|
-| a[7:0], b[7:0] | input | the two words |
-| eq_bits[7:0] | output | a[i] xnor b[i] (wo_xnor2tg_1, then wo_buf_2) |
+| a[7:0], b[7:0], c[7:0] | input | the word a, and the two words that a can be compared with |
+| select | input | chooses b (low) or c (high) as the operand (eight wo_mux2tg_1) |
+| eq_bits[7:0] | output | a[i] xnor operand[i] (wo_xnor2tg_1, then wo_buf_2) |
 | key_bits[7:0] | output | a[i] xnor KEY[i], KEY = 8'hA5 from four wo_tiehl (wo_xnor2tg_1, then wo_buf_2) |
-| diff_odd | output | 1 when a and b differ in an odd number of bits (a tree of seven wo_xnor2tg_1, then wo_inv_1) |
+| diff_odd | output | 1 when a and the operand differ in an odd number of bits (a tree of seven wo_xnor2tg_1, then wo_inv_1) |
 | VDD, VSS | supply | pins on the TopMetal1 straps |
 
 `tests/test_block_netlist.py` simulates the netlist (Icarus, the cells' Verilog) on all 65,536
-pairs of words.
+pairs of a and b with select low and high, c = b xor 8'h5A (131,072 words); a copy with one
+mux's data pins swapped and a copy with a swapped key bit must each fail on every word.
 
 The flow (`block/flow.tcl`, OpenROAD, fixed settings, 2 threads): the kit's technology LEF and
 ours, floorplan on WoSite at 50 % utilisation with the template's Metal1/Metal2 tracks, `tapcell`
@@ -171,25 +174,25 @@ detailed routing on Metal2 to Metal5 (any violation fails), `filler_placement wo
 DEF and ODB in `build/block/`. `block/stream.py` (KLayout) writes the GDS from the DEF with each
 cell's Magic GDS and the kit's layer map, read where it lies.
 
-Results of `make block` and `signoff run signoff/wovix.toml --only routed` at commit 5e97cad (2026-12-22):
+Results of `make block` and `signoff run signoff/wovix.toml` (routed) at commit f9e9748 (2026-12-22):
 
 | figure | value |
 |---|---|
-| die | 36.96 x 36.96 um (11 core offsets of 3.36 um), 9 rows |
-| instances | 294: 44 row cells (23 wo_xnor2tg_1, 16 wo_buf_2, 4 wo_tiehl, 1 wo_inv_1), 34 wo_tap, 216 wo_fill_1 |
+| die | 43.68 x 43.68 um, 11 rows |
+| instances | 496: 52 row cells (23 wo_xnor2tg_1, 16 wo_buf_2, 8 wo_mux2tg_1, 4 wo_tiehl, 1 wo_inv_1), 48 wo_tap, 396 wo_fill_1 |
 | routing violations | 0 |
-| `signoff` routed | PASS: every row cell as now drawn, kit DRC no violation, LVS 298 devices match |
-| worst tap distance | 8.493 um (ROW_6, a wo_xnor2tg_1 PMOS), 0 devices past the specification's 10 um |
+| `signoff` routed | PASS: every row cell as now drawn, kit DRC no violation, LVS 394 devices match |
+| worst tap distance | 8.493 um (ROW_9, a wo_xnor2tg_1 PMOS), 0 devices past the specification's 10 um |
 
 Timing of the routed block with our Liberty (`make sta`, `block/sta.tcl`): parasitics from
 OpenRCX with the platform's `rcx_patterns.rules` (one RC model for both corners), a virtual
 clock, input and output delays of 0, inputs driven by wo_buf_2, each output loaded with one
-wo_inv_1 input and 2 fF of wire. Results at commit d29e38f:
+wo_inv_1 input and 2 fF of wire. Results at commit f9e9748:
 
 | corner | worst max path | worst min path | endpoints |
 |---|---|---|---|
-| typ_1p20V_25C | 0.695 ns, a[0] to diff_odd (four wo_xnor2tg_1 and wo_inv_1) | 0.153 ns, a[0] to key_bits[0] | 17, none unconstrained |
-| slow_1p08V_125C | 1.135 ns, a[0] to diff_odd | 0.249 ns, a[0] to key_bits[0] | 17, none unconstrained |
+| typ_1p20V_25C | 0.852 ns, select to diff_odd (select fans out to eight wo_mux2tg_1 S pins, then four wo_xnor2tg_1 and wo_inv_1) | 0.154 ns, a[5] to key_bits[5] | 17, none unconstrained |
+| slow_1p08V_125C | 1.385 ns, select to diff_odd | 0.252 ns, a[5] to key_bits[5] | 17, none unconstrained |
 
 ## Folders
 

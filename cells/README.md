@@ -3,7 +3,7 @@
 Each cell's layout (`NAME.mag`) was placed by hand in um on the template of `doc/template.md`
 and written in Magic's 5 nm units; `make props` then wrote the template properties into it.
 Coordinates below are in um, x from the cell's left edge, y from its bottom (VSS) edge.
-The kit's DRC, abutment and LVS in `signoff run` pass on all six cells.
+The kit's DRC, abutment and LVS in `signoff run` pass on all seven cells.
 
 ## Parasitic view
 
@@ -97,6 +97,49 @@ The nets cross, and the cell has Metal1 only, so each net has its own channel:
 
 Pins: A landings at (1.20, 2.10) and on track 7 at x 0.72 and 1.20, B at (2.64, 2.10), Y at
 (3.12, 1.68). Ties: none (wo_tap).
+
+## wo_mux2tg_1 (9 sites, 4.32 um)
+
+Six gate columns on one unbroken diffusion strip each, left to right:
+
+    NMOS  SB | S | VSS | A0 | A0B | SB | XB | S  | A1B | A1 | VSS | XB | X
+    PMOS  SB | S | VDD | A0 | A0B | S  | XB | SB | A1B | A1 | VDD | XB | X
+
+g1 is the S inverter, g2 the A0 inverter, g3 and g4 the two TGs, g5 the A1 inverter and g6 the
+output inverter. The TG columns are split in the P/N gap: g3 is SB on the NMOS and S on the
+PMOS, g4 the reverse, so both TGs share the XB diffusion and neither strip breaks. Inverters
+and TGs: NMOS Activ y 0.91..1.33 (w 0.42), PMOS 2.085..2.745 (w 0.66), one contact per
+diffusion (NMOS y 0.98..1.14, PMOS 2.515..2.675). The output inverter's diffusion steps out
+at x 3.42 to NMOS 0.62..1.33 (w 0.71) and PMOS 1.95..3.06 (w 1.11).
+
+Every signal diffusion joins its NMOS and PMOS halves with one vertical Metal1 strip, so the
+gap cannot carry a net across a strip; the nets that cross go in poly, under the strips:
+- S: the pin's poly contact on g1 in the gap; g1 runs up to a poly lane above the PMOS
+  (y 3.13..3.26) to g3's PMOS part, which comes down into the gap and crosses under the XB
+  strip (y 1.69..1.82 from g3, down at x 2.105..2.235, y 1.40..1.53 to g4) to g4's NMOS part.
+- SB: the d0 strip takes a poly contact below the NMOS (cut y 0.315..0.475); a poly lane
+  (y 0.245..0.375) runs under every gate end to g3's NMOS part and on to a second contact under
+  g4, whose Metal1 climbs over g4 to a poly contact on g4's PMOS part in the gap (cut y
+  1.78..1.94).
+- XB: the strip between g3 and g4 rises to a poly contact above the PMOS (cut y 2.885..3.045)
+  and a poly lane (y 3.13..3.26) runs over g4 and g5 to g6.
+
+The NMOS band starts at 0.91 so the gates' lower ends clear the bottom contacts by Gat.b
+without widening a column; the PMOS band ends at 2.745 so the top lane clears the gates' upper
+ends by Gat.b. The lanes sit 0.10 um inside the cell's top and bottom edges.
+
+Width: the XB contact above the PMOS must keep Gat.b (0.18) from both TG columns' upper ends,
+so the diffusion between g3 and g4 is 0.66 um, not the 0.38 um of a plain contacted column.
+Counted at the kit's minimum spacings everywhere else (the SB Metal1 then fits beside the XB
+strip), the strips need 3.85 um, so 8 sites (3.84 um) cannot hold this plan even before the
+pins. The S and A0 landings need their own Metal2 tracks between the SB and A0B strips, which
+took 0.33 um more; the SB Metal1 over g4 keeps 0.195 um between g4 and the A1B contact; A1's
+poly contact sits to the right of g5 to keep Metal1 space from the A1B strip, with the
+Activ ending at x 4.16 in 9 sites (4.32 um).
+
+Pins: S at (0.72, 1.68), A0 at (1.20, 2.10), A1 at (3.60, 1.68), X at (4.08, 1.68). Ties: none
+(wo_tap). Layout drawn in um and written as Magic's paint of each rectangle, so the .mag holds
+Magic's own tiles.
 
 ## wo_tap (2 sites, 0.96 um)
 

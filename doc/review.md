@@ -32,7 +32,7 @@ and stays open as a pending row until that part and its test exist.
 | DR-12 | Cells wider than the free span between fixed taps (17.04 um in inner rows with our two-site wo_tap) cannot be placed | `own:case:wide_cell_tap_span` | 12, 13 |
 | DR-13 | A constraint search seeded with a +-32 ps bracket and 6 steps can return a value it never bracketed | `own:case:constraint_bracket` | 10 |
 | DR-14 | Setup and hold taken at the capture cliff, where CLK-to-Q is far above its table | `own:case:setup_hold_pushout` | 10 |
-| DR-15 | Leakage read from VDD alone misses current delivered by pass inputs | the Liberty's leakage_power sums VDD and every input source (`char/combinational.py`); `signoff run` arcs compares leakage states of each cell with its own all-source ngspice figure (the one-device `.op` test of `tests/test_char_second.py` repeated that judgement and was removed in issue 19); the leakage benches are `own:case:leakage_from_all_sources` | Liberty built (step 3); the leakage and leak_agree benches come in step 14 |
+| DR-15 | Leakage read from VDD alone misses current delivered by pass inputs | the Liberty's leakage_power sums VDD and every input source (`char/combinational.py`); `signoff run` arcs compares leakage states of each cell with its own all-source ngspice figure (the one-device `.op` test of `tests/test_char_second.py` repeated that judgement and was removed in issue 19); the leakage benches are `own:case:leakage_from_all_sources` | Liberty built (step 3), wo_mux2tg_1's 8 states added in step 4 (a state list that misses, repeats or garbles a state fails, `tests/test_char_assemble.py`); the leakage and leak_agree benches come in step 14 |
 | DR-16 | The switch-level evaluator leaves the adder and master-slave flops undecided | `own:case:switch_level_storage_loops` | 7, 11 |
 
 ## Review of step 1 and the work orders: DR-17 to DR-22
@@ -42,7 +42,7 @@ and stays open as a pending row until that part and its test exist.
 | DR-17 | Cells said SYMMETRY Y only, so 20 of 80 cells found no place in alternating R0/MX rows; with X allowed, routing left 6 Metal2 and Via1 spacing faults beside the shared VDD rails | `make check-lef` (every CORE MACRO says X Y; a MACRO with only Y fails); `make place-case` places `tests/cases/place/parity40.v` in alternating rows with `tapcell`, and the same flow with Y-only cells fails (`tests/test_check_placement.py`) | applied. The rail faults came from pins whose only Via1 landings sat on tracks 1 and 7, next to a rail that the power grid's vias reach under each strap; wo_inv_1 Y and wo_xnor2tg_1 A gained landings on inner tracks, `make check-lef` holds every pin to one, and `make route-case` routes the case under straps with no violation. The kit's DRC on the routed block comes with `routed` (step 2) |
 | DR-18 | A settle level read from `.op` or a long hold passes a degraded output | fa_states reads S and CO 1 ns after the last input's 50 % point; a keeper-removed copy prints above 50 mV | not built yet, step 5a |
 | DR-19 | A bench lighter than the block: a bare inverter load and a strong driver | fa_states at the max_capacitance load and the block's weakest driver; STA with no max_capacitance violation | not built yet, steps 5a and 5b |
-| DR-20 | Width caps below what a Metal1-only TG cell can reach | the LEF SIZE of wo_mux2tg_1 (at most 10 sites) and wo_fa14tg_1 (at most 17) | not built yet, steps 4 and 5a |
+| DR-20 | Width caps below what a Metal1-only TG cell can reach | `scripts/check_lef.py` (`make check-lef`; `tests/test_check_lef.py`) holds each cell's LEF SIZE to the brief's cap: wo_mux2tg_1 at most 10 sites, with a case at 10 sites that passes and one at 11 that fails, and the committed LEF's wo_mux2tg_1 (9 sites) within it; wo_fa14tg_1's 17 sites stand in the same table | mux built (step 4, 9 sites); the adder's width comes in step 5a |
 | DR-21 | Steps twice their size | the build-out order (architecture.md §11): repairs in their own order, step 5 split into 5a and 5b | applied |
 | DR-22 | The adder compared with a kit adder that drives its own outputs | one ngspice bench of both adder bits, restoring cells included, same drivers and loads | not built yet, step 5b |
 
