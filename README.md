@@ -76,7 +76,8 @@ Row cells hold no ties: `wo_tap` is placed every `D_tap` (template file) by Open
 ### Area beside the kit
 
 Areas from the `area_um2` figures of `signoff run signoff/wovix.toml` at commit e13316e
-(2026-12-22, verdict SIGNOFF OPEN), for wo_buf_2 and wo_tiehl at commit 145a71e; the kit's from the SIZE lines of its
+(2026-12-22, verdict SIGNOFF OPEN), for wo_buf_2 and wo_tiehl at commit 145a71e, for wo_mux2tg_1
+at commit f9e9748; the kit's from the SIZE lines of its
 `sg13g2_stdcell.lef`. Devices counted in the extracted netlists and the kit's CDL.
 
 | our cell | um2 | devices | kit cell | um2 | devices | ours / kit |
@@ -85,10 +86,13 @@ Areas from the `area_um2` figures of `signoff run signoff/wovix.toml` at commit 
 | wo_buf_2 | 8.064 | 6 | sg13g2_buf_2 (2.40 x 3.78) | 9.072 | 6 (4 CDL lines, two with ng=2) | 0.89 |
 | wo_tiehl | 6.451 | 4 | sg13g2_tiehi + sg13g2_tielo (1.92 x 3.78 each) | 14.515 | 8 | 0.44 |
 | wo_xnor2tg_1 | 12.902 | 8 | sg13g2_xnor2_1 (3.84 x 3.78) | 14.515 | 10 | 0.89 |
+| wo_mux2tg_1 | 14.515 | 12 | sg13g2_mux2_1 (4.80 x 3.78) | 18.144 | 12 | 0.80 |
 | wo_fill_1 | 1.613 | 0 | sg13g2_fill_1 (0.48 x 3.78) | 1.814 | 0 | 0.89 |
 | wo_tap | 3.226 | 0 | none: the kit's cells carry their own ties | | | |
 
-The same widths on 8 tracks instead of 9 give 0.89 of the kit's area; a block also pays for
+The same widths on 8 tracks instead of 9 give 0.89 of the kit's area, and wo_mux2tg_1 is one
+site narrower than sg13g2_mux2_1 as well (9 sites against the brief's aim of 8 and cap of 10;
+`cells/README.md` says what set the width); a block also pays for
 its taps (one 0.96 um wo_tap per 17.28 um of an inner row, about 6 % of the row; in the routed block below, 34 taps take 12 % of the row length of its 9 short rows, whose first and last rows and row ends carry more). Delay, capacitance and leakage
 beside the kit's cells are in `reports/kit_comparison.md` (see Characterisation).
 
@@ -136,7 +140,7 @@ again; the split of energy between the edges is ours, and `tests/test_char_secon
 At the point of the kit comparison, the first convention gave wo_inv_1 rise 3.75 fJ and fall
 -0.32 fJ beside sg13g2_inv_1's 1.71 and 1.75 fJ; it now gives 1.71 and 1.72 fJ.
 
-`reports/kit_comparison.md` sets our three logic cells beside the kit's at both corners, from
+`reports/kit_comparison.md` sets our four logic cells beside the kit's at both corners, from
 our Liberty, the kit's Liberty, and `char/` run on the kit cells' extracted netlists (which
 tells how far our method lies from the kit's own characterisation). In short: at 0.89 of the
 area, delays are at or below the kit's; wo_xnor2tg_1's outputs have sharper edges, but its pass
@@ -146,6 +150,11 @@ energy is near the kit's for wo_inv_1 and below it for wo_buf_2 and wo_xnor2tg_1
 wo_xnor2tg_1's B falling edge, since B's driver delivers that charge through the TG and pays for
 it in B's larger capacitance. Our characteriser on sg13g2_xnor2_1 lies more than 10 % from the
 kit's Liberty on B's falling edge at both corners and on both rising edges at the typical one.
+wo_mux2tg_1, at 0.80 of sg13g2_mux2_1's area, is within 5 % of its A0 and A1 delays and faster
+from S; its inputs carry less capacitance, since each drives one inverter only; its mean leakage
+is below the kit's at the typical corner and level with it at the slow one. On sg13g2_mux2_1
+our characteriser lies more than 10 % above the kit's Liberty on S's internal energy and on A0
+and A1 capacitance, where it keeps the largest side state with the output at its largest load.
 
 ## Routed block
 

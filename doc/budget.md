@@ -3,8 +3,8 @@
 Measured on 2 cores (`taskset -c 0,1`) of this machine (8 cores, Debian 13, `chip` kind) on
 2026-12-22: views and block flow at commit fd1bb6d (step 2: six cells and the routed block);
 `make test` and the characterisation of each cell at commit 6f41bc5 (step 3); characterisation
-of all cells, the unit tests and `signoff run` at commit acbeb30 (issue 19); `.ci/run` as its
-row says.
+of all cells, the unit tests and `signoff run` at commit 6c463cc (step 4, with wo_mux2tg_1);
+`.ci/run` as its row says.
 Whole-process wall clock; where three runs were counted, the median is quoted with the range.
 The plan's budgets are in the plan (architecture.md §12).
 
@@ -12,9 +12,9 @@ The plan's budgets are in the plan (architecture.md §12).
 |---|---|---|---|
 | views (Magic) | `rm -rf build/{gds,cdl,pex,pex-magic,lef,work}; make all`: 6 cells x 4 views (GDS, CDL, extraction with R and C, LEF), the LEF merge and the site LEF | 5.8 s (5.7 to 6.0, 3 runs) | 2 min (15 cells) |
 | block flow | `make block`: wo_block (44 row cells, 294 instances) placed, tapped, routed and filled by OpenROAD (2 threads), its rows checked, streamed to GDS by KLayout, tap distance per row | 5.6 s (5.4 to 6.0, 3 runs) | 5 min (block flow, P&R and GDS) |
-| whole `signoff run signoff/wovix.toml` | every check on the six cells and the routed block, logic, liberty and arcs included (verdict SIGNOFF OPEN) | 25.9 s (1 run) | 25 min (checks and benches, all parts) |
-| characterisation, combinational | `python3 -m char liberty --jobs 2`: six cells at both corners, 12 arcs of 49 points and two input edges each, one ngspice process per arc | 49.9 s (1 run) | 5 min (about 30 arcs) |
-| unit tests | `python3 -m pytest -q tests` (476 tests; some run OpenROAD, OpenSTA or ngspice) | 65.0 s (1 run) | 4 min |
+| whole `signoff run signoff/wovix.toml` | every check on the seven cells and the routed block (52 row cells), logic, liberty and arcs included (verdict SIGNOFF OPEN) | 34.8 s (1 run) | 25 min (checks and benches, all parts) |
+| characterisation, combinational | `python3 -m char liberty --jobs 2`: seven cells at both corners, 12 arcs at each of 49 points and two input edges, one ngspice process per arc and corner | 129.9 s (1 run) | 5 min (about 30 arcs) |
+| unit tests | `python3 -m pytest -q tests` (515 tests; some run OpenROAD, OpenSTA or ngspice) | 62.6 s (1 run) | 4 min |
 | `make test` | `rm -rf build; make test`: check-props, views, Liberty, unit tests, check-pex, `make block`, `make sta`, `signoff run` | 215.3 s (1 run) | |
 | `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list, at commit 1ea40e4 | 98 s (1 run, 8 cores, HOME empty) | 60 min at most, goal 45 |
 | template probe | `make probe`: 13 kit DRC runs, 2 at a time | 65 s (1 run) | not in CI |
@@ -28,9 +28,12 @@ each, commit 6f41bc5):
 | wo_buf_2 | 1 | 13.2 s |
 | wo_tiehl | 0 (leakage only) | 0.5 s |
 | wo_xnor2tg_1 | 4 (A and B, each side state) | 51.0 s |
+| wo_mux2tg_1 | 6 (A0, A1 and S, each side state) | about 80 s: the whole run less the one before it (49.9 s at commit acbeb30) |
 | wo_tap, wo_fill_1 | 0 (no devices) | 0.3 s each |
 
-An arc takes 4 to 13 s on one core (the step is held to a 40th of a rough output edge); at that
-rate the plan's 30 arcs at two corners would take about 6 min on 2 cores, over its 5 min.
+An arc takes 4 to 13 s on one core (the step is held to a 40th of a rough output edge). The
+12 arcs of seven cells, at two corners, are 24 ngspice runs in 129.9 s on 2 cores, 5.4 s a run;
+the adder's 18 arcs bring the library to the plan's about 30, which at that rate take about
+5.4 min at two corners, over its 5 min.
 `make sta` takes under 1 s for both corners. The benches and the faults do not exist yet (see
 `signoff/pending`); their figures come with the steps that add them.
