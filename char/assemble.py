@@ -21,6 +21,13 @@ def slowest(states):
             "energy": np.max(np.stack([s["energy"] for s in states]), axis=0)}
 
 
+def state_key(state, names, what):
+    """A 0/1 state of exactly the named pins, as a sortable key; anything else fails."""
+    if not isinstance(state, dict) or sorted(state) != names or any(v not in (0, 1) for v in state.values()):
+        raise CharError(f"{what} {state!r} is not a 0/1 state of {', '.join(names) or 'no input'}")
+    return tuple(sorted(state.items()))
+
+
 def check_sides(pin, output, arcs, expected):
     """Refuse side states that are garbled, repeated, missing or not in the function.
 
@@ -28,12 +35,10 @@ def check_sides(pin, output, arcs, expected):
     expr.sensitised, each side state a dict of the other inputs to 0 or 1.
     """
     where = f"{pin} to {output}"
-    names = sorted(expected[0][0]) if expected else None
+    names = sorted(expected[0][0]) if expected else []
     seen = set()
     for side, sense, _ in arcs:
-        if not isinstance(side, dict) or sorted(side) != names or any(v not in (0, 1) for v in side.values()):
-            raise CharError(f"{where}: side state {side!r} is not a 0/1 state of {', '.join(names or [])}")
-        key = (tuple(sorted(side.items())), sense)
+        key = (state_key(side, names, f"{where}: side state"), sense)
         if key in seen:
             raise CharError(f"{where}: side state {expr.condition(side) or 'alone'} ({sense}) given twice")
         seen.add(key)
@@ -89,10 +94,7 @@ def check_leakage(cell, entries):
     seen = set()
     for entry in entries:
         state = entry.get("state")
-        if not isinstance(state, dict) or sorted(state) != inputs or any(v not in (0, 1) for v in state.values()):
-            raise CharError(f"{cell['name']} leakage: state {state!r} is not a 0/1 state of "
-                            f"{', '.join(inputs) or 'no input'}")
-        key = tuple(sorted(state.items()))
+        key = state_key(state, inputs, f"{cell['name']} leakage: state")
         if key in seen:
             raise CharError(f"{cell['name']} leakage: state {expr.condition(state) or 'static'} given twice")
         seen.add(key)

@@ -33,25 +33,23 @@ def test_every_pair_of_words_with_each_select(tmp_path):
     assert "wo_block_tb: 131072 words, 0 errors" in out, out
 
 
-# A swapped tie (key bit 0 from LO) must show in the bench.
-def test_wrong_key_bit_fails(tmp_path):
+def planted(tmp_path, old, new):
+    """The bench's output on a copy of the netlist with one connection changed."""
     with open(NETLIST) as f:
         text = f.read()
-    old = ".B(one[0]), .Y(key_eq[0])"
     assert text.count(old) == 1
     broken = tmp_path / "wo_block.v"
-    broken.write_text(text.replace(old, ".B(zero[0]), .Y(key_eq[0])"))
-    out = simulate(tmp_path, broken)
+    broken.write_text(text.replace(old, new))
+    return simulate(tmp_path, broken)
+
+
+# A swapped tie (key bit 0 from LO) must show in the bench.
+def test_wrong_key_bit_fails(tmp_path):
+    out = planted(tmp_path, ".B(one[0]), .Y(key_eq[0])", ".B(zero[0]), .Y(key_eq[0])")
     assert "wo_block_tb: 131072 words, 131072 errors" in out, out
 
 
 # A mux with its data pins swapped (bit 3, where c differs from b) must show in the bench.
 def test_swapped_operand_select_fails(tmp_path):
-    with open(NETLIST) as f:
-        text = f.read()
-    old = ".A0(b[3]), .A1(c[3])"
-    assert text.count(old) == 1
-    broken = tmp_path / "wo_block.v"
-    broken.write_text(text.replace(old, ".A0(c[3]), .A1(b[3])"))
-    out = simulate(tmp_path, broken)
+    out = planted(tmp_path, ".A0(b[3]), .A1(c[3])", ".A0(c[3]), .A1(b[3])")
     assert "wo_block_tb: 131072 words, 131072 errors" in out, out

@@ -151,24 +151,6 @@ XNOR_PATHS = {
 }
 
 
-def test_xnor_paths_are_its_arcs():
-    found = verilog_delays(VERILOG.read_text())["wo_xnor2tg_1"]
-    assert sorted(found, key=str) == sorted(XNOR_PATHS, key=str)
-
-
-@pytest.mark.parametrize("path", XNOR_PATHS, ids=lambda path: " ".join(path))
-def test_xnor_delay_is_its_arc_entry(path):
-    when, sense = XNOR_PATHS[path]
-    timing = timing_of(libread.parse(TYPICAL.read_text()), "wo_xnor2tg_1", path[1], when)
-    assert timing.get("timing_sense") == sense
-    expected = []
-    for kind in ("cell_rise", "cell_fall"):
-        slews, loads, rows = libread.read_table(timing.one(kind))
-        assert (slews[1], loads[1]) == (COMMON["slew_ns"], COMMON["load_pf"])
-        expected.append(rounded(rows[1][1]))
-    assert verilog_delays(VERILOG.read_text())["wo_xnor2tg_1"][path] == tuple(expected)
-
-
 # Each wo_mux2tg_1 path takes its own arc's grid entry, row 1, column 1.
 MUX_PATHS = {
     ("!S", "A0", "+=>", "X"): ("!S", "positive_unate"),
@@ -180,23 +162,27 @@ MUX_PATHS = {
     ("ifnone", "S", "=>", "X"): (None, "non_unate"),
 }
 
-
-def test_mux_paths_are_its_arcs():
-    found = verilog_delays(VERILOG.read_text())["wo_mux2tg_1"]
-    assert sorted(found, key=str) == sorted(MUX_PATHS, key=str)
+PATHS = {"wo_xnor2tg_1": XNOR_PATHS, "wo_mux2tg_1": MUX_PATHS}
 
 
-@pytest.mark.parametrize("path", MUX_PATHS, ids=lambda path: " ".join(path))
-def test_mux_delay_is_its_arc_entry(path):
-    when, sense = MUX_PATHS[path]
-    timing = timing_of(libread.parse(TYPICAL.read_text()), "wo_mux2tg_1", path[1], when)
+@pytest.mark.parametrize("cell", PATHS)
+def test_paths_are_the_arcs(cell):
+    found = verilog_delays(VERILOG.read_text())[cell]
+    assert sorted(found, key=str) == sorted(PATHS[cell], key=str)
+
+
+@pytest.mark.parametrize("cell, path", [(cell, path) for cell, paths in PATHS.items() for path in paths],
+                         ids=lambda item: item if isinstance(item, str) else " ".join(item))
+def test_delay_is_its_arc_entry(cell, path):
+    when, sense = PATHS[cell][path]
+    timing = timing_of(libread.parse(TYPICAL.read_text()), cell, path[1], when)
     assert timing.get("timing_sense") == sense
     expected = []
     for kind in ("cell_rise", "cell_fall"):
         slews, loads, rows = libread.read_table(timing.one(kind))
         assert (slews[1], loads[1]) == (COMMON["slew_ns"], COMMON["load_pf"])
         expected.append(rounded(rows[1][1]))
-    assert verilog_delays(VERILOG.read_text())["wo_mux2tg_1"][path] == tuple(expected)
+    assert verilog_delays(VERILOG.read_text())[cell][path] == tuple(expected)
 
 
 def test_verilog_header_names_the_common_point():
