@@ -138,8 +138,12 @@ poly contact sits to the right of g5 to keep Metal1 space from the A1B strip, wi
 Activ ending at x 4.16 in 9 sites (4.32 um).
 
 Pins: S at (0.72, 1.68), A0 at (1.20, 2.10), A1 at (3.60, 1.68), X at (4.08, 1.68). Ties: none
-(wo_tap). Layout drawn in um and written as Magic's paint of each rectangle, so the .mag holds
-Magic's own tiles.
+(wo_tap).
+
+The rectangles are typed in um in `cells/wo_mux2tg_1/draw.py`, which has Magic paint them and
+writes the .mag (so it holds Magic's own tiles), then the template properties. After an edit
+you run `python3 cells/wo_mux2tg_1/draw.py`; `tests/test_mux_draw.py` fails while the
+committed .mag differs from what it writes.
 
 ## wo_tap (2 sites, 0.96 um)
 
