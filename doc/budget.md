@@ -4,7 +4,7 @@ Measured on 2 cores (`taskset -c 0,1`) of this machine (8 cores, Debian 13, `chi
 2026-12-22: views and block flow at commit fd1bb6d (step 2: six cells and the routed block);
 `make test` and the characterisation of each cell at commit 6f41bc5 (step 3); characterisation
 of all cells, the unit tests and `signoff run` at commit 6c463cc (step 4, with wo_mux2tg_1);
-`.ci/run` as its row says.
+`.ci/run` at commit 7f8e5e6.
 Whole-process wall clock; where three runs were counted, the median is quoted with the range.
 The plan's budgets are in the plan (architecture.md §12).
 
@@ -16,7 +16,7 @@ The plan's budgets are in the plan (architecture.md §12).
 | characterisation, combinational | `python3 -m char liberty --jobs 2`: seven cells at both corners, 12 arcs at each of 49 points and two input edges, one ngspice process per arc and corner | 129.9 s (1 run) | 5 min (about 30 arcs) |
 | unit tests | `python3 -m pytest -q tests` (515 tests; some run OpenROAD, OpenSTA or ngspice) | 62.6 s (1 run) | 4 min |
 | `make test` | `rm -rf build; make test`: check-props, views, Liberty, unit tests, check-pex, `make block`, `make sta`, `signoff run` | 215.3 s (1 run) | |
-| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list, at commit 1ea40e4 | 98 s (1 run, 8 cores, HOME empty) | 60 min at most, goal 45 |
+| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing (517 tests), print the pending list, at commit 7f8e5e6 | 249 s (1 run, 2 cores by `taskset -c 0,1`, HOME empty) | 60 min at most, goal 45 |
 | template probe | `make probe`: 13 kit DRC runs, 2 at a time | 65 s (1 run) | not in CI |
 
 Characterisation per cell, both corners, `python3 -m char liberty --cells NAME --jobs 2` (1 run
