@@ -123,13 +123,14 @@ def leakage_states(cell, where):
     return found
 
 
+def worst(states):
+    """The (value, when) state with the largest value; the first of equals."""
+    return max(states, key=lambda state: state[0])
+
+
 def worst_leakage(cell, where):
     """(value, when) of the leakage_power state with the largest value."""
-    worst = None
-    for value, when in leakage_states(cell, where):
-        if worst is None or value > worst[0]:
-            worst = (value, when)
-    return worst
+    return worst(leakage_states(cell, where))
 
 
 def literals(when, where):
@@ -213,8 +214,7 @@ def figures(library, path, name, inputs, output_pins, slew, load_pf):
     result["leakage, cell (pW)"] = (attribute(cell, "cell_leakage_power", where), "")
     states = leakage_states(cell, where)
     result["leakage, mean of states (pW)"] = (sum(v for v, _ in states) / len(states), f"{len(states)} states")
-    value, when = worst_leakage(cell, where)
-    result["leakage, worst state (pW)"] = (value, when)
+    result["leakage, worst state (pW)"] = worst(states)
     return result, slower
 
 

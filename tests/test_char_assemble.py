@@ -86,30 +86,6 @@ def test_unate_pin_with_two_side_states_gives_one_arc(order):
         assert groups[0][key]["transition"].tolist() == TRANSITION
 
 
-@pytest.mark.parametrize("order", [1, -1], ids=["B low first", "B high first"])
-def test_xnor_gives_arc_per_side_state_and_non_unate(order):
-    tree = expr.parse("!(A^B)")
-    found = expr.sensitised(tree, "A", ["A", "B"])
-    # Make B low slower rising and B high slower falling.
-    results = {0: result(SLOW, FAST), 1: result(FAST, SLOW)}
-    arcs = [(side, sense, results[side["B"]]) for side, sense in found][::order]
-    groups = assemble.timing_groups("A", "Y", arcs, found)
-    assert len(groups) == 3
-    by_when = {group["when"]: group for group in groups}
-    assert set(by_when) == {"!B", "B", None}
-    assert by_when["!B"]["sense"] == "negative_unate"
-    assert by_when["B"]["sense"] == "positive_unate"
-    assert by_when["!B"]["rise"]["delay"].tolist() == SLOW["delay"].tolist()
-    assert by_when["B"]["rise"]["delay"].tolist() == FAST["delay"].tolist()
-    worst = by_when[None]
-    assert groups[-1] is worst
-    assert worst["sense"] == "non_unate"
-    for key in ("rise", "fall"):
-        assert worst[key]["delay"].tolist() == DELAY
-        assert worst[key]["transition"].tolist() == TRANSITION
-        assert worst[key]["energy"].tolist() == ENERGY
-
-
 # The mux: X = S ? A1 : A0.
 
 MUX = expr.parse("(S&A1)|(!S&A0)")
@@ -122,21 +98,35 @@ def mux_arcs(pin, results):
             for side, sense in expr.sensitised(MUX, pin, MUX_INPUTS)]
 
 
-@pytest.mark.parametrize("order", [1, -1], ids=["!A0&A1 first", "A0&!A1 first"])
-def test_mux_select_gives_both_senses_with_when(order):
-    expected = expr.sensitised(MUX, "S", MUX_INPUTS)
-    # Make the positive state slower rising and the negative one slower falling.
-    arcs = mux_arcs("S", {"!A0&A1": result(SLOW, FAST), "A0&!A1": result(FAST, SLOW)})[::order]
-    groups = assemble.timing_groups("S", "X", arcs, expected)
-    assert [(g["when"], g["sense"]) for g in groups][-1] == (None, "non_unate")
+# Both senses: the xnor's A and the mux's S. The first state is slower rising, the second falling.
+TWO_SENSES = [
+    ("!(A^B)", ["A", "B"], "A", "Y", {"!B": "negative_unate", "B": "positive_unate"}),
+    ("(S&A1)|(!S&A0)", MUX_INPUTS, "S", "X", {"!A0&A1": "positive_unate", "A0&!A1": "negative_unate"}),
+]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["first state first", "second state first"])
+@pytest.mark.parametrize("function, inputs, pin, output, senses", TWO_SENSES, ids=["xnor A", "mux S"])
+def test_two_senses_give_arc_per_side_state_and_non_unate(function, inputs, pin, output, senses, order):
+    found = expr.sensitised(expr.parse(function), pin, inputs)
+    slower_rising, slower_falling = senses
+    results = {slower_rising: result(SLOW, FAST), slower_falling: result(FAST, SLOW)}
+    arcs = [(side, sense, results[expr.condition(side)]) for side, sense in found][::order]
+    groups = assemble.timing_groups(pin, output, arcs, found)
+    assert len(groups) == 3
     by_when = {group["when"]: group for group in groups}
-    assert set(by_when) == {"!A0&A1", "A0&!A1", None}
-    assert by_when["!A0&A1"]["sense"] == "positive_unate"
-    assert by_when["A0&!A1"]["sense"] == "negative_unate"
-    assert by_when["!A0&A1"]["rise"]["delay"].tolist() == SLOW["delay"].tolist()
-    assert by_when["A0&!A1"]["fall"]["delay"].tolist() == SLOW["delay"].tolist()
+    assert set(by_when) == {*senses, None}
+    for when, sense in senses.items():
+        assert by_when[when]["sense"] == sense
+    assert by_when[slower_rising]["rise"]["delay"].tolist() == SLOW["delay"].tolist()
+    assert by_when[slower_falling]["rise"]["delay"].tolist() == FAST["delay"].tolist()
+    worst = by_when[None]
+    assert groups[-1] is worst
+    assert worst["sense"] == "non_unate"
     for key in ("rise", "fall"):
-        assert by_when[None][key]["delay"].tolist() == DELAY
+        assert worst[key]["delay"].tolist() == DELAY
+        assert worst[key]["transition"].tolist() == TRANSITION
+        assert worst[key]["energy"].tolist() == ENERGY
 
 
 @pytest.mark.parametrize("pin, when", [("A0", "!S"), ("A1", "S")])
