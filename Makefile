@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 NPROC := $(shell nproc)
 MAKEFLAGS += -j$(NPROC)
 
-CELLS := wo_inv_1 wo_buf_2 wo_tiehl wo_xnor2tg_1 wo_mux2tg_1 wo_tap wo_fill_1
+CELLS := wo_inv_1 wo_buf_2 wo_tiehl wo_xnor2tg_1 wo_mux2tg_1 wo_fa14tg_1 wo_tap wo_fill_1
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/cdl/%.cdl)
 PEX := $(CELLS:%=build/pex/%.spice)
