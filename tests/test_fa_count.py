@@ -66,3 +66,19 @@ def test_missing_variable_fails():
     proc = run()
     assert proc.returncode == 1
     assert "set SIGNOFF_NETLIST" in proc.stderr
+
+
+# The committed adder, extracted, against the hand count of its schematic: the XOR/XNOR's
+# MPX1, MPX2, MNX1, MNX2 and the keepers MPK, MNK; the sum's MNS, MPS, MPI, MNI; the carry's
+# MNC, MPC, MNA, MPA.
+HAND_COUNT = 14
+
+
+def test_extracted_adder_against_hand_count():
+    netlist = os.path.join(ROOT, "build", "extracted", "wo_fa14tg_1.spice")
+    if not os.path.isfile(netlist):
+        proc = subprocess.run(["signoff", "extract", "signoff/wovix.toml", "wo_fa14tg_1"], cwd=ROOT,
+                              capture_output=True, text=True, timeout=300)
+        assert proc.returncode == 0, proc.stdout + proc.stderr
+    proc = run(netlist)
+    assert proc.stdout.strip() == f"devices = {HAND_COUNT}", proc.stderr
