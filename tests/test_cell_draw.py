@@ -31,3 +31,26 @@ def test_draw_without_kit_fails(tmp_path):
     assert proc.returncode == 1
     assert "no kit start-up file" in proc.stderr
     assert not out.exists()
+
+
+def adder():
+    sys.path.insert(0, str(ROOT / "cells" / "wo_fa14tg_1"))
+    import draw as adder_draw
+    return adder_draw
+
+
+# Lengths per layer: long sides summed, gate poly over diffusion left out.
+def test_lengths_of_a_case():
+    shapes = [("poly", 0.0, 0.0, 1.0, 0.13, "P"), ("m1", 0.0, 0.0, 0.16, 2.0, "P"),
+              ("m1", 0.0, 0.0, 5.0, 5.0, "PB"), ("ndiff", 0.2, -1.0, 0.4, 1.0, None)]
+    assert adder().lengths(shapes, "P") == {"poly": 0.8, "m1": 2.0}
+    assert adder().lengths(shapes, "PB") == {"m1": 5.0}
+
+
+# The notes give the drawn lengths of P and PB.
+def test_notes_give_the_drawn_lengths():
+    notes = (ROOT / "cells" / "README.md").read_text()
+    shapes, _ = adder().rectangles()
+    for net in ("P", "PB"):
+        found = adder().lengths(shapes, net)
+        assert f"| {net} | {found['poly']:.3f} | {found['m1']:.3f} |" in notes, found

@@ -110,11 +110,14 @@ def test_mux_past_width_cap_fails():
     assert "MACRO wo_mux2tg_1 is 11 sites wide, the brief caps it at 10" in proc.stderr
 
 
-def test_library_mux_is_within_its_cap():
+def test_library_cells_are_within_their_caps():
     sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    import check_lef
     import lef_macros
     path = os.path.join(ROOT, "lef", "wovix.lef")
     with open(path) as f:
         macros = dict(lef_macros.macros(f.read(), path))
-    width, _ = lef_macros.size("wo_mux2tg_1", macros["wo_mux2tg_1"], path)
-    assert width <= 10 * 0.48 + 1e-9
+    assert sorted(check_lef.WIDTH_CAPS) == ["wo_fa14tg_1", "wo_mux2tg_1"]
+    for name, cap in check_lef.WIDTH_CAPS.items():
+        width, _ = lef_macros.size(name, macros[name], path)
+        assert width <= cap * 0.48 + 1e-9, name

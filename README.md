@@ -6,10 +6,12 @@ hand-placed Magic layouts on an 8-track template, hand-written schematics, Veril
 (in later steps) characterised Liberty and a routed block. The checks a library designer does
 by eye in KLayout become decks that run every day.
 
-Built so far (steps 1 to 4): the 8-track template and its SITE, the Magic view scripts,
-`wo_inv_1`, `wo_buf_2`, `wo_tiehl`, `wo_xnor2tg_1` and `wo_mux2tg_1` (the TG cells), `wo_tap`, `wo_fill_1`,
-the block flow with a routed block of every row cell, the tap distance of placed rows, the
-characteriser with Liberty at both corners and Verilog delays, and the whole sign-off run in CI. What is not built
+Built so far (steps 1 to 5a): the 8-track template and its SITE, the Magic view scripts,
+`wo_inv_1`, `wo_buf_2`, `wo_tiehl`, `wo_xnor2tg_1`, `wo_mux2tg_1` and the 14-transistor adder
+`wo_fa14tg_1` (the TG cells), `wo_tap`, `wo_fill_1`, the adder's state and device-count benches,
+the block flow with a routed block of the row cells, the tap distance of placed rows, the
+characteriser with Liberty at both corners and Verilog delays, and the whole sign-off run in CI.
+The adder has no Liberty and no place in the block yet (step 5b). What is not built
 yet is listed, a row each with its reason, in `signoff/pending`.
 
 ## Set-up
@@ -67,6 +69,7 @@ arc; their Liberty cells hold area and leakage only.
 | wo_tiehl | HI = 1, LO = 0: each output device's gate set by a diode-connected device, no gate on a rail | 4 | 1.92 x 3.36 |
 | wo_xnor2tg_1 | Y = !(A ^ B): local inverter on A, TG passing B while A = 0, an A/AB-powered inverter on B while A = 1, restoring inverter | 8 | 3.84 x 3.36 |
 | wo_mux2tg_1 | X = S ? A1 : A0: A0, A1 and S inverted on entry, a TG passing A0B while S = 0 and one passing A1B while S = 1, restoring inverter; every input drives gates only | 12 | 4.32 x 3.36 |
+| wo_fa14tg_1 | S = A ^ B ^ CI, CO = AB + CI(A ^ B): a pass XOR/XNOR with cross-coupled keepers gives P = A ^ B and PB; a TG and a P/PB-powered inverter on CI give S; two TGs give CO = P ? CI : A. S and CO are unbuffered; A, B and CI are pass inputs | 14 | 5.28 x 3.36 |
 | wo_tap | substrate tie and NWell tie (also the endcap) | 0 | 0.96 x 3.36 |
 | wo_fill_1 | rails, NWell and pSD only | 0 | 0.48 x 3.36 |
 
@@ -77,7 +80,7 @@ Row cells hold no ties: `wo_tap` is placed every `D_tap` (template file) by Open
 
 Areas from the `area_um2` figures of `signoff run signoff/wovix.toml` at commit e13316e
 (2026-12-22, verdict SIGNOFF OPEN), for wo_buf_2 and wo_tiehl at commit 145a71e, for wo_mux2tg_1
-at commit f9e9748; the kit's from the SIZE lines of its
+at commit f9e9748, for wo_fa14tg_1 at commit 0e576a4; the kit's from the SIZE lines of its
 `sg13g2_stdcell.lef`. Devices counted in the extracted netlists and the kit's CDL.
 
 | our cell | um2 | devices | kit cell | um2 | devices | ours / kit |
@@ -87,12 +90,16 @@ at commit f9e9748; the kit's from the SIZE lines of its
 | wo_tiehl | 6.451 | 4 | sg13g2_tiehi + sg13g2_tielo (1.92 x 3.78 each) | 14.515 | 8 | 0.44 |
 | wo_xnor2tg_1 | 12.902 | 8 | sg13g2_xnor2_1 (3.84 x 3.78) | 14.515 | 10 | 0.89 |
 | wo_mux2tg_1 | 14.515 | 12 | sg13g2_mux2_1 (4.80 x 3.78) | 18.144 | 12 | 0.80 |
+| wo_fa14tg_1 | 17.741 | 14 | 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 (3.84 + 3.84 + 2.88 + 1.44 um wide) | 45.360 | 30 | 0.39 |
 | wo_fill_1 | 1.613 | 0 | sg13g2_fill_1 (0.48 x 3.78) | 1.814 | 0 | 0.89 |
 | wo_tap | 3.226 | 0 | none: the kit's cells carry their own ties | | | |
 
 The same widths on 8 tracks instead of 9 give 0.89 of the kit's area, and wo_mux2tg_1 is one
 site narrower than sg13g2_mux2_1 as well (9 sites against the brief's aim of 8 and cap of 10;
-`cells/README.md` says what set the width); a block also pays for
+`cells/README.md` says what set the width). wo_fa14tg_1 takes 11 sites against the brief's aim of
+14 and cap of 17. The kit cells drive S and CO from restoring stages, while ours are
+unbuffered and the block puts a restoring cell after each; step 5b compares the two adders per
+bit with those cells included. A block also pays for
 its taps (one 0.96 um wo_tap per 17.28 um of an inner row, about 6 % of the row; in the routed block below, 34 taps take 12 % of the row length of its 9 short rows, whose first and last rows and row ends carry more). Delay, capacitance and leakage
 beside the kit's cells are in `reports/kit_comparison.md` (see Characterisation).
 
@@ -156,6 +163,39 @@ is below the kit's at the typical corner and level with it at the slow one. On s
 our characteriser lies more than 10 % above the kit's Liberty on S's internal energy and on A0
 and A1 capacitance, where it keeps the largest side state with the output at its largest load.
 
+## Adder benches
+
+`signoff` runs two benches of `wo_fa14tg_1` on its extracted netlist, as [[bench]] entries in
+`signoff/wovix.toml`; `signoff sim signoff/wovix.toml fa_states --corner typ_1p20V_25C` runs one
+while you work.
+
+- `benches/fa_states.sp` drives A and B from wo_mux2tg_1 outputs and CI from a wo_inv_1, the
+  weakest cells the block puts there, and loads S and CO each with a wo_inv_1 input and 0.85 fF
+  of wire (`char/cells.toml`). It walks the 24 single-input transitions between the 8 states
+  once each, an edge every 2 ns. `benches/fa_states.py` reads S and CO 1 ns after each input's
+  50 % point, never from a settled level (design review DR-18), and prints the figures below.
+- `benches/fa_count.py` counts the transistors of the extracted netlist.
+
+| figure | what | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| `settle_mv` | worst distance of S and CO from their rail at the read (the specification allows 50) | 0.003 | 5.017 |
+| `states_ok` | states whose S and CO are the adder's at every read | 8 | 8 |
+| `cin_cout_ps` | CI to CO, slowest edge over the states where P = 1 | 29.78 | 50.45 |
+| `a_s_ps` | A to S, slowest edge | 358.88 | 709.24 |
+| `devices` | transistors in the extracted netlist | 14 | 14 |
+
+Figures from `signoff sim` at commit 0e576a4. The slowest A to S edges enter A = B, where a pass
+device takes P or PB only to a threshold of its rail and the keepers finish the swing; CI to CO
+passes one TG.
+
+`tests/test_fa_bench.py` checks the bench against simulations of its own:
+
+| test | what it compares |
+|---|---|
+| CI to CO against `.meas` | `cin_cout_ps` at the typical corner within 3 % of the slowest of four ngspice `.meas` delays on a deck of the test's own, with the same edge and state (29.78 ps, CI falling with A = 1, B = 0, both) |
+| keeper-removed copy | `tests/faults/fa_keeper_removed.patch` removes MNK from a copy's layout and schematic; the copy extracts with 13 devices and prints `settle_mv` above 50 at both corners. Entering A = B = 1 with P left high, PB sits within 15 % of a hand estimate of VDD less the NMOS threshold with body effect (threshold at 100 nA x W/L from two DC sweeps of one pass device, then V = VDD - Vt(V) with 2 phi_F = 0.6 V), and S trails it |
+| device count | the committed adder's extracted netlist against the hand count of its schematic (14) |
+
 ## Routed block
 
 `block/wo_block.v` (written by `block/gen_block.py`) is an 8-bit equality comparator that uses
@@ -208,7 +248,8 @@ wo_inv_1 input and 2 fF of wire. Results at commit f9e9748:
 | folder | what |
 |---|---|
 | `template/` | `wovix_template.json`, the only place the template's numbers are typed; the DRC probe |
-| `cells/NAME/` | `NAME.mag` (hand-placed layout), `NAME.spice` (schematic), `NAME.v` (model); `wo_mux2tg_1/draw.py` holds that cell's rectangles and writes its .mag through Magic |
+| `cells/NAME/` | `NAME.mag` (hand-placed layout), `NAME.spice` (schematic), `NAME.v` (model); `draw.py` of wo_mux2tg_1 and wo_fa14tg_1 holds that cell's rectangles and writes its .mag through Magic (`cells/paint.py`) |
+| `benches/` | the adder's benches (ngspice deck and Python) and the studies' decks |
 | `scripts/magic/` | the template procedures (Tcl) and the batch scripts for GDS, CDL, extraction with parasitics, LEF |
 | `scripts/` | the template reader and site LEF generator, the LEF merge and check, the parasitic view's body ties, the placed block check, the DEF layout reader that `block/stream.py` and `decks/tap_distance.py` share (Python) |
 | `block/` | the block netlist and its generator; the block flow (OpenROAD Tcl): `flow.tcl` runs `place.tcl` (floorplan, taps, placement) and `route.tcl` (power grid, routing, fill), `common.tcl` reads their settings and the template; `stream.py` (KLayout) writes the GDS; `sta.tcl` times it |

@@ -3,7 +3,7 @@
 Each cell's layout (`NAME.mag`) was placed by hand in um on the template of `doc/template.md`
 and written in Magic's 5 nm units; `make props` then wrote the template properties into it.
 Coordinates below are in um, x from the cell's left edge, y from its bottom (VSS) edge.
-The kit's DRC, abutment and LVS in `signoff run` pass on all seven cells.
+The kit's DRC, abutment and LVS in `signoff run` pass on all eight cells.
 
 ## Parasitic view
 
@@ -142,8 +142,68 @@ Pins: S at (0.72, 1.68), A0 at (1.20, 2.10), A1 at (3.60, 1.68), X at (4.08, 1.6
 
 The rectangles are typed in um in `cells/wo_mux2tg_1/draw.py`, which has Magic paint them and
 writes the .mag (so it holds Magic's own tiles), then the template properties. After an edit
-you run `python3 cells/wo_mux2tg_1/draw.py`; `tests/test_mux_draw.py` fails while the
+you run `python3 cells/wo_mux2tg_1/draw.py`; `tests/test_cell_draw.py` fails while the
 committed .mag differs from what it writes.
+
+## wo_fa14tg_1 (11 sites, 5.28 um)
+
+Seven gate columns, left to right: g1 A and g2 B (the XOR/XNOR pass devices), g3 the TG from A
+to CO, g4 the TG from CI to CO, g5 the TG from CI to S, g6 the P/PB-powered inverter on CI,
+then a break in the Activ and g7, the keepers:
+
+    NMOS  B | A | PB | B | A | PB | CO | P  | CI | PB | S | CI | PB || P  | PB | VSS
+    PMOS  B | A | P  | B | A | P  | CO | PB | CI | P  | S | CI | P  || PB | P  | VDD
+
+Each row is one strip up to the break: the nets of the six columns form the path B, P, A, CO,
+CI, S, P on the PMOS and the same with PB on the NMOS. g3, g4, g5 and g7 are split in the P/N
+gap. Bands:
+
+| devices | NMOS Activ y | PMOS Activ y |
+|---|---|---|
+| g1, g2 (MNX 0.64 um, MPX 1.00 um), up to x 1.665 | 0.62..1.26 | 2.06..3.06 |
+| g3 to g6 (0.42 um, 0.66 um) | 0.84..1.26 | 2.06..2.72 |
+| g7 (MNK 0.70 um, MPK 0.90 um), from x 4.355 | 0.56..1.26 | 2.16..3.06 |
+
+P and PB are drawn as a pair. P has a poly lane above the PMOS (y 3.13..3.26) on which the P
+gates of g3, g5 and g7 end, PB one below the NMOS (y 0.245..0.375) on which the PB gates end;
+both run from g3 to g7. Where the nets swap sides they cross in poly under the Metal1 strips, as
+in wo_mux2tg_1: g3's PMOS part steps down under the CO strip to g4's NMOS part (P), and g4's
+PMOS part steps down under the CI strip to g5's NMOS part (PB), each on two levels of the gap
+(y 1.33..1.46 and 1.64..1.77). The XOR's P and PB diffusions (x 0.83..0.99) reach the lanes by
+Metal1 along the top (y 2.885..3.045) and the bottom (y 0.315..0.475), to lane contacts over and
+under the CO diffusion. At the chain's end, P's strip joins MNK's drain by a line in the gap
+(y 1.30..1.46); MPK's drain (PB) comes down over MPK's gate end to a poly contact on MNK's gate
+right of g7 (cut x 4.815..4.975, y 1.47..1.63).
+
+Other nets:
+- A: g1's poly contact in the upper gap (cut x 0.565..0.725) and a line (y 1.74..1.90) over g2
+  to the A strip; B: g2's contact in the lower gap (cut x 1.045..1.205) and a line
+  (y 1.40..1.56) over g1 to the B strip. The two contacts are offset towards each other so each
+  keeps M1.b from the other net's strip, which sets g1 and g2 0.80 um apart.
+- CI: its strip rises to a line along the top (y 2.885..3.045) over g5 and the S strip, and
+  comes down between g6 and P's strip to g6's contact in the gap (cut x 3.575..3.735).
+
+What set the width: at the kit's minimum contacted pitch the chain's six columns and the keeper
+island after its 0.21 um break need 4.38 um of Activ. The columns grow by 0.29 um between g1 and
+g2, where the A and B contacts sit; by 0.11 um beside g3 and g4, for the poly steps under the CO
+and CI strips; and by 0.17 um between g6 and P's contact, for the CI line's way down. That is
+5.06 um of Activ (x 0.105..5.165), with 0.115 um to spare in 11 sites (5.28 um), against the
+brief's aim of 14 sites and cap of 17.
+
+Lengths of P and PB on each layer, as `python3 cells/wo_fa14tg_1/draw.py --lengths` prints
+them from the drawn rectangles of each net: the longer side of each rectangle, less the length
+that poly runs over diffusion (the gates); contacts are not counted. Until the deck's WO.TG.4
+measures them (step 8), this is the figure:
+
+| net | GatPoly (um) | Metal1 (um) | total (um) |
+|---|---|---|---|
+| P | 8.345 | 5.805 | 14.150 |
+| PB | 8.515 | 5.675 | 14.190 |
+| difference | 0.170 | 0.130 | 0.040 (0.3 % of PB) |
+
+Pins: A at (1.68, 2.10), B at (0.24, 2.52), CI at (2.64, 1.68), S at (3.12, 2.10), CO at
+(2.16, 2.10). Ties: none (wo_tap). `cells/wo_fa14tg_1/draw.py` writes the .mag as for
+wo_mux2tg_1.
 
 ## wo_tap (2 sites, 0.96 um)
 
