@@ -96,6 +96,11 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every CORE MACRO flips in x and y; every signal pin has a landing clear of the rails.
+# The adder's states and delays at both corners (reports/fa14tg_states.md).
+.PHONY: report-fa
+report-fa:
+	$(PYTHON) benches/fa_report.py
+
 .PHONY: check-lef check-pex
 check-lef:
 	$(PYTHON) scripts/check_lef.py lef/wovix.lef
