@@ -185,8 +185,10 @@ while you work.
 | `devices` | transistors in the extracted netlist | 14 | 14 |
 
 Figures from `signoff sim` at commit 0e576a4. The slowest A to S edges enter A = B, where a pass
-device takes P or PB only to a threshold of its rail and the keepers finish the swing; CI to CO
-passes one TG.
+device takes P or PB only to a threshold of its rail and the keepers finish the swing; the other
+A edges take 280 to 320 ps at the typical corner, since the pass devices must first overturn the
+keepers. CI to CO passes one TG. `make report-fa` writes `reports/fa14tg_states.md`, the level
+of S and CO after every edge and each timed edge's delay, at both corners.
 
 `tests/test_fa_bench.py` checks the bench against simulations of its own:
 
@@ -255,7 +257,7 @@ wo_inv_1 input and 2 fF of wire. Results at commit f9e9748:
 | `block/` | the block netlist and its generator; the block flow (OpenROAD Tcl): `flow.tcl` runs `place.tcl` (floorplan, taps, placement) and `route.tcl` (power grid, routing, fill), `common.tcl` reads their settings and the template; `stream.py` (KLayout) writes the GDS; `sta.tcl` times it |
 | `char/` | the characteriser (Python, ngspice) and `cells.toml`, its set-up of each cell |
 | `lib/`, `verilog/` | the generated Liberty of each corner and the Verilog models with delays |
-| `reports/` | generated reports: our cells beside the kit's |
+| `reports/` | generated reports: our cells beside the kit's, the adder's states and delays |
 | `decks/` | `tap_distance.py` (KLayout): each placed row's worst distance from a device to a tie of its kind |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
 | `signoff/` | the locked specification, the configuration, `pending` |
