@@ -1,7 +1,9 @@
 """Magic painting of drawn cells"""
+import argparse
 import os
 import pathlib
 import subprocess
+import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -56,3 +58,21 @@ def draw(cell, width, height, shapes, pins, out):
             raise RuntimeError(f"props.tcl failed on {cell}.mag: {proc.stderr}")
         # Write the output only once the whole cell is made
         pathlib.Path(out).write_text(mag.read_text())
+
+
+def main(cell, width, height, rectangles, argv=None, lengths=None):
+    """Command line of a cell's draw.py: write the .mag, or with lengths print the net lengths."""
+    parser = argparse.ArgumentParser(description=f"{cell} layout")
+    parser.add_argument("-o", "--output", default=str(ROOT / "cells" / cell / f"{cell}.mag"))
+    if lengths:
+        parser.add_argument("--lengths", action="store_true", help="print the matched nets' lengths and stop")
+    options = parser.parse_args(argv)
+    if lengths and options.lengths:
+        lengths()
+        return 0
+    try:
+        draw(cell, width, height, *rectangles(), options.output)
+    except (OSError, RuntimeError, subprocess.TimeoutExpired) as error:
+        print(f"draw: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -188,7 +188,8 @@ def test_cube_of_side_states(sides, found):
 
 # Cell model.
 
-def inverter(rise_capacitance, fall_capacitance):
+def inverter_inputs(rise_capacitance, fall_capacitance):
+    """An inverter's set-up and its leakage and capacitance results, without its arc."""
     cell = {"name": "wo_inv_1", "kind": "logic", "inputs": ["A"],
             "functions": {"Y": ("!A", expr.parse("!A"))},
             "slews_ns": [0.0186, 0.174], "loads_pf": [0.001, 0.039]}
@@ -196,8 +197,13 @@ def inverter(rise_capacitance, fall_capacitance):
         ("leakage",): [{"state": {"A": 0}, "outputs": {"Y": 1}, "power_pw": 30.0},
                        {"state": {"A": 1}, "outputs": {"Y": 0}, "power_pw": 70.0}],
         ("capacitance",): {"A": {"rise": rise_capacitance, "fall": fall_capacitance}},
-        ("arc", "Y", "A", (), "negative_unate"): result(SLOW, FAST),
     }
+    return cell, results
+
+
+def inverter(rise_capacitance, fall_capacitance):
+    cell, results = inverter_inputs(rise_capacitance, fall_capacitance)
+    results[("arc", "Y", "A", (), "negative_unate")] = result(SLOW, FAST)
     return assemble.cell_model(cell, 4.8384, results)
 
 
@@ -226,14 +232,7 @@ def test_cell_without_devices(kind):
 
 
 def test_missing_arc_result_fails():
-    cell = {"name": "wo_inv_1", "kind": "logic", "inputs": ["A"],
-            "functions": {"Y": ("!A", expr.parse("!A"))},
-            "slews_ns": [0.0186, 0.174], "loads_pf": [0.001, 0.039]}
-    results = {
-        ("leakage",): [{"state": {"A": 0}, "outputs": {"Y": 1}, "power_pw": 30.0},
-                       {"state": {"A": 1}, "outputs": {"Y": 0}, "power_pw": 70.0}],
-        ("capacitance",): {"A": {"rise": 0.003, "fall": 0.003}},
-    }
+    cell, results = inverter_inputs(0.003, 0.003)
     with pytest.raises(CharError, match="no result for A to Y alone"):
         assemble.cell_model(cell, 4.8384, results)
 

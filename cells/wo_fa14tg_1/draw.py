@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """wo_fa14tg_1 layout"""
-import argparse
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -192,23 +190,11 @@ def lengths(shapes, net):
     return found
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default=str(ROOT / "cells" / CELL / f"{CELL}.mag"))
-    parser.add_argument("--lengths", action="store_true", help="print P and PB lengths per layer and stop")
-    options = parser.parse_args(argv)
-    if options.lengths:
-        shapes, _ = rectangles()
-        for net in ("P", "PB"):
-            print(net, lengths(shapes, net))
-        return 0
-    try:
-        paint.draw(CELL, WIDTH, HEIGHT, *rectangles(), options.output)
-    except (OSError, RuntimeError, subprocess.TimeoutExpired) as error:
-        print(f"draw: {error}", file=sys.stderr)
-        return 1
-    return 0
+def print_lengths():
+    shapes, _ = rectangles()
+    for net in ("P", "PB"):
+        print(net, lengths(shapes, net))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(paint.main(CELL, WIDTH, HEIGHT, rectangles, lengths=print_lengths))

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """wo_mux2tg_1 layout"""
-import argparse
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -129,17 +127,5 @@ def rectangles():
     return shapes, pins
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default=str(ROOT / "cells" / CELL / f"{CELL}.mag"))
-    options = parser.parse_args(argv)
-    try:
-        paint.draw(CELL, WIDTH, HEIGHT, *rectangles(), options.output)
-    except (OSError, RuntimeError, subprocess.TimeoutExpired) as error:
-        print(f"draw: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(paint.main(CELL, WIDTH, HEIGHT, rectangles))
