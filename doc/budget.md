@@ -4,7 +4,8 @@ Measured on 2 cores (`taskset -c 0,1`) of this machine (8 cores, Debian 13, `chi
 2026-12-22: views and block flow at commit fd1bb6d (step 2: six cells and the routed block);
 `make test` and the characterisation of each cell at commit 6f41bc5 (step 3); characterisation
 of all cells, the unit tests and `signoff run` at commit 6c463cc (step 4, with wo_mux2tg_1);
-`.ci/run` at commit 7f8e5e6.
+`.ci/run` at commit 7f8e5e6; the unit tests, `signoff run` and `.ci/run` again at commit 6597924
+(step 5a, with wo_fa14tg_1 and its benches).
 Whole-process wall clock; where three runs were counted, the median is quoted with the range.
 The plan's budgets are in the plan (architecture.md §12).
 
@@ -12,11 +13,11 @@ The plan's budgets are in the plan (architecture.md §12).
 |---|---|---|---|
 | views (Magic) | `rm -rf build/{gds,cdl,pex,pex-magic,lef,work}; make all`: 6 cells x 4 views (GDS, CDL, extraction with R and C, LEF), the LEF merge and the site LEF | 5.8 s (5.7 to 6.0, 3 runs) | 2 min (15 cells) |
 | block flow | `make block`: wo_block (44 row cells, 294 instances) placed, tapped, routed and filled by OpenROAD (2 threads), its rows checked, streamed to GDS by KLayout, tap distance per row | 5.6 s (5.4 to 6.0, 3 runs) | 5 min (block flow, P&R and GDS) |
-| whole `signoff run signoff/wovix.toml` | every check on the seven cells and the routed block (52 row cells), logic, liberty and arcs included (verdict SIGNOFF OPEN) | 34.8 s (1 run) | 25 min (checks and benches, all parts) |
+| whole `signoff run signoff/wovix.toml` | every check on the eight cells and the routed block (52 row cells), logic, liberty and arcs included, and the fa_states and fa_count benches (verdict SIGNOFF OPEN) | 39.9 s (1 run, commit 6597924) | 25 min (checks and benches, all parts) |
 | characterisation, combinational | `python3 -m char liberty --jobs 2`: seven cells at both corners, 12 arcs at each of 49 points and two input edges, one ngspice process per arc and corner | 129.9 s (1 run) | 5 min (about 30 arcs) |
-| unit tests | `python3 -m pytest -q tests` (515 tests; some run OpenROAD, OpenSTA or ngspice) | 62.6 s (1 run) | 4 min |
+| unit tests | `python3 -m pytest -q tests` (583 tests; some run OpenROAD, OpenSTA or ngspice, and `tests/test_fa_bench.py` runs the adder's bench four times through `signoff sim`, two of them on a keeper-removed copy) | 107.6 s (1 run, inside the `.ci/run` below) | 4 min |
 | `make test` | `rm -rf build; make test`: check-props, views, Liberty, unit tests, check-pex, `make block`, `make sta`, `signoff run` | 215.3 s (1 run) | |
-| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing (517 tests), print the pending list, at commit 7f8e5e6 | 249 s (1 run, 2 cores by `taskset -c 0,1`, HOME empty) | 60 min at most, goal 45 |
+| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing (583 tests), print the pending list, at commit 6597924 | 319 s (1 run, 2 cores by `taskset -c 0,1`, HOME empty); 249 s at commit 7f8e5e6 | 60 min at most, goal 45 |
 | template probe | `make probe`: 13 kit DRC runs, 2 at a time | 65 s (1 run) | not in CI |
 
 Characterisation per cell, both corners, `python3 -m char liberty --cells NAME --jobs 2` (1 run
@@ -35,5 +36,6 @@ An arc takes 4 to 13 s on one core (the step is held to a 40th of a rough output
 12 arcs of seven cells, at two corners, are 24 ngspice runs in 129.9 s on 2 cores, 5.4 s a run;
 the adder's 18 arcs bring the library to the plan's about 30, which at that rate take about
 5.4 min at two corners, over its 5 min.
-`make sta` takes under 1 s for both corners. The benches and the faults do not exist yet (see
-`signoff/pending`); their figures come with the steps that add them.
+`make sta` takes under 1 s for both corners. The adder's two benches run inside `signoff run`
+(one `signoff sim` of fa_states takes about 7 s a corner); the other benches and the faults do
+not exist yet (see `signoff/pending`); their figures come with the steps that add them.
