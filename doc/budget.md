@@ -37,5 +37,5 @@ An arc takes 4 to 13 s on one core (the step is held to a 40th of a rough output
 the adder's 18 arcs bring the library to the plan's about 30, which at that rate take about
 5.4 min at two corners, over its 5 min.
 `make sta` takes under 1 s for both corners. The adder's two benches run inside `signoff run`
-(one `signoff sim` of fa_states takes about 7 s a corner); the other benches and the faults do
+(one `signoff sim` of fa_states took 7.0 s at the typical corner, all 8 cores free); the other benches and the faults do
 not exist yet (see `signoff/pending`); their figures come with the steps that add them.
