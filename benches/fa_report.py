@@ -22,9 +22,8 @@ def rows(path, vdd):
     for event in walk:
         read = event[0] + fa_states.READ_AFTER
         s, co = (fa_states.at(time, columns[name], read) for name in fa_states.OUTPUTS)
-        arc = {"v(ci)": "v(co)" if event[2][0] != event[2][1] else None, "v(a)": "v(s)"}.get(event[1])
         delay = ""
-        if arc:
+        for _, arc in fa_states.arcs(event):
             rising = bool(fa_states.expected(event[2])[fa_states.OUTPUTS.index(arc)])
             ps = fa_states.delay(time, columns[arc], vdd, event, read, rising, arc) * 1e12
             delay = f"{fa_states.NAMES[event[1]]} to {fa_states.NAMES[arc]} {ps:.1f}"

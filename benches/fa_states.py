@@ -119,6 +119,17 @@ def coverage(walk):
                 raise WalkError(f"transition never made: {NAMES[INPUTS[i]]} from {old} to {new}")
 
 
+def arcs(event):
+    """(figure, output) of each arc that the event times: CI to CO while A != B, A to S always."""
+    _, name, state, _ = event
+    found = []
+    if name == "v(ci)" and state[0] != state[1]:
+        found.append(("cin_cout_ps", "v(co)"))
+    if name == "v(a)":
+        found.append(("a_s_ps", "v(s)"))
+    return found
+
+
 def delay(time, value, vdd, event, read, rising, output):
     """Seconds from the input's 50 % point to the output's last 50 % crossing before read."""
     start = max(bisect.bisect_right(time, event[0]) - 1, 0)
@@ -154,12 +165,7 @@ def measure(time, columns, vdd, walk):
             ok = ok and right[output]
         states[state] = ok
         # Time the arcs; an output wrong at this read or the last has no edge of its own to time.
-        arcs = []
-        if name == "v(ci)" and state[0] != state[1]:
-            arcs.append(("cin_cout_ps", "v(co)"))
-        if name == "v(a)":
-            arcs.append(("a_s_ps", "v(s)"))
-        for figure, output in arcs:
+        for figure, output in arcs(event):
             if not right[output] or not before[output]:
                 when = "this" if not right[output] else "the last"
                 stuck.append(f"{NAMES[output]} wrong at {when} read, {describe(event)}")

@@ -61,34 +61,26 @@ def test_report(tmp_path):
 
 # Ratios are ours/kit, with ours smaller and larger.
 
-def test_ratio_ours_over_kit():
-    found, paths = libraries("ours.lib", "kit.lib", "char.lib")
-    table, _ = kit_comparison.compare(found, paths, [("wo_inv_1", "sg13g2_inv_1")], 0.0966, 0.0234)
+@pytest.mark.parametrize("files, pair, area, rise, fall", [
+    (("ours.lib", "kit.lib", "char.lib"), ("wo_inv_1", "sg13g2_inv_1"), 0.8, 0.5, 2.0),
+    (("kit.lib", "ours.lib", "ours.lib"), ("sg13g2_inv_1", "wo_inv_1"), 1.25, 2.0, 0.5),
+])
+def test_ratio_ours_over_kit(files, pair, area, rise, fall):
+    found, paths = libraries(*files)
+    table, _ = kit_comparison.compare(found, paths, [pair], 0.0966, 0.0234)
     ratio = {r["label"]: r["ratio"] for r in table}
-    assert ratio["area (µm²)"] == pytest.approx(0.8)
-    assert ratio["A→Y delay rise (ps)"] == pytest.approx(0.5)
-    assert ratio["A→Y delay fall (ps)"] == pytest.approx(2.0)
-
-
-def test_ratio_swapped():
-    found, paths = libraries("kit.lib", "ours.lib", "ours.lib")
-    table, _ = kit_comparison.compare(found, paths, [("sg13g2_inv_1", "wo_inv_1")], 0.0966, 0.0234)
-    ratio = {r["label"]: r["ratio"] for r in table}
-    assert ratio["area (µm²)"] == pytest.approx(1.25)
-    assert ratio["A→Y delay rise (ps)"] == pytest.approx(2.0)
-    assert ratio["A→Y delay fall (ps)"] == pytest.approx(0.5)
+    assert ratio["area (µm²)"] == pytest.approx(area)
+    assert ratio["A→Y delay rise (ps)"] == pytest.approx(rise)
+    assert ratio["A→Y delay fall (ps)"] == pytest.approx(fall)
 
 
 # Worst leakage state, first or last in the file.
 
-def test_worst_leakage_first():
-    library = kit_comparison.load(case("ours.lib"))
-    assert kit_comparison.worst_leakage(library.one("cell", "wo_inv_1"), "ours") == (90.0, "A&!Y")
-
-
-def test_worst_leakage_last():
-    library = kit_comparison.load(case("kit.lib"))
-    assert kit_comparison.worst_leakage(library.one("cell", "sg13g2_inv_1"), "kit") == (80.0, "A&!Y")
+@pytest.mark.parametrize("name, cell, side, found", [("ours.lib", "wo_inv_1", "ours", (90.0, "A&!Y")),
+                                                     ("kit.lib", "sg13g2_inv_1", "kit", (80.0, "A&!Y"))])
+def test_worst_leakage_first_and_last(name, cell, side, found):
+    library = kit_comparison.load(case(name))
+    assert kit_comparison.worst_leakage(library.one("cell", cell), side) == found
 
 
 def test_worst_leakage_in_report(tmp_path):
