@@ -10,12 +10,17 @@ import pex_view  # noqa: E402
 
 CELL = "wo_fa14tg_1"
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-# Wiring parasitics: two nodes and a plain number, as Magic writes them.
-VALUE = re.compile(r"^[0-9.][0-9.e+-]*[a-z]*$", re.IGNORECASE)
+# A SPICE number with an optional scale suffix, as Magic writes values and parameters.
+NUMBER = re.compile(r"^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)(e[+-]?[0-9]+)?(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 
 class CountError(ValueError):
     pass
+
+
+def require_number(text, where, what):
+    if not NUMBER.match(text):
+        raise CountError(f"{where}: {what} {text} is not a number")
 
 
 def multiplier(params, key, where):
@@ -46,7 +51,8 @@ def count(path):
         where = f"{path}:{number}: {words[0]}"
         letter = words[0][0].lower()
         # Accept wiring capacitors and resistors without counting them.
-        if letter in "cr" and len(words) == 4 and VALUE.match(words[3]):
+        if letter in "cr" and len(words) == 4:
+            require_number(words[3], where, "wiring value")
             continue
         if letter not in "xm":
             raise CountError(f"{where}: element of no known wiring or device kind")
@@ -56,6 +62,12 @@ def count(path):
         if words[5].lower() not in MODELS:
             raise CountError(f"{where}: unknown model {words[5]}")
         params = {k.lower(): v for k, v in (w.split("=", 1) for w in words[6:])}
+        for key, value in params.items():
+            require_number(value, where, key)
+        # Require a drawn width and length.
+        for key in ("w", "l"):
+            if key not in params:
+                raise CountError(f"{where}: no {key}")
         # Count parallel devices and gate fingers as the transistors they draw.
         total += multiplier(params, "m", where) * multiplier(params, "ng", where)
     return total

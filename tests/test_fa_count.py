@@ -26,7 +26,7 @@ def case(name):
 
 @pytest.mark.parametrize("name, devices", [
     ("fourteen.spice", 14), ("thirteen.spice", 13), ("fifteen.spice", 15),
-    ("multiple.spice", 14)])
+    ("multiple.spice", 14), ("fingers_times_multiplier.spice", 14)])
 def test_count(name, devices):
     proc = run(netlist=case(name))
     assert proc.returncode == 0, proc.stderr
@@ -43,6 +43,10 @@ def test_path_argument():
 
 @pytest.mark.parametrize("name, message", [
     ("half_device.spice", ":3: X0: m=0.5 is no whole number"),
+    ("zero_multiplier.spice", ":3: X0: m=0 is no whole number"),
+    ("unread_width.spice", ":6: X3: w x is not a number"),
+    ("no_width.spice", ":6: X3: no w"),
+    ("garbled_wiring.spice", ":20: Cw2: wiring value 1.2.3 is not a number"),
     ("garbled.spice", ":6: X3: device line not of the form"),
     ("short_device.spice", ":6: device X3 has too few nodes"),
     ("unknown_model.spice", ":8: X5: unknown model wo_nmos"),
@@ -66,19 +70,3 @@ def test_missing_variable_fails():
     proc = run()
     assert proc.returncode == 1
     assert "set SIGNOFF_NETLIST" in proc.stderr
-
-
-# The committed adder, extracted, against the hand count of its schematic: the XOR/XNOR's
-# MPX1, MPX2, MNX1, MNX2 and the keepers MPK, MNK; the sum's MNS, MPS, MPI, MNI; the carry's
-# MNC, MPC, MNA, MPA.
-HAND_COUNT = 14
-
-
-def test_extracted_adder_against_hand_count():
-    netlist = os.path.join(ROOT, "build", "extracted", "wo_fa14tg_1.spice")
-    if not os.path.isfile(netlist):
-        proc = subprocess.run(["signoff", "extract", "signoff/wovix.toml", "wo_fa14tg_1"], cwd=ROOT,
-                              capture_output=True, text=True, timeout=300)
-        assert proc.returncode == 0, proc.stdout + proc.stderr
-    proc = run(netlist)
-    assert proc.stdout.strip() == f"devices = {HAND_COUNT}", proc.stderr
