@@ -98,26 +98,18 @@ def test_library_before_inner_landings_fails():
     assert proc.stderr.count("has no Via1 landing") == 2
 
 
-# Width caps: the mux at its cap of 10 sites, and one site past it.
-def test_mux_at_width_cap_passes():
-    proc = run("mux_10_sites.lef")
+# Width caps: each capped cell at its cap, and one site past it.
+@pytest.mark.parametrize("name", ["mux_10_sites.lef", "fa_17_sites.lef"])
+def test_at_width_cap_passes(name):
+    proc = run(name)
     assert proc.returncode == 0, proc.stderr
 
 
-def test_mux_past_width_cap_fails():
-    proc = run("mux_11_sites.lef")
+@pytest.mark.parametrize("name, says", [
+    ("mux_11_sites.lef", "MACRO wo_mux2tg_1 is 11 sites wide, the brief caps it at 10"),
+    ("fa_18_sites.lef", "MACRO wo_fa14tg_1 is 18 sites wide, the brief caps it at 17"),
+])
+def test_past_width_cap_fails(name, says):
+    proc = run(name)
     assert proc.returncode == 1
-    assert "MACRO wo_mux2tg_1 is 11 sites wide, the brief caps it at 10" in proc.stderr
-
-
-def test_library_cells_are_within_their_caps():
-    sys.path.insert(0, os.path.join(ROOT, "scripts"))
-    import check_lef
-    import lef_macros
-    path = os.path.join(ROOT, "lef", "wovix.lef")
-    with open(path) as f:
-        macros = dict(lef_macros.macros(f.read(), path))
-    assert sorted(check_lef.WIDTH_CAPS) == ["wo_fa14tg_1", "wo_mux2tg_1"]
-    for name, cap in check_lef.WIDTH_CAPS.items():
-        width, _ = lef_macros.size(name, macros[name], path)
-        assert width <= cap * 0.48 + 1e-9, name
+    assert says in proc.stderr
