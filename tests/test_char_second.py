@@ -2,6 +2,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -78,8 +79,7 @@ def elements(path):
     return devices, capacitors
 
 
-def cell_group(name):
-    path = LIBERTY[name]
+def cell_group(path):
     assert path.is_file(), f"no Liberty {path}"
     return libread.parse(path.read_text()).one("cell", CELL)
 
@@ -101,9 +101,9 @@ def print_values(text, names):
 
 # Internal energy
 
-def liberty_edges(name, slew_ns, load_pf):
+def liberty_edges(path, slew_ns, load_pf):
     """rise_power and fall_power of A to Y at one point, in J."""
-    power = cell_group(name).one("pin", "Y").one("internal_power")
+    power = cell_group(path).one("pin", "Y").one("internal_power")
     assert power.get("related_pin") == "A", f"internal_power related to {power.get('related_pin')}"
     return tuple(libread.lookup(libread.read_table(power.one(edge)), slew_ns, load_pf) * 1e-12
                  for edge in ("rise_power", "fall_power"))
@@ -170,7 +170,7 @@ STATES = {"!A&Y": {"A": 0, "Y": 1}, "A&!Y": {"A": 1, "Y": 0}}
 # 1.570 fJ (1.12 and 1.11 x half of it). The two edges differ by 0.2 % here, so a swap is left to
 # test_edge_energy_matches_periodic_run.
 def test_internal_energy_matches_node_capacitance(hand_energy):
-    rise, fall = liberty_edges("typ_1p20V_25C", SLEW_NS, LOAD_PF)
+    rise, fall = liberty_edges(LIBERTY["typ_1p20V_25C"], SLEW_NS, LOAD_PF)
     hand = hand_energy["energy"]
     print(f"C_Y {hand_energy['node'] * 1e15:.4f} fF by state "
           f"{ {s: {k: round(v * 1e15, 4) for k, v in f.items()} for s, f in hand_energy['states'].items()} }, "
@@ -179,21 +179,53 @@ def test_internal_energy_matches_node_capacitance(hand_energy):
     assert not energy_faults(rise, fall, hand), energy_faults(rise, fall, hand)
 
 
-# Each planted fault is outside the tolerance. With the numbers above and C_load x VDD^2 = 1.44 fJ:
-# the whole C_load x VDD^2 taken from each edge gives 0.853 and 0.850 fJ (0.61 x half the estimate),
-# none of it 2.293 and 2.290 fJ (1.63 x); doubled 2.23 x, halved 0.56 x; the first convention
-# (rise charged with all of the cell's own charging, fall with VDD's energy alone) gave rise
-# 3.607 fJ (2.56 x) and fall -0.464 fJ.
-@pytest.mark.parametrize("fault", ["load twice", "load never", "doubled", "halved", "first convention"])
-def test_planted_energy_fault_fails(fault, hand_energy):
-    rise, fall = liberty_edges("typ_1p20V_25C", SLEW_NS, LOAD_PF)
-    load = LOAD_PF * 1e-12 * hand_energy["vdd"] ** 2
-    planted = {"load twice": (rise - load / 2, fall - load / 2), "load never": (rise + load / 2, fall + load / 2),
-               "doubled": (2 * rise, 2 * fall), "halved": (rise / 2, fall / 2),
-               "first convention": (3.607e-15, -0.464e-15)}[fault]
-    faults = energy_faults(*planted, hand_energy["energy"])
-    print(f"{fault}: rise {planted[0] * 1e15:.3f} fJ fall {planted[1] * 1e15:.3f} fJ: {faults}")
-    assert faults, f"{fault} passes: rise {planted[0]:.4g} J, fall {planted[1]:.4g} J"
+# Planted faults: each patch of tests/faults/ plants one in a copy of char/, which then
+# characterises the cell at the test's point; the copy without a patch must pass.
+ENERGY_FAULTS = {"load twice": "char_load_twice", "load never": "char_load_never",
+                 "doubled": "char_energy_doubled", "halved": "char_energy_halved",
+                 "first convention": "char_first_convention"}
+
+
+def copy_liberty(patch, name, slew_ns, load_pf, folder):
+    """Liberty of the cell at one point from a copy of char/ with patch applied, or none."""
+    copy = folder / "project"
+    for part in ("char", "scripts"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "signoff").mkdir()
+    shutil.copy2(ROOT / "signoff/wovix.limits.toml", copy / "signoff")
+    if patch:
+        with open(ROOT / "tests/faults" / f"{patch}.patch") as text:
+            subprocess.run(["patch", "-p1", "-s"], cwd=copy, stdin=text, check=True)
+    # Put the point at the first index of a 2 x 2 table.
+    config = copy / "point.toml"
+    config.write_text("\n".join([
+        "[common]", f"slew_ns = {slew_ns}", f"load_pf = {load_pf}", f"[cell.{CELL}]", 'kind = "logic"',
+        'functions = { Y = "!A" }', f"slews_ns = [{slew_ns}, {2 * slew_ns}]",
+        f"loads_pf = [{load_pf}, {2 * load_pf}]", ""]))
+    netlists = extracted(CELL).parent
+    result = subprocess.run([sys.executable, "-m", "char", "liberty", "--config", str(config), "--cells", CELL,
+                             "--corner", name, "--name", "point", "--extracted", str(netlists),
+                             "--lef", str(ROOT / "lef/wovix.lef"), "--out", str(folder / "lib"),
+                             "--work", str(folder / "work"), "--jobs", "1"],
+                            cwd=copy, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, f"char/ copy with {patch} failed:\n{result.stdout}{result.stderr}"
+    return folder / "lib" / f"point_{name}.lib"
+
+
+# When written, with the hand estimate above, the copies gave rise and fall of 0.853 and 0.850 fJ
+# (load twice, 0.61 x half the estimate), 2.293 and 2.290 (load never, 1.63 x), 3.145 and 3.140
+# (doubled), 0.786 and 0.785 (halved), 3.607 and -0.464 (first convention); the copy as is 1.573
+# and 1.570.
+@pytest.mark.parametrize("fault", ["as is", *ENERGY_FAULTS])
+def test_planted_energy_fault_fails(fault, hand_energy, tmp_path):
+    path = copy_liberty(ENERGY_FAULTS.get(fault), "typ_1p20V_25C", SLEW_NS, LOAD_PF, tmp_path)
+    rise, fall = liberty_edges(path, SLEW_NS, LOAD_PF)
+    faults = energy_faults(rise, fall, hand_energy["energy"])
+    print(f"{fault}: rise {rise * 1e15:.3f} fJ fall {fall * 1e15:.3f} fJ: {faults}")
+    if fault == "as is":
+        assert not faults, faults
+    else:
+        assert faults, f"{fault} passes: rise {rise:.4g} J, fall {fall:.4g} J"
 
 
 # Periodic run
@@ -250,13 +282,13 @@ def edge_energy(folder, point, slew_ns, load_pf, period):
 
 # The periodic run and char/'s edge runs are the same transient physics on the same netlist; they
 # differ in step control, in the static power subtracted, in the integration, and in each edge
-# starting from a held state rather than a settled period. Both points agreed to 0.07 % or better
-# when written, so 1 % is the tolerance. The points are those of the table where wo_inv_1's two
-# edges differ most, 4.4 % (slow) and 3.6 % (typical), so the edges swapped miss by more than 3 %;
-# a factor of two, or C_load x VDD^2 not halved, misses by 25 % or more.
+# starting from a held state rather than a settled period. Both points agreed to 0.11 % or better
+# when written, so 1 % is the tolerance. The points are those of the committed Liberty where
+# wo_inv_1's two edges differ most, 4.40 % (slow) and 3.96 % (typical), so the edges swapped miss
+# by more than 3 %; a factor of two, or C_load x VDD^2 not halved, misses by 25 % or more.
 EDGES = [
     pytest.param(("slow_1p08V_125C", 2.5074, 0.039, 30e-9), id="slow-2.5074ns-0.039pF"),
-    pytest.param(("typ_1p20V_25C", 1.263, 0.039, 20e-9), id="typ-1.263ns-0.039pF"),
+    pytest.param(("typ_1p20V_25C", 0.3294, 0.001, 20e-9), id="typ-0.3294ns-0.001pF"),
 ]
 
 
@@ -264,7 +296,7 @@ EDGES = [
 def edges(request, netlist, tmp_path_factory):
     name, slew_ns, load_pf, period = request.param
     periodic = edge_energy(tmp_path_factory.mktemp("periodic"), corner(name), slew_ns, load_pf, period)
-    return name, load_pf, liberty_edges(name, slew_ns, load_pf), periodic
+    return name, slew_ns, load_pf, liberty_edges(LIBERTY[name], slew_ns, load_pf), periodic
 
 
 def edge_faults(liberty, periodic):
@@ -275,19 +307,27 @@ def edge_faults(liberty, periodic):
 
 
 def test_edge_energy_matches_periodic_run(edges):
-    name, _, liberty, periodic = edges
+    name, _, _, liberty, periodic = edges
     print(f"{name}: Liberty rise {liberty[0] * 1e15:.4f} fall {liberty[1] * 1e15:.4f} fJ, periodic run "
           f"rise {periodic[0] * 1e15:.4f} fall {periodic[1] * 1e15:.4f} fJ")
     assert not edge_faults(liberty, periodic), edge_faults(liberty, periodic)
 
 
-@pytest.mark.parametrize("fault", ["swapped", "doubled", "load not halved"])
-def test_planted_edge_fault_fails(fault, edges):
-    name, load_pf, (rise, fall), periodic = edges
-    load = load_pf * 1e-12 * corner(name)["vdd"] ** 2
-    planted = {"swapped": (fall, rise), "doubled": (2 * rise, 2 * fall),
-               "load not halved": (rise - load / 2, fall - load / 2)}[fault]
-    assert edge_faults(planted, periodic), f"{fault} passes at {name}"
+EDGE_FAULTS = {"swapped": "char_edges_swapped", "doubled": "char_energy_doubled",
+               "load not halved": "char_load_twice"}
+
+
+@pytest.mark.parametrize("fault", ["as is", *EDGE_FAULTS])
+def test_planted_edge_fault_fails(fault, edges, tmp_path):
+    name, slew_ns, load_pf, _, periodic = edges
+    path = copy_liberty(EDGE_FAULTS.get(fault), name, slew_ns, load_pf, tmp_path)
+    planted = liberty_edges(path, slew_ns, load_pf)
+    faults = edge_faults(planted, periodic)
+    print(f"{fault} at {name}: {faults}")
+    if fault == "as is":
+        assert not faults, faults
+    else:
+        assert faults, f"{fault} passes at {name}"
 
 
 # Convention beside the kit's
