@@ -23,3 +23,14 @@ def test_table_has_a_row_per_edge(tmp_path):
     path = walk.write_walk(str(tmp_path / "fa_states.txt"))
     lines = fa_report.table(fa_report.rows(path, walk.VDD))
     assert len(lines) == 26 and lines[0].startswith("| edge |")
+
+
+def test_row_with_a_level_short_of_its_rail(tmp_path):
+    # A rises into A1 B0 CI1: S falls 80 ps after it and stops 42 mV above VSS; CO rises to VDD.
+    event = walk.WALK.index((1, 0, 1)) - 1
+    assert walk.WALK[event] == (0, 0, 1)
+    path = walk.write_walk(str(tmp_path / "fa_states.txt"), delay={(event, "v(s)"): 80e-12},
+                           level={(event, "v(s)"): 0.042})
+    found = fa_report.rows(path, walk.VDD)
+    # S crosses 0.6 V 10.36 ps into its 20 ps edge from 1.2 V to 0.042 V, which starts at 70 ps.
+    assert found[event] == ("A rose", "1 0 1", "0.042", "1.200", "42.0", "0.0", "A to S 80.4")

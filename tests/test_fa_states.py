@@ -20,23 +20,46 @@ STATES = [(a, b, ci) for a in (0, 1) for b in (0, 1) for ci in (0, 1)]
 COLUMNS = ("v(a)", "v(b)", "v(ci)", "v(s)", "v(co)")
 
 
-def flip(state, index):
-    return tuple(s ^ (i == index) for i, s in enumerate(state))
+DECK = os.path.join(ROOT, "benches", "fa_states.sp")
+# The deck's driver of each input, and whether it inverts.
+DRIVERS = {"a": ("XDA a_in 0 0 a vdd 0 wo_mux2tg_1", False), "b": ("XDB b_in 0 0 b vdd 0 wo_mux2tg_1", False),
+           "ci": ("XDCI ci_in ci vdd 0 wo_inv_1", True)}
 
 
-def euler():
-    """States of an Euler circuit of the directed 3-cube from (0, 0, 0), Hierholzer's way."""
-    unused = {s: [flip(s, i) for i in (2, 1, 0)] for s in STATES}
-    stack, circuit = [(0, 0, 0)], []
-    while stack:
-        if unused[stack[-1]]:
-            stack.append(unused[stack[-1]].pop())
-        else:
-            circuit.append(stack.pop())
-    return circuit[::-1]
+def deck_sources(path=DECK):
+    """Each input's (time, level) pairs from the deck's pwl sources, levels 0 or 1 at the pin."""
+    text = open(path).read().replace("\n+", " ")
+    lines = [line.split() for line in text.splitlines()]
+    found = {}
+    for pin, (driver, inverts) in DRIVERS.items():
+        assert driver.split() in lines, f"{path}: no driver line {driver!r}"
+        source = [words for words in lines if words[:2] == [f"V{pin.upper()}", f"{pin}_in"]]
+        assert len(source) == 1, f"{path}: {len(source)} sources of {pin}_in"
+        words = " ".join(source[0][3:])
+        assert words.startswith("pwl(") and words.endswith(")"), f"{path}: {pin}_in is no pwl"
+        values = words[4:-1].split()
+        pairs = []
+        for time, level in zip(values[::2], values[1::2]):
+            assert level in ("0", "{vdd}"), f"{path}: {pin}_in level {level}"
+            pairs.append((float(time.replace("n", "e-9")), (level == "{vdd}") != inverts))
+        found[pin] = pairs
+    return found
 
 
-WALK = euler()
+def deck_walk(path=DECK):
+    """The deck's (time, input index) edges in time order, and the states it walks."""
+    sources = deck_sources(path)
+    state = [sources[pin][0][1] for pin in DRIVERS]
+    edges = sorted(((t0 + t1) / 2, k) for k, pin in enumerate(DRIVERS)
+                   for (t0, v0), (t1, v1) in zip(sources[pin], sources[pin][1:]) if v0 != v1)
+    states = [tuple(int(s) for s in state)]
+    for _, k in edges:
+        state[k] = not state[k]
+        states.append(tuple(int(s) for s in state))
+    return edges, states
+
+
+WALK = deck_walk()[1]
 
 
 def adder(state):
@@ -44,12 +67,13 @@ def adder(state):
     return {"v(s)": a ^ b ^ ci, "v(co)": (a & b) | (ci & (a ^ b))}
 
 
-def write_walk(path, states=WALK, delay=None, level=None, creep=False, times=None,
+def write_walk(path, states=WALK, delay=None, level=None, ramp=False, times=None,
                tail=STEP, names=COLUMNS):
     """Write the walk as wrdata: 20 ps input edges at times, outputs following each.
 
     delay and level map (event, column) to the output's 50 % delay (a tuple for a bounce) and
-    its level at the read; with creep, a level creeps to its rail between the read and the next edge.
+    its level at the read; with ramp, a level given is twice as far from its rail until 0.5 ns
+    after the edge and ramps to the rail by 1.5 ns, passing the given level at the read.
     """
     delay, level = delay or {}, level or {}
     times = times or [STEP * (i + 1) for i in range(len(states) - 1)]
@@ -63,6 +87,9 @@ def write_walk(path, states=WALK, delay=None, level=None, creep=False, times=Non
                             (t + EDGE / 2, VDD * new[COLUMNS.index(changed)])]
         for column, want in adder(new).items():
             target = level.get((i, column), VDD * want)
+            ramped = ramp and (i, column) in level
+            if ramped:
+                target = 2 * target - VDD * want
             now = points[column][-1][1]
             if target != now:
                 d = delay.get((i, column), DELAY)
@@ -70,9 +97,8 @@ def write_walk(path, states=WALK, delay=None, level=None, creep=False, times=Non
                 for k, d in enumerate(d if isinstance(d, tuple) else (d,)):
                     ends = (now, target) if k % 2 == 0 else (target, now)
                     points[column] += [(t + d - EDGE / 2, ends[0]), (t + d + EDGE / 2, ends[1])]
-            if creep:
-                following = times[i + 1] if i + 1 < len(times) else end
-                points[column] += [(t + 1e-9, target), (following, VDD * want)]
+            if ramped:
+                points[column] += [(t + 0.5e-9, target), (t + 1.5e-9, VDD * want)]
     # Round times as printed, so that no two rows share a time.
     grid = set(np.arange(0.0, end, 0.1e-9)) | {end}
     grid |= {t for p in points.values() for t, _ in p if 0 <= t <= end}
@@ -115,11 +141,30 @@ CIN_COUT = events_where(lambda old, new, k: k == 2 and new[0] != new[1])
 A_S = events_where(lambda old, new, k: k == 0)
 
 
-def test_walk_is_an_euler_circuit():
-    pairs = list(zip(WALK, WALK[1:]))
-    assert WALK[0] == WALK[-1] == (0, 0, 0)
+def test_deck_walks_every_transition_once():
+    edges, states = deck_walk()
+    events = [(time, COLUMNS[k], new, old) for (time, k), old, new in zip(edges, states, states[1:])]
+    fa_states.coverage(events)
+    pairs = list(zip(states, states[1:]))
     assert len(pairs) == len(set(pairs)) == 24
+    assert [time for time, _ in edges] == pytest.approx([1.025e-9 + STEP * i for i in range(24)], abs=1e-15)
+    # The deck's head names the same walk.
+    named = [w for w in open(DECK).read().split("the walk ")[1].split(" is an Euler")[0].split() if w != "*"]
+    assert named == ["".join(map(str, s)) for s in states]
     assert len(CIN_COUT) == 4 and len(A_S) == 8
+
+
+def test_deck_walk_without_two_edges_fails(tmp_path):
+    # Drop B's rise at 25 ns and fall at 29 ns.
+    text = open(DECK).read()
+    assert " 25n 0 25.05n {vdd}\n+ 29n {vdd} 29.05n 0 " in text
+    text = text.replace(" 25n 0 25.05n {vdd}\n+ 29n {vdd} 29.05n 0 ", "\n+ ")
+    path = tmp_path / "fa_states.sp"
+    path.write_text(text)
+    edges, states = deck_walk(str(path))
+    events = [(time, COLUMNS[k], new, old) for (time, k), old, new in zip(edges, states, states[1:])]
+    with pytest.raises(fa_states.WalkError, match="never"):
+        fa_states.coverage(events)
 
 
 # Clean walk.
@@ -158,9 +203,10 @@ def test_settle_printed_as_measured(tmp_path, capsys, off, printed):
 
 
 def test_settle_read_at_one_ns(tmp_path, capsys):
-    # A level 100 mV short at the read that creeps to the rail by the next edge (DR-18).
+    # A level that ramps 200 mV a ns to its rail and is 100 mV short 1 ns after the edge (DR-18):
+    # a read 5 fs early or late moves the figure by 0.001 mV.
     level = {(5, "v(s)"): short(5, "v(s)", 100)}
-    code, figures, out, err = walk_run(tmp_path, capsys, creep=True, level=level)
+    code, figures, out, err = walk_run(tmp_path, capsys, ramp=True, level=level)
     assert code == 0, err
     assert figures["settle_mv"] == pytest.approx(100.0, abs=0.001)
 
@@ -244,14 +290,6 @@ def test_no_edge_propagates(tmp_path, capsys, column, events, figure):
     assert "=" not in out
 
 
-def test_crossing_before_the_input(tmp_path, capsys):
-    # An output that moves before its input's 50 % point has no delay to report.
-    event = A_S[len(A_S) // 2]
-    code, figures, out, err = walk_run(tmp_path, capsys, delay={(event, "v(s)"): -0.2e-9})
-    assert code == 1
-    assert "S is right at the read but never crosses" in err
-
-
 # Coverage and timing of the walk.
 
 def test_missing_transition(tmp_path, capsys):
@@ -267,20 +305,6 @@ def test_missing_state(tmp_path, capsys):
     code, figures, out, err = walk_run(tmp_path, capsys, states=[(0, 0, 0), (0, 0, 1), (0, 0, 0)])
     assert code == 1
     assert "states never reached" in err
-
-
-def test_events_closer_than_read(tmp_path, capsys):
-    times = [STEP * (i + 1) for i in range(24)]
-    times[12:] = [t - 1.2e-9 for t in times[12:]]
-    code, figures, out, err = walk_run(tmp_path, capsys, times=times)
-    assert code == 1
-    assert "before the read 1 ns after" in err and f"at {times[11] * 1e9:.3f} ns" in err
-
-
-def test_data_ends_before_read(tmp_path, capsys):
-    code, figures, out, err = walk_run(tmp_path, capsys, tail=0.9e-9)
-    assert code == 1
-    assert "data ends before the read" in err
 
 
 # Files and arguments.
@@ -334,21 +358,85 @@ def test_time_not_rising(tmp_path, capsys):
     assert "line 12: time" in err and "does not rise" in err
 
 
-def test_few_rows(tmp_path, capsys):
-    lines = open(os.path.join(CASES, "word.txt")).readlines()
-    (tmp_path / "few.txt").write_text("".join(lines[:4]))
-    code, figures, out, err = run(capsys, "--file", str(tmp_path / "few.txt"), "--vdd", "1.2")
-    assert code == 1
-    assert "3 rows" in err
+# Limits, each with a case 1 ps, 1 mV or one row on either side.
+
+@pytest.mark.parametrize("ps", [-1, 1])
+def test_crossing_at_the_input(tmp_path, capsys, ps):
+    # An output that crosses before its input's 50 % point has no delay to report.
+    delay = {(event, "v(s)"): ps * 1e-12 for event in A_S}
+    code, figures, out, err = walk_run(tmp_path, capsys, delay=delay)
+    if ps < 0:
+        assert code == 1
+        assert "S is right at the read but never crosses" in err
+    else:
+        assert code == 0, err
+        assert figures["a_s_ps"] == pytest.approx(1.0, abs=0.01)
 
 
-def test_input_off_rail(tmp_path, capsys):
-    path = write_walk(str(tmp_path / "fa_states.txt"))
+@pytest.mark.parametrize("ps", [-1, 1])
+def test_next_edge_at_the_read(tmp_path, capsys, ps):
+    times = [STEP * (i + 1) for i in range(24)]
+    times[12:] = [t - STEP + 1e-9 + ps * 1e-12 for t in times[12:]]
+    code, figures, out, err = walk_run(tmp_path, capsys, times=times)
+    if ps < 0:
+        assert code == 1
+        assert "before the read 1 ns after" in err and f"at {times[11] * 1e9:.3f} ns" in err
+    else:
+        assert code == 0, err
+        assert figures["states_ok"] == 8
+
+
+@pytest.mark.parametrize("ps", [-1, 1])
+def test_data_ends_at_the_read(tmp_path, capsys, ps):
+    code, figures, out, err = walk_run(tmp_path, capsys, tail=1e-9 + ps * 1e-12)
+    if ps < 0:
+        assert code == 1
+        assert "data ends before the read" in err
+    else:
+        assert code == 0, err
+        assert figures["states_ok"] == 8
+
+
+@pytest.mark.parametrize("want", [1, 0])
+@pytest.mark.parametrize("mv", [1, -1])
+def test_threshold_at_half_vdd(tmp_path, capsys, want, mv):
+    # CO 1 mV from VDD/2 after a B edge, on the side of its right level or the other.
+    event = events_where(lambda old, new, k: k == 1 and adder(new)["v(co)"] == want)[0]
+    level = {(event, "v(co)"): VDD / 2 + (1 if want else -1) * mv / 1000}
+    code, figures, out, err = walk_run(tmp_path, capsys, level=level)
+    assert code == 0, err
+    assert figures["states_ok"] == (8 if mv > 0 else 7)
+
+
+@pytest.mark.parametrize("rows, fails", [(4, True), (5, False)])
+def test_row_count(tmp_path, rows, fails):
+    lines = open(write_walk(str(tmp_path / "fa_states.txt"))).readlines()
+    path = tmp_path / "rows.txt"
+    path.write_text("".join(lines[:rows + 1]))
+    if fails:
+        with pytest.raises(fa_states.WalkError, match=f"{rows} rows, fewer than 5"):
+            fa_states.read(str(path))
+    else:
+        time, columns = fa_states.read(str(path))
+        assert len(time) == rows
+
+
+@pytest.mark.parametrize("rail", [0, 1])
+@pytest.mark.parametrize("mv", [121, 119])
+def test_input_rail_window(tmp_path, capsys, rail, mv):
+    # CI starts 1 mV outside or inside 0.1 VDD of its rail; the walk is turned to start there.
+    k = next(i for i, state in enumerate(WALK) if state[2] == rail)
+    path = write_walk(str(tmp_path / "fa_states.txt"), states=WALK[k:] + WALK[1:k + 1])
+    value = mv / 1000 if rail == 0 else VDD - mv / 1000
     lines = open(path).readlines()
     words = lines[1].split()
-    words[3] = "4.00000000e-01"
+    words[3] = f"{value:.8e}"
     lines[1] = "  ".join(words) + "\n"
     open(path, "w").writelines(lines)
-    code, figures, out, err = run(capsys, "--file", path, "--vdd", "1.2")
-    assert code == 1
-    assert "CI starts at 0.4 V, on neither rail" in err
+    code, figures, out, err = run(capsys, "--file", path, "--vdd", str(VDD))
+    if mv > 0.1 * VDD * 1000:
+        assert code == 1
+        assert f"CI starts at {value:.4g} V, on neither rail" in err
+    else:
+        assert code == 0, err
+        assert figures["states_ok"] == 8
