@@ -140,9 +140,10 @@ again; the split of energy between the edges is ours, and `tests/test_char_secon
 
 | test | what it compares |
 |---|---|
-| edge energy against a periodic run | wo_inv_1's rise and fall energy within 1 % of each half period of a square wave, at the two points where its edges differ most (slow corner, 2.5074 ns, 0.039 pF: 4.4 %; typical, 1.263 ns, 0.039 pF: 3.6 %), so swapped edges fail |
+| edge energy against a periodic run | wo_inv_1's rise and fall energy within 1 % of each half period of a square wave, at the two points where the committed Liberty's edges differ most (slow corner, 2.5074 ns, 0.039 pF: 4.40 %; typical, 0.3294 ns, 0.001 pF: 3.96 %), so swapped edges fail |
 | energy against node capacitance | each edge of wo_inv_1 within 0.8 to 1.3 x half of (C_Y + C_AY) x VDD^2, C_Y from an `.ac` run, at the fastest transition and smallest load |
 | convention against the kit | `char/` on sg13g2_inv_1 and sg13g2_buf_2 within 10 % of the kit's Liberty on each edge at 0.0966 ns (0.0234 and 0.0468 pF) |
+| planted faults | each patch `tests/faults/char_*.patch` plants one fault in a copy of `char/`, which characterises wo_inv_1 at the points above: the load taken twice or never, the energy doubled or halved and the first convention fail the node-capacitance comparison; swapped edges, doubled energy and the load taken twice fail the periodic one at both corners; the copy without a patch passes both |
 
 At the point of the kit comparison, the first convention gave wo_inv_1 rise 3.75 fJ and fall
 -0.32 fJ beside sg13g2_inv_1's 1.71 and 1.75 fJ; it now gives 1.71 and 1.72 fJ.
@@ -174,7 +175,8 @@ while you work.
   of wire (`char/cells.toml`). It walks the 24 single-input transitions between the 8 states
   once each, an edge every 2 ns. `benches/fa_states.py` reads S and CO 1 ns after each input's
   50 % point, never from a settled level (design review DR-18), and prints the figures below.
-- `benches/fa_count.py` counts the transistors of the extracted netlist.
+- `benches/fa_count.py` counts the transistors of the extracted netlist, m x ng for each device;
+  a parameter or wiring value that does not read as a number fails it.
 
 | figure | what | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
@@ -196,7 +198,6 @@ of S and CO after every edge and each timed edge's delay, at both corners.
 |---|---|
 | CI to CO against `.meas` | `cin_cout_ps` at the typical corner within 3 % of the slowest of four ngspice `.meas` delays on a deck of the test's own, with the same edge and state (29.78 ps, CI falling with A = 1, B = 0, both) |
 | keeper-removed copy | `tests/faults/fa_keeper_removed.patch` removes MNK from a copy's layout and schematic; the copy extracts with 13 devices and prints `settle_mv` above 50 at both corners. Entering A = B = 1 with P left high, PB sits within 15 % of a hand estimate of VDD less the NMOS threshold with body effect (threshold at 100 nA x W/L from two DC sweeps of one pass device, then V = VDD - Vt(V) with 2 phi_F = 0.6 V), and S trails it |
-| device count | the committed adder's extracted netlist against the hand count of its schematic (14) |
 
 ## Routed block
 

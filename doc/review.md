@@ -40,9 +40,9 @@ and stays open as a pending row until that part and its test exist.
 | id | finding | test or run | status |
 |---|---|---|---|
 | DR-17 | Cells said SYMMETRY Y only, so 20 of 80 cells found no place in alternating R0/MX rows; with X allowed, routing left 6 Metal2 and Via1 spacing faults beside the shared VDD rails | `make check-lef` (every CORE MACRO says X Y; a MACRO with only Y fails); `make place-case` places `tests/cases/place/parity40.v` in alternating rows with `tapcell`, and the same flow with Y-only cells fails (`tests/test_check_placement.py`) | applied. The rail faults came from pins whose only Via1 landings sat on tracks 1 and 7, next to a rail that the power grid's vias reach under each strap; wo_inv_1 Y and wo_xnor2tg_1 A gained landings on inner tracks, `make check-lef` holds every pin to one, and `make route-case` routes the case under straps with no violation. The kit's DRC on the routed block comes with `routed` (step 2) |
-| DR-18 | A settle level read from `.op` or a long hold passes a degraded output | `benches/fa_states.py` reads S and CO 1 ns after each input's 50 % point (`tests/test_fa_states.py`: a level 100 mV off at the read that creeps to the rail later still prints 100); `tests/test_fa_bench.py`: the keeper-removed copy prints settle_mv 599.4 (typical) and 1013.3 (slow), and its PB within 15 % of VDD less Vtn with body effect by hand, S below it | built (step 5a) |
+| DR-18 | A settle level read from `.op` or a long hold passes a degraded output | `benches/fa_states.py` reads S and CO 1 ns after each input's 50 % point (`tests/test_fa_states.py`: a level that ramps to its rail at 200 mV a ns and is 100 mV off at the read prints 100.000, so a read 50 ps early, which printed 110, fails); `tests/test_fa_bench.py`: the keeper-removed copy prints settle_mv 599.4 (typical) and 1013.3 (slow), and its PB within 15 % of VDD less Vtn with body effect by hand, S below it | built (step 5a) |
 | DR-19 | A bench lighter than the block: a bare inverter load and a strong driver | `benches/fa_states.sp` drives A and B from wo_mux2tg_1 and CI from wo_inv_1 and loads S and CO with a wo_inv_1 input and 0.85 fF, the wire allowance that `char/cells.toml` gives for step 5b's max_capacitance; STA with no max_capacitance violation comes with the block chain | bench built (step 5a); Liberty and STA in step 5b |
-| DR-20 | Width caps below what a Metal1-only TG cell can reach | `scripts/check_lef.py` (`make check-lef`; `tests/test_check_lef.py`) holds each cell's LEF SIZE to the brief's cap: wo_mux2tg_1 at most 10 sites, with a case at 10 sites that passes and one at 11 that fails, and the committed LEF's wo_mux2tg_1 (9 sites) within it; wo_fa14tg_1's 17 sites stand in the same table | built: mux 9 sites (step 4), adder 11 sites (step 5a), both within their caps in the committed LEF |
+| DR-20 | Width caps below what a Metal1-only TG cell can reach | `scripts/check_lef.py` (`make check-lef`; `tests/test_check_lef.py`) holds each cell's LEF SIZE to the brief's cap: wo_mux2tg_1 at most 10 sites and wo_fa14tg_1 at most 17, each with a case at its cap that passes and one a site past it that fails; the committed LEF passes the same check | built: mux 9 sites (step 4), adder 11 sites (step 5a), both within their caps in the committed LEF |
 | DR-21 | Steps twice their size | the build-out order (architecture.md §11): repairs in their own order, step 5 split into 5a and 5b | applied |
 | DR-22 | The adder compared with a kit adder that drives its own outputs | one ngspice bench of both adder bits, restoring cells included, same drivers and loads | not built yet, step 5b |
 
