@@ -16,7 +16,6 @@ VDD = 1.2
 EDGE = 20e-12
 STEP = 2e-9
 DELAY = 50e-12
-STATES = [(a, b, ci) for a in (0, 1) for b in (0, 1) for ci in (0, 1)]
 COLUMNS = ("v(a)", "v(b)", "v(ci)", "v(s)", "v(co)")
 
 
@@ -47,7 +46,7 @@ def deck_sources(path=DECK):
 
 
 def deck_walk(path=DECK):
-    """The deck's (time, input index) edges in time order, and the states it walks."""
+    """The deck's events as the bench lists them (time, input, new state, old state), and its states."""
     sources = deck_sources(path)
     state = [sources[pin][0][1] for pin in DRIVERS]
     edges = sorted(((t0 + t1) / 2, k) for k, pin in enumerate(DRIVERS)
@@ -56,7 +55,8 @@ def deck_walk(path=DECK):
     for _, k in edges:
         state[k] = not state[k]
         states.append(tuple(int(s) for s in state))
-    return edges, states
+    events = [(time, COLUMNS[k], new, old) for (time, k), old, new in zip(edges, states, states[1:])]
+    return events, states
 
 
 WALK = deck_walk()[1]
@@ -142,12 +142,11 @@ A_S = events_where(lambda old, new, k: k == 0)
 
 
 def test_deck_walks_every_transition_once():
-    edges, states = deck_walk()
-    events = [(time, COLUMNS[k], new, old) for (time, k), old, new in zip(edges, states, states[1:])]
+    events, states = deck_walk()
     fa_states.coverage(events)
     pairs = list(zip(states, states[1:]))
     assert len(pairs) == len(set(pairs)) == 24
-    assert [time for time, _ in edges] == pytest.approx([1.025e-9 + STEP * i for i in range(24)], abs=1e-15)
+    assert [event[0] for event in events] == pytest.approx([1.025e-9 + STEP * i for i in range(24)], abs=1e-15)
     # The deck's head names the same walk.
     named = [w for w in open(DECK).read().split("the walk ")[1].split(" is an Euler")[0].split() if w != "*"]
     assert named == ["".join(map(str, s)) for s in states]
@@ -161,8 +160,7 @@ def test_deck_walk_without_two_edges_fails(tmp_path):
     text = text.replace(" 25n 0 25.05n {vdd}\n+ 29n {vdd} 29.05n 0 ", "\n+ ")
     path = tmp_path / "fa_states.sp"
     path.write_text(text)
-    edges, states = deck_walk(str(path))
-    events = [(time, COLUMNS[k], new, old) for (time, k), old, new in zip(edges, states, states[1:])]
+    events, _ = deck_walk(str(path))
     with pytest.raises(fa_states.WalkError, match="never"):
         fa_states.coverage(events)
 
