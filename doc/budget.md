@@ -5,7 +5,8 @@ Measured on 2 cores (`taskset -c 0,1`) of this machine (8 cores, Debian 13, `chi
 `make test` and the characterisation of each cell at commit 6f41bc5 (step 3); characterisation
 of all cells, the unit tests and `signoff run` at commit 6c463cc (step 4, with wo_mux2tg_1);
 `.ci/run` at commit 7f8e5e6; the unit tests, `signoff run` and `.ci/run` again at commit 6597924
-(step 5a, with wo_fa14tg_1 and its benches).
+(step 5a, with wo_fa14tg_1 and its benches); the unit tests and `.ci/run` at commit fc279ea (the
+repairs of steps 4 and 5a, whose planted char/ faults characterise wo_inv_1 14 times).
 Whole-process wall clock; where three runs were counted, the median is quoted with the range.
 The plan's budgets are in the plan (architecture.md §12).
 
@@ -15,9 +16,9 @@ The plan's budgets are in the plan (architecture.md §12).
 | block flow | `make block`: wo_block (44 row cells, 294 instances) placed, tapped, routed and filled by OpenROAD (2 threads), its rows checked, streamed to GDS by KLayout, tap distance per row | 5.6 s (5.4 to 6.0, 3 runs) | 5 min (block flow, P&R and GDS) |
 | whole `signoff run signoff/wovix.toml` | every check on the eight cells and the routed block (52 row cells), logic, liberty and arcs included, and the fa_states and fa_count benches (verdict SIGNOFF OPEN) | 39.9 s (1 run, commit 6597924) | 25 min (checks and benches, all parts) |
 | characterisation, combinational | `python3 -m char liberty --jobs 2`: seven cells at both corners, 12 arcs at each of 49 points and two input edges, one ngspice process per arc and corner | 129.9 s (1 run) | 5 min (about 30 arcs) |
-| unit tests | `python3 -m pytest -q tests` (583 tests; some run OpenROAD, OpenSTA or ngspice, and `tests/test_fa_bench.py` runs the adder's bench four times through `signoff sim`, two of them on a keeper-removed copy) | 107.6 s (1 run, inside the `.ci/run` below) | 4 min |
+| unit tests | `python3 -m pytest -q tests` (604 tests; some run OpenROAD, OpenSTA or ngspice, `tests/test_fa_bench.py` runs the adder's bench four times through `signoff sim`, two of them on a keeper-removed copy, and `tests/test_char_second.py` runs `char/` 14 times at one point) | 134.4 s at commit fc279ea; 107.6 s (583 tests) at commit 6597924 (1 run each, inside the `.ci/run` below) | 4 min |
 | `make test` | `rm -rf build; make test`: check-props, views, Liberty, unit tests, check-pex, `make block`, `make sta`, `signoff run` | 215.3 s (1 run) | |
-| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing (583 tests), print the pending list, at commit 6597924 | 319 s (1 run, 2 cores by `taskset -c 0,1`, HOME empty); 249 s at commit 7f8e5e6 | 60 min at most, goal 45 |
+| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list | 340 s at commit fc279ea (604 tests), 319 s at commit 6597924 (583 tests), 249 s at commit 7f8e5e6 (1 run each, 2 cores by `taskset -c 0,1`, HOME empty) | 60 min at most, goal 45 |
 | template probe | `make probe`: 13 kit DRC runs, 2 at a time | 65 s (1 run) | not in CI |
 
 Characterisation per cell, both corners, `python3 -m char liberty --cells NAME --jobs 2` (1 run
