@@ -10,8 +10,8 @@ import pex_view  # noqa: E402
 
 CELL = "wo_fa14tg_1"
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-# A SPICE number with an optional scale suffix, as Magic writes values and parameters.
-NUMBER = re.compile(r"^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)(e[+-]?[0-9]+)?(meg|[tgkmunpfa])?$", re.IGNORECASE)
+# An unsigned SPICE number with an optional scale suffix, as Magic writes values and parameters.
+NUMBER = re.compile(r"^([0-9]+[.]?[0-9]*|[.][0-9]+)(e[+-]?[0-9]+)?(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 
 class CountError(ValueError):

@@ -45,6 +45,7 @@ def test_path_argument():
     ("half_device.spice", ":3: X0: m=0.5 is no whole number"),
     ("zero_multiplier.spice", ":3: X0: m=0 is no whole number"),
     ("unread_width.spice", ":6: X3: w x is not a number"),
+    ("negative_width.spice", ":6: X3: w -0.64u is not a number"),
     ("no_width.spice", ":6: X3: no w"),
     ("garbled_wiring.spice", ":20: Cw2: wiring value 1.2.3 is not a number"),
     ("garbled.spice", ":6: X3: device line not of the form"),
