@@ -8,15 +8,19 @@ proc gcd {a b} {
 }
 
 # Find the restoring cell of each unbuffered output
-# unbuffered is a list of cell, left output, right output: the cell's outputs without
-# a restoring stage. Each must drive one input of restoring_cell and nothing else; the
-# cluster is the left output's restoring cell, the cell, the right output's.
-proc restoring_clusters {unbuffered restoring_cell} {
+# unbuffered (common.tcl) gives each cell whose outputs have no restoring stage. Each such
+# output must drive one input of restoring_cell and nothing else. A cluster is the cell,
+# then for each output: the restoring cell, the x offset that puts the restoring input
+# over the output on one Metal2 track, the row step (+1 above, -1 below) and the
+# output's centre in the cell.
+proc restoring_clusters {unbuffered restoring_cell site_dbu} {
   set clusters {}
+  set step 1
   foreach inst [[ord::get_db_block] getInsts] {
     set master [[$inst getMaster] getName]
     if {![dict exists $unbuffered $master]} continue
-    set cluster {}
+    set cluster [list $inst]
+    set step 1
     foreach pin [dict get $unbuffered $master] {
       set iterm [$inst findITerm $pin]
       set net [$iterm getNet]
@@ -25,30 +29,40 @@ proc restoring_clusters {unbuffered restoring_cell} {
       foreach other [$net getITerms] {
         if {[$other getInst] ne $inst} { lappend loads $other }
       }
+      set load [lindex $loads 0]
       if {[llength [$net getBTerms]] > 0 || [llength $loads] != 1
-          || [[[[lindex $loads 0] getInst] getMaster] getName] ne $restoring_cell
-          || [[[lindex $loads 0] getMTerm] getIoType] ne "INPUT"} {
+          || [[[$load getInst] getMaster] getName] ne $restoring_cell
+          || [[$load getMTerm] getIoType] ne "INPUT"} {
         error "place: [$inst getName]/$pin (net [$net getName]) must drive one $restoring_cell input and nothing else"
       }
-      lappend cluster [[lindex $loads 0] getInst]
+      # Centre of the output over the centre of the input, to the nearest site
+      set out_box [[$iterm getMTerm] getBBox]
+      set in_box [[$load getMTerm] getBBox]
+      set dx [expr {(([$out_box xMin] + [$out_box xMax]) - ([$in_box xMin] + [$in_box xMax])) / 2.0}]
+      set centre [expr {([$out_box xMin] + [$out_box xMax]) / 2}]
+      lappend cluster [list [$load getInst] [expr {round($dx / $site_dbu) * $site_dbu}] $step $centre]
+      set step [expr {-$step}]
     }
-    lappend clusters [list [lindex $cluster 0] $inst [lindex $cluster 1]]
+    lappend clusters $cluster
   }
   return [lsort -command {apply {{p q} {
-    string compare [[lindex $p 1] getName] [[lindex $q 1] getName]}}} $clusters]
+    string compare [[lindex $p 0] getName] [[lindex $q 0] getName]}}} $clusters]
 }
 
-# Set each cluster, abutted, in the row nearest its cell's global placement
-# A cluster takes the free sites nearest its cell: no fixed cell (taps, endcaps) or
-# cluster set before it lies in them. Its cells are FIRM, so detailed placement moves
-# only the others.
-proc place_clusters {clusters} {
+# Set each cluster in the rows nearest its cell's global placement
+# The cell takes free sites in one row, each restoring cell the sites over or under its
+# output in the next row; no fixed cell (taps, endcaps) or cluster set before lies in
+# them, and no wire from an output to its restoring cell crosses a rail under a strap's
+# via stack (blocked, x ranges). Their cells are FIRM, so detailed placement moves only
+# the others.
+proc place_clusters {clusters blocked} {
   set block [ord::get_db_block]
   set rows {}
   foreach row [$block getRows] {
     set box [$row getBBox]
-    lappend rows [list $row [$box yMin] [$box xMin] [$box xMax] [[$row getSite] getWidth]]
+    lappend rows [list [$box yMin] $row [$box xMin] [$box xMax] [[$row getSite] getWidth]]
   }
+  set rows [lsort -integer -index 0 $rows]
   # Taken x ranges of each row
   set taken {}
   foreach inst [$block getInsts] {
@@ -57,52 +71,67 @@ proc place_clusters {clusters} {
     dict lappend taken [$box yMin] [list [$box xMin] [$box xMax]]
   }
   foreach cluster $clusters {
-    set cell [lindex $cluster 1]
-    set width 0
-    foreach inst $cluster { incr width [[$inst getMaster] getWidth] }
+    set cell [lindex $cluster 0]
     set box [$cell getBBox]
-    set want_x [expr {[$box xMin] - [[[lindex $cluster 0] getMaster] getWidth]}]
+    set want_x [$box xMin]
     set want_y [$box yMin]
     set best {}
-    foreach entry $rows {
-      lassign $entry row y x_min x_max site
-      set ranges [expr {[dict exists $taken $y] ? [dict get $taken $y] : {}}]
-      for {set x $x_min} {$x + $width <= $x_max} {incr x $site} {
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+      lassign [lindex $rows $r] y row x_min x_max site
+      for {set x $x_min} {$x + [[$cell getMaster] getWidth] <= $x_max} {incr x $site} {
+        set places [list [list $cell $r $x]]
         set free 1
-        foreach range $ranges {
-          if {$x < [lindex $range 1] && [lindex $range 0] < $x + $width} { set free 0; break }
+        foreach part [lrange $cluster 1 end] {
+          lassign $part inst dx dr centre
+          lappend places [list $inst [expr {$r + $dr}] [expr {$x + $dx}]]
+          foreach range $blocked {
+            if {[lindex $range 0] < $x + $centre && $x + $centre < [lindex $range 1]} { set free 0 }
+          }
+        }
+        if {!$free} continue
+        foreach place $places {
+          lassign $place inst pr px
+          set width [[$inst getMaster] getWidth]
+          if {$pr < 0 || $pr >= [llength $rows]} { set free 0; break }
+          lassign [lindex $rows $pr] py prow px_min px_max
+          if {$px < $px_min || $px + $width > $px_max} { set free 0; break }
+          set ranges [expr {[dict exists $taken $py] ? [dict get $taken $py] : {}}]
+          foreach range $ranges {
+            if {$px < [lindex $range 1] && [lindex $range 0] < $px + $width} { set free 0; break }
+          }
+          if {!$free} break
         }
         if {!$free} continue
         set cost [expr {abs($x - $want_x) + abs($y - $want_y)}]
-        if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $row $x $y] }
+        if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $places] }
       }
     }
-    if {$best eq ""} { error "place: no free row room for [$cell getName] and its restoring cells" }
-    lassign $best cost row x y
-    foreach inst $cluster {
-      $inst setOrient [$row getOrient]
-      $inst setLocation $x $y
+    if {$best eq ""} { error "place: no free room for [$cell getName] and its restoring cells" }
+    foreach place [lindex $best 1] {
+      lassign $place inst pr px
+      lassign [lindex $rows $pr] py prow
+      $inst setOrient [$prow getOrient]
+      $inst setLocation $px $py
       $inst setPlacementStatus FIRM
-      incr x [[$inst getMaster] getWidth]
+      dict lappend taken $py [list $px [expr {$px + [[$inst getMaster] getWidth]}]]
     }
-    dict lappend taken $y [list [expr {$x - $width}] $x]
   }
 }
 
-# Check each cluster is still abutted in one row
-proc check_clusters {clusters} {
+# Check each restoring cell is still over or under its output
+proc check_clusters {clusters row_height} {
   foreach cluster $clusters {
-    set x [[[lindex $cluster 0] getBBox] xMin]
-    set y [[[lindex $cluster 0] getBBox] yMin]
-    foreach inst $cluster {
-      set box [$inst getBBox]
-      if {[$box xMin] != $x || [$box yMin] != $y} {
-        error "place: [$inst getName] is not abutted in its cluster with [[lindex $cluster 1] getName]"
+    set cell [lindex $cluster 0]
+    set box [$cell getBBox]
+    foreach part [lrange $cluster 1 end] {
+      lassign $part inst dx dr
+      set at [$inst getBBox]
+      if {[$at xMin] != [$box xMin] + $dx || [$at yMin] != [$box yMin] + $dr * $row_height} {
+        error "place: [$inst getName] is not at its place by [$cell getName]"
       }
-      set x [$box xMax]
     }
   }
-  puts "place: [llength $clusters] unbuffered cells, each abutted by its restoring cells"
+  puts "place: [llength $clusters] unbuffered cells, each with its restoring cells over and under its outputs"
 }
 
 set pdk_root [required PDK_ROOT]
@@ -112,10 +141,6 @@ set netlist [file normalize [required WOVIX_NETLIST]]
 set utilisation [optional WOVIX_UTILISATION 50]
 set aspect_ratio [optional WOVIX_ASPECT_RATIO 1.0]
 set density [optional WOVIX_DENSITY 0.70]
-# Cells whose outputs have no restoring stage (left and right of the cell), and the
-# restoring cell each such output drives
-set unbuffered {wo_fa14tg_1 {CO S}}
-set restoring_cell wo_inv_1
 
 # Template values
 set kit [wovix::get kit]
@@ -179,13 +204,20 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 # Each unbuffered output's restoring cell is set beside its driver after global
 # placement and held there while the rest is legalised.
 global_placement -density $density
-set clusters [restoring_clusters $unbuffered $restoring_cell]
-place_clusters $clusters
+set clusters [restoring_clusters $unbuffered $restoring_cell $site_dbu]
+# A strap's via stack and a Metal2 pitch either side of it
+set blocked {}
+set reach [expr {round(($strap_width / 2.0 + $m2_pitch) * $dbu)}]
+foreach centre [strap_centres] {
+  lappend blocked [list [expr {$centre - $reach}] [expr {$centre + $reach}]]
+}
+place_clusters $clusters $blocked
 detailed_placement
 foreach cluster $clusters {
-  foreach inst $cluster { $inst setPlacementStatus PLACED }
+  [lindex $cluster 0] setPlacementStatus PLACED
+  foreach part [lrange $cluster 1 end] { [lindex $part 0] setPlacementStatus PLACED }
 }
-check_clusters $clusters
+check_clusters $clusters [expr {round([wovix::get row height] * $dbu)}]
 check_placement -verbose
 
 # Write the placed block

@@ -2,12 +2,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # Grid settings
-# A strap pair every 10.08 um (21 sites) puts power-grid vias on every rail under
-# many cell pins, the case that breaks a pin with no landing clear of the rails.
-set strap_layer TopMetal1
-set strap_width 2.2
-set strap_pitch 10.08
-set strap_offset 2.4
+# The straps are set in common.tcl: a pair every 10.08 um (21 sites) puts power-grid
+# vias on every rail under many cell pins, the case that breaks a pin with no landing
+# clear of the rails.
 set iterations 64
 
 # Template values
@@ -38,6 +35,21 @@ add_pdn_stripe -grid grid -layer $strap_layer -width $strap_width -pitch $strap_
   -offset $strap_offset
 add_pdn_connect -grid grid -layers [list Metal1 $strap_layer]
 pdngen
+
+# Check the straps lie where place.tcl took them to be
+set centres {}
+foreach net [list $vdd $vss] {
+  foreach swire [[[ord::get_db_block] findNet $net] getSWires] {
+    foreach box [$swire getWires] {
+      if {![$box isVia] && [[$box getTechLayer] getName] eq $strap_layer} {
+        lappend centres [expr {([$box xMin] + [$box xMax]) / 2}]
+      }
+    }
+  }
+}
+if {[lsort -integer $centres] ne [strap_centres]} {
+  error "route: $strap_layer straps centred at [lsort -integer $centres], not at [strap_centres] as placed for"
+}
 
 # Route the signals
 set_routing_layers -signal Metal2-Metal5
