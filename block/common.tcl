@@ -29,23 +29,26 @@ wovix::load_template
 set unbuffered {wo_fa14tg_1 {CO S}}
 set restoring_cell wo_inv_1
 
-# Power straps (route.tcl): VSS and VDD in turn every half strap_pitch, the first centred
-# strap_offset from the core's left edge. Their via stacks down to the Metal1 rails take
-# Metal2 across the rails beneath them, which place.tcl keeps restoring wires clear of.
+# Power straps (route.tcl): VSS and VDD in turn every half strap_pitch, the first (VSS)
+# centred strap_offset from the core's left edge. Their via stacks down to the Metal1 rails
+# of their net take Metal2 across those rails, which place.tcl keeps restoring wires clear of.
 set strap_layer TopMetal1
 set strap_width 2.2
 set strap_pitch 10.08
 set strap_offset 2.4
 
-# Centres of the straps, in database units
+# Centre and net of each strap, centres in database units
 proc strap_centres {} {
   set block [ord::get_db_block]
   set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
   set core [$block getCoreArea]
   set step [expr {round($::strap_pitch * $dbu / 2.0)}]
+  set nets [list [wovix::get rails vss] [wovix::get rails vdd]]
   set centres {}
+  set k 0
   for {set x [expr {[$core xMin] + round($::strap_offset * $dbu)}]} {$x <= [$core xMax]} {incr x $step} {
-    lappend centres $x
+    lappend centres [list $x [lindex $nets [expr {$k % 2}]]]
+    incr k
   }
   return $centres
 }

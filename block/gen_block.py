@@ -82,12 +82,13 @@ def adder():
     # Per bit: the adder's B comes from a mux of its own, with nothing else on its output,
     # as benches/fa_states.sp drives B from a wo_mux2tg_1 (design review DR-19). S and CO are
     # unbuffered pass outputs whose max_capacitance is one wo_inv_1 input plus 0.85 fF of
-    # wire, so each has one restoring wo_inv_1 as its only load, placed next to the adder
-    # (block/place.tcl). The carry passes two inverters per stage, carry_restore and then
-    # carry_drive, so the next CI is driven by a wo_inv_1 as on the bench. An
-    # alternating-polarity chain (odd bits taking the inverted carry, which an adder of the
-    # inverted operands turns into the true one) would drop carry_drive, but it needs the
-    # inverted operands, from a driver weaker than the bench's wo_mux2tg_1.
+    # wire, so each has one restoring wo_inv_1 as its only load, placed next to the adder:
+    # in the row above (CO) or below (S), its input over the output (block/place.tcl).
+    # The carry passes two inverters per stage, carry_restore and then carry_drive, so the
+    # next CI is driven by a wo_inv_1 as on the bench. An alternating-polarity chain (odd
+    # bits taking the inverted carry, which an adder of the inverted operands turns into
+    # the true one) would drop carry_drive, but it needs the inverted operands, from a
+    # driver weaker than the bench's wo_mux2tg_1.
     for i in range(WIDTH):
         lines += [
             f"  wo_mux2tg_1 addend_{i} (.A0(c[{i}]), .A1(b[{i}]), .S(select), .X(addend[{i}]));",

@@ -53,9 +53,11 @@ proc restoring_clusters {unbuffered restoring_cell site_dbu} {
 # The cell takes free sites in one row, each restoring cell the sites over or under its
 # output in the next row; no fixed cell (taps, endcaps) or cluster set before lies in
 # them, and no wire from an output to its restoring cell crosses a rail under a strap's
-# via stack (blocked, x ranges). Their cells are FIRM, so detailed placement moves only
-# the others.
+# via stack (blocked: each rail net's x ranges). Their cells are FIRM, so detailed
+# placement moves only the others.
 proc place_clusters {clusters blocked} {
+  set vdd [wovix::get rails vdd]
+  set vss [wovix::get rails vss]
   set block [ord::get_db_block]
   set rows {}
   foreach row [$block getRows] {
@@ -84,7 +86,9 @@ proc place_clusters {clusters blocked} {
         foreach part [lrange $cluster 1 end] {
           lassign $part inst dx dr centre
           lappend places [list $inst [expr {$r + $dr}] [expr {$x + $dx}]]
-          foreach range $blocked {
+          # The rail crossed: VDD above a row of orientation R0 and below one of MX
+          set rail [expr {([$row getOrient] eq "R0") == ($dr > 0) ? $vdd : $vss}]
+          foreach range [dict get $blocked $rail] {
             if {[lindex $range 0] < $x + $centre && $x + $centre < [lindex $range 1]} { set free 0 }
           }
         }
@@ -205,11 +209,12 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 # placement and held there while the rest is legalised.
 global_placement -density $density
 set clusters [restoring_clusters $unbuffered $restoring_cell $site_dbu]
-# A strap's via stack and a Metal2 pitch either side of it
-set blocked {}
-set reach [expr {round(($strap_width / 2.0 + $m2_pitch) * $dbu)}]
-foreach centre [strap_centres] {
-  lappend blocked [list [expr {$centre - $reach}] [expr {$centre + $reach}]]
+# A strap's via stack and two Metal2 pitches either side of it, on its net's rails
+set blocked [dict create [wovix::get rails vdd] {} [wovix::get rails vss] {}]
+set reach [expr {round(($strap_width / 2.0 + 2 * $m2_pitch) * $dbu)}]
+foreach strap [strap_centres] {
+  lassign $strap centre net
+  dict lappend blocked $net [list [expr {$centre - $reach}] [expr {$centre + $reach}]]
 }
 place_clusters $clusters $blocked
 detailed_placement

@@ -42,13 +42,13 @@ foreach net [list $vdd $vss] {
   foreach swire [[[ord::get_db_block] findNet $net] getSWires] {
     foreach box [$swire getWires] {
       if {![$box isVia] && [[$box getTechLayer] getName] eq $strap_layer} {
-        lappend centres [expr {([$box xMin] + [$box xMax]) / 2}]
+        lappend centres [list [expr {([$box xMin] + [$box xMax]) / 2}] $net]
       }
     }
   }
 }
-if {[lsort -integer $centres] ne [strap_centres]} {
-  error "route: $strap_layer straps centred at [lsort -integer $centres], not at [strap_centres] as placed for"
+if {[lsort -integer -index 0 $centres] ne [strap_centres]} {
+  error "route: $strap_layer straps at [lsort -integer -index 0 $centres], not at [strap_centres] as placed for"
 }
 
 # Route the signals

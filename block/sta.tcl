@@ -69,7 +69,7 @@ foreach {what path} [list Liberty $liberty ODB $odb "RCX rules" $rcx_rules] {
 file mkdir $out
 set spef [file join $out $top.spef]
 foreach name {summary.txt max.rpt min.rpt max_endpoints.rpt min_endpoints.rpt checks.rpt
-              parasitics.rpt} {
+              parasitics.rpt capacitance.rpt} {
   file delete -force [file join $out $name]
 }
 file delete -force $spef
@@ -173,14 +173,67 @@ foreach delay {max min} {
   }]
 }
 
+# Count the max_capacitance and max_slew violations
+# OpenSTA's own counts (sta::max_capacitance_violation_count) and report_check_types
+# -violators pass over any slack within its float tolerance of zero, 1e-15 in SI units:
+# 1 fF, more than the wire allowance of the adder's S and CO. So every pin with a limit
+# is reported, and the rows marked VIOLATED (slack below zero) are counted here.
+set pin_count [expr {[llength [get_pins -hierarchical *]] + [llength [get_ports *]] + 1}]
+set violations {}
+set limited {}
+set report ""
+foreach check {capacitance slew} {
+  set text [logged { report_check_types -max_$check -max_count $pin_count -digits 6 }]
+  append report $text
+  set rows [regexp -all -inline -line {^(\S+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+) \((MET|VIOLATED)\)$} $text]
+  if {![regexp -line "^max $check\$" $text] || [llength $rows] == 0} {
+    write_report capacitance.rpt $report
+    fail "report_check_types printed no max $check rows: the count can't be read"
+  }
+  set count 0
+  foreach {row pin limit value slack state} $rows {
+    dict set limited $check $pin 1
+    if {$state eq "VIOLATED" ? $slack > 0 : $slack < 0} {
+      write_report capacitance.rpt $report
+      fail "the max $check row '$row' is marked $state against its slack"
+    }
+    if {$state eq "VIOLATED"} { incr count }
+  }
+  # The worst slack must agree in sign with the count, and OpenSTA's count must not exceed it
+  set worst_slack [sta::max_${check}_check_slack]
+  set own_count [sta::max_${check}_violation_count]
+  if {($worst_slack < 0) != ($count > 0) || $own_count > $count} {
+    write_report capacitance.rpt $report
+    fail "max $check: $count rows VIOLATED, but the worst slack is $worst_slack and OpenSTA counts $own_count"
+  }
+  dict set violations $check $count
+}
+# Every unbuffered output must have its max_capacitance
+foreach cell [get_cells *] {
+  set master [get_name [$cell liberty_cell]]
+  if {![dict exists $unbuffered $master]} continue
+  foreach pin [dict get $unbuffered $master] {
+    if {![dict exists $limited capacitance [get_full_name $cell]/$pin]} {
+      write_report capacitance.rpt $report
+      fail "[get_full_name $cell]/$pin ($master) has no max_capacitance in $liberty"
+    }
+  }
+}
+write_report capacitance.rpt $report
+
 # Write the summary
-set summary [format "sta %s worst_max_ns=%.4f max_from=%s max_to=%s worst_min_ns=%.4f min_from=%s min_to=%s endpoints=%d unconstrained=%d" \
+set summary [format "sta %s worst_max_ns=%.4f max_from=%s max_to=%s worst_min_ns=%.4f min_from=%s min_to=%s endpoints=%d unconstrained=%d max_capacitance_violations=%d max_slew_violations=%d" \
   $corner [dict get $worst max ns] [dict get $worst max from] [dict get $worst max to] \
   [dict get $worst min ns] [dict get $worst min from] [dict get $worst min to] \
-  $endpoints $unconstrained]
+  $endpoints $unconstrained [dict get $violations capacitance] [dict get $violations slew]]
 write_report summary.txt "# Output load [format %.6f $load] pF: $load_cell/$load_pin plus $wire_allowance pF of wire\n$summary\n"
 puts $summary
 if {$unconstrained != 0} { fail "$unconstrained of $endpoints endpoints are unconstrained" }
+foreach check {capacitance slew} {
+  if {[dict get $violations $check] > 0} {
+    fail "[dict get $violations $check] max_$check violations, see capacitance.rpt"
+  }
+}
 
 # Check the constraints
 set text [logged { check_setup -verbose }]

@@ -19,22 +19,28 @@ NETLIST = os.path.join(ROOT, "block", "wo_block.v")
 BUILT = os.path.join(ROOT, "build", "block", "wo_block.odb")
 TYPICAL = "typ_1p20V_25C"
 SLOW = "slow_1p08V_125C"
-CELLS = ("wo_inv_1", "wo_buf_2", "wo_tiehl", "wo_xnor2tg_1", "wo_tap", "wo_fill_1")
+CELLS = ("wo_inv_1", "wo_buf_2", "wo_tiehl", "wo_xnor2tg_1", "wo_mux2tg_1", "wo_fa14tg_1",
+         "wo_tap", "wo_fill_1")
 SUMMARY = re.compile(r"^sta (\S+) worst_max_ns=(\S+) max_from=(\S+) max_to=(\S+) "
                      r"worst_min_ns=(\S+) min_from=(\S+) min_to=(\S+) "
-                     r"endpoints=(\d+) unconstrained=(\d+)$", re.M)
+                     r"endpoints=(\d+) unconstrained=(\d+) "
+                     r"max_capacitance_violations=(\d+) max_slew_violations=(\d+)$", re.M)
+# A capacitance.rpt row: pin, limit, load, slack, state.
+CHECK = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$", re.M)
+# Our Liberty, or the one make sta is pointed at (sta.tcl reads the same variable).
+LIBERTY_DIR = os.path.join(ROOT, os.environ.get("WOVIX_LIBERTY_DIR") or "lib")
 # A report line: fanout and cap on a driver's line only, then slew, delay, time, edge, pin.
 POINT = re.compile(r"^\s*(?:(\d+)\s+(\S+)\s+)?(\S+)\s+(\S+)\s+(\S+)\s+([\^v])\s+(\S+)\s+\((\S+)\)$")
 
 
 def liberty_text(corner=TYPICAL):
-    with open(os.path.join(ROOT, "lib", f"wovix_{corner}.lib")) as handle:
+    with open(os.path.join(LIBERTY_DIR, f"wovix_{corner}.lib")) as handle:
         return handle.read()
 
 
 def openroad(env, script, timeout=120):
     assert shutil.which("openroad"), "openroad is not on PATH"
-    env = dict(os.environ, **env)
+    env = dict(os.environ, WOVIX_LIBERTY_DIR=LIBERTY_DIR) | env
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env.setdefault("FLOW_HOME", "/opt/orfs/flow")
     return subprocess.run(["openroad", "-exit", "-no_splash", "-no_init", "-threads", "1", script],
@@ -66,10 +72,12 @@ def sta(block_run, out, corner=TYPICAL, liberty_dir=None, **env):
 def summary(proc):
     found = SUMMARY.findall(proc.stdout)
     assert len(found) == 1, proc.stdout[-3000:] + proc.stderr
-    corner, worst_max, max_from, max_to, worst_min, min_from, min_to, endpoints, open_ends = found[0]
+    (corner, worst_max, max_from, max_to, worst_min, min_from, min_to, endpoints, open_ends,
+     capacitance, slew) = found[0]
     return dict(corner=corner, worst_max=float(worst_max), max_from=max_from, max_to=max_to,
                 worst_min=float(worst_min), min_from=min_from, min_to=min_to,
-                endpoints=int(endpoints), unconstrained=int(open_ends))
+                endpoints=int(endpoints), unconstrained=int(open_ends),
+                max_capacitance_violations=int(capacitance), max_slew_violations=int(slew))
 
 
 def write_liberty(folder, text, corner=TYPICAL):
@@ -99,23 +107,111 @@ def typical(block_run, tmp_path_factory):
     return summary(proc), out
 
 
+@pytest.fixture(scope="module")
+def slow(block_run, tmp_path_factory):
+    out = tmp_path_factory.mktemp("sta_slow")
+    proc = sta(block_run, out, corner=SLOW)
+    assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr
+    return summary(proc), out
+
+
+# 9 comparator outputs (eq_bits, key_bits, diff_odd), 8 sum_n and carry_out.
 def test_typical_corner(typical):
     result, out = typical
     assert result["corner"] == TYPICAL
     assert result["worst_max"] > result["worst_min"] > 0
-    assert result["endpoints"] == 17
+    assert result["endpoints"] == 26
     assert result["unconstrained"] == 0
+    assert result["max_capacitance_violations"] == 0
+    assert result["max_slew_violations"] == 0
     written = (out / "summary.txt").read_text()
     assert written.startswith("# Written by block/sta.tcl")
     assert len(SUMMARY.findall(written)) == 1
 
 
-def test_slow_corner_is_slower(block_run, typical, tmp_path):
-    proc = sta(block_run, tmp_path, corner=SLOW)
-    assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr
-    slow = summary(proc)
-    assert slow["worst_max"] > typical[0]["worst_max"]
-    assert slow["worst_min"] > typical[0]["worst_min"]
+def test_slow_corner_is_slower(typical, slow):
+    assert slow[0]["corner"] == SLOW
+    assert slow[0]["worst_max"] > typical[0]["worst_max"]
+    assert slow[0]["worst_min"] > typical[0]["worst_min"]
+    assert slow[0]["max_capacitance_violations"] == slow[0]["max_slew_violations"] == 0
+
+
+def checks(out):
+    """capacitance.rpt's max capacitance rows: pin to (limit, load, slack, state)."""
+    text = (out / "capacitance.rpt").read_text()
+    assert text.startswith("# Written by block/sta.tcl")
+    part = text.split("\nmax capacitance\n")[1].split("\nmax slew\n")[0]
+    return {pin: (float(limit), float(load), float(slack), state)
+            for pin, limit, load, slack, state in CHECK.findall(part)}
+
+
+def adders():
+    with open(NETLIST) as handle:
+        return re.findall(r"^\s*wo_fa14tg_1 (\S+) \(", handle.read(), re.M)
+
+
+def with_max_capacitance(text, cell, pin, value):
+    """The Liberty with one pin's max_capacitance set to value, or removed when None."""
+    start = text.index(f"\n  cell ({cell}) {{\n")
+    first = text.index(f"\n    pin ({pin}) {{\n", start, text.index("\n  }\n", start))
+    end = text.index("\n    }\n", first)
+    group = text[first:end]
+    assert len(re.findall(r"\n      max_capacitance : [^;]+;", group)) == 1
+    line = "" if value is None else f"\n      max_capacitance : {value:.7f};"
+    group = re.sub(r"\n      max_capacitance : [^;]+;", line, group)
+    return text[:first] + group + text[end:]
+
+
+# Every S and CO has a limit of one restoring input plus the wire allowance, met in the
+# routed block at both corners; each is the only load on its net.
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_adder_outputs_within_limit(request, corner):
+    result, out = request.getfixturevalue("typical" if corner == TYPICAL else "slow")
+    rows = checks(out)
+    for adder in adders():
+        for pin in ("S", "CO"):
+            limit, load, slack, state = rows[f"{adder}/{pin}"]
+            assert 0 < load <= limit and state == "MET"
+    assert len(adders()) == 8
+
+
+# S's max_capacitance set 0.002 fF below the largest routed S load must fail, 0.002 fF above
+# must pass: OpenSTA's own count passes over violations under 1 fF, so the block counts them.
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+@pytest.mark.parametrize("step", [-2e-6, 2e-6])
+def test_s_limit_at_largest_load(request, block_run, tmp_path, corner, step):
+    result, out = request.getfixturevalue("typical" if corner == TYPICAL else "slow")
+    rows = checks(out)
+    loads = {adder: rows[f"{adder}/S"][1] for adder in adders()}
+    largest = max(loads, key=loads.get)
+    limit = loads[largest] + step
+    folder = write_liberty(tmp_path / "lib", with_max_capacitance(
+        liberty_text(corner), "wo_fa14tg_1", "S", limit), corner)
+    proc = sta(block_run, tmp_path / "out", corner=corner, liberty_dir=folder)
+    copy = checks(tmp_path / "out")
+    assert copy[f"{largest}/S"][0] == pytest.approx(limit, abs=1e-7)
+    if step < 0:
+        fails(proc, "max_capacitance violations, see capacitance.rpt", summary_printed=True)
+        assert summary(proc)["max_capacitance_violations"] >= 1
+        assert copy[f"{largest}/S"][3] == "VIOLATED"
+    else:
+        assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr
+        assert summary(proc)["max_capacitance_violations"] == 0
+
+
+def test_adder_output_without_limit_fails(block_run, tmp_path):
+    text = with_max_capacitance(liberty_text(), "wo_fa14tg_1", "CO", None)
+    folder = write_liberty(tmp_path / "lib", text)
+    fails(sta(block_run, tmp_path / "out", liberty_dir=folder),
+          "/CO (wo_fa14tg_1) has no max_capacitance in")
+
+
+# No limit anywhere: there is no count to read.
+def test_no_limits_fails(block_run, tmp_path):
+    text = re.sub(r"\n\s*max_capacitance : [^;]+;", "", liberty_text())
+    folder = write_liberty(tmp_path / "lib", text)
+    fails(sta(block_run, tmp_path / "out", liberty_dir=folder),
+          "printed no max capacitance rows: the count can't be read")
 
 
 def arrivals(report):
@@ -241,7 +337,8 @@ def test_other_corner_library_fails(block_run, tmp_path):
     fails(sta(block_run, tmp_path / "out", liberty_dir=folder), "holds no library wovix_typ")
 
 
-# wo_inv_1 without arcs: diff_odd and the inverter's input end unconstrained.
+# wo_inv_1 without arcs: the inputs of its 25 instances become endpoints, and they and the
+# 10 outputs behind one (diff_odd, sum_n, carry_out) end unconstrained.
 def test_unconstrained_endpoint_fails(block_run, tmp_path):
     text = liberty_text()
     start = text.index("  cell (wo_inv_1) {")
@@ -249,9 +346,9 @@ def test_unconstrained_endpoint_fails(block_run, tmp_path):
     end = text.index("\n    }\n", first)
     folder = write_liberty(tmp_path / "lib", text[:first] + text[end + 1:])
     proc = sta(block_run, tmp_path / "out", liberty_dir=folder)
-    fails(proc, "2 of 18 endpoints are unconstrained", summary_printed=True)
+    fails(proc, "35 of 51 endpoints are unconstrained", summary_printed=True)
     result = summary(proc)
-    assert result["unconstrained"] == 2 and result["endpoints"] == 18
+    assert result["unconstrained"] == 35 and result["endpoints"] == 51
 
 
 def test_missing_rcx_rules_fails(block_run, tmp_path):
