@@ -29,15 +29,16 @@ def liberty_command(options):
                 raise setup.SetupError(f"{netlist}: kind {cells[name]['kind']} but it holds devices")
         if name not in areas:
             raise setup.SetupError(f"{options.lef}: no MACRO {name}")
-    results = combinational.characterise([cells[n] for n in names], chosen, common, options.extracted,
-                                         options.work, options.jobs, options.keep)
+    results, setups = combinational.characterise([cells[n] for n in names], chosen, common, options.extracted,
+                                                 options.work, options.jobs, options.keep, cells)
     out = pathlib.Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     command = f"`{PROGRAM} liberty` (make liberty)"
     if pathlib.Path(options.config).resolve() != (ROOT / "char/cells.toml") or options.name != "wovix":
         command = f"`{PROGRAM} liberty --config {options.config} --name {options.name}`"
     for corner in chosen:
-        models = [assemble.cell_model(cells[n], areas[n], results.get(corner["name"], {}).get(n, {}))
+        models = [assemble.cell_model(setups.get(corner["name"], {}).get(n, cells[n]), areas[n],
+                                      results.get(corner["name"], {}).get(n, {}))
                   for n in names]
         name = f"{options.name}_{corner['name']}"
         liberty.write(out / f"{name}.lib", name, corner, models, command)

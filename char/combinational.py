@@ -41,20 +41,23 @@ def deck_head(cell, corner, netlist, pins, ramped=None, load_outputs=()):
     return lines
 
 
-def transient(slew_ns, load_pf):
-    """(ramp, tstep, tstop, tmax) in seconds for one point."""
+def transient(slew_ns, load_pf, settle_ns=0):
+    """(ramp, tstep, tstop, tmax) in seconds for one point.
+
+    settle_ns: the least time after the ramp, for outputs whose last part of the swing is slow.
+    """
     ramp = slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
     load = load_pf * 1e-12
-    settle = 0.3e-9 + 80e3 * load
+    settle = max(0.3e-9 + 80e3 * load, settle_ns * 1e-9)
     # Step no longer than a 40th of a rough output edge: 10 ps, 5 kOhm x load and a tenth of the ramp.
     # The ramp itself needs no steps: its corners are breakpoints and it is straight between them.
     tmax = min((10e-12 + 5e3 * load + 0.1 * ramp) / 40, 20e-12)
     return ramp, tmax, HOLD_S + ramp + settle, tmax
 
 
-def edge_lines(vdd, slew_ns, load_pf, rising, side, save):
+def edge_lines(vdd, slew_ns, load_pf, rising, side, save, settle_ns=0):
     """Control lines of one transient: the ramp, the load, the side state, and what to save."""
-    ramp, tstep, tstop, tmax = transient(slew_ns, load_pf)
+    ramp, tstep, tstop, tmax = transient(slew_ns, load_pf, settle_ns)
     return [f"alterparam ramp={ramp:.6g}", f"alterparam cl={load_pf * 1e-12:.6g}",
             f"alterparam v0={0 if rising else vdd}", f"alterparam v1={vdd if rising else 0}",
             *(f"alterparam level_{p}={vdd * b}" for p, b in side.items()),
@@ -76,7 +79,8 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
         for rising in (True, False):
             name = f"p{i}_{j}_{'r' if rising else 'f'}.txt"
             files.append((i, j, rising, name))
-            lines += edge_lines(vdd, slew, load, rising, side, f"{name} v({pin}) v({output}) i(Vvdd) i(Vvss)")
+            lines += edge_lines(vdd, slew, load, rising, side, f"{name} v({pin}) v({output}) i(Vvdd) i(Vvss)",
+                                cell.get("settle_ns", 0))
     lines += [".endc", ".end", ""]
     ngspice.run(folder, "\n".join(lines), [f[3] for f in files])
     shape = (len(cell["slews_ns"]), len(cell["loads_pf"]))
@@ -84,6 +88,9 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
               for edge in ("rise", "fall")}
     waves = {(i, j, rising): ngspice.read_columns(pathlib.Path(folder) / name, 4)
              for i, j, rising, name in files}
+    # A pass output's load is charged through the cell by an input's driver, not from VDD: the
+    # block counts that energy as the net's switching power, so none of it is taken off here.
+    passed = output in cell.get("unbuffered", {}).get("outputs", ())
     for (i, j, rising), (time, (vin, vout, ivdd, ivss)) in waves.items():
         load = cell["loads_pf"][j] * 1e-12
         out_rising = rising == (sense == "positive_unate")
@@ -99,7 +106,7 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
         other = waves[(i, j, not rising)][1]
         drawn = vdd * supply_charge(time, -ivdd, t_in, -other[2][0])
         returned = vdd * supply_charge(time, ivss, t_in, other[3][0])
-        energy = internal_energy(drawn, returned, load * vdd * vdd)
+        energy = internal_energy(drawn, returned, 0 if passed else load * vdd * vdd)
         edge = result["rise" if out_rising else "fall"]
         edge["delay"][i, j] = (t_out - t_in) * 1e9
         edge["transition"][i, j] = transition * 1e9
@@ -217,30 +224,67 @@ def plan(cell, corner, netlist, common, folder):
     return jobs
 
 
-def characterise(cells, corners, common, extracted, work, workers, keep=False):
-    """Every job of every cell at every corner, spread over workers; results by corner and cell."""
-    jobs = []
-    for corner in corners:
-        for cell in cells:
-            if cell["kind"] != "logic":
-                continue
-            netlist = pathlib.Path(extracted) / f"{cell['name']}.spice"
-            if not netlist.is_file():
-                raise CharError(f"no extracted netlist {netlist} (run signoff extract)")
-            folder = pathlib.Path(work) / corner["name"] / cell["name"]
-            for key, function, arguments in plan(cell, corner, netlist.resolve(), common, folder):
-                jobs.append((corner["name"], cell["name"], key, function, arguments))
-    results = {}
+def characterise(cells, corners, common, extracted, work, workers, keep=False, library=None):
+    """Every job of every cell at every corner, spread over workers.
+
+    Returns the results by corner and cell, and each cell's set-up by corner (an unbuffered
+    cell's loads come from its restoring input's capacitance at that corner, measured first).
+    library: every cell's set-up by name, where a restoring cell is looked up.
+    """
+    library = library or {cell["name"]: cell for cell in cells}
+    results, setups = {}, {}
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
-    running = {pool.submit(function, *arguments): (corner, cell, key, arguments)
-               for corner, cell, key, function, arguments in jobs}
     try:
-        for future in concurrent.futures.as_completed(running):
-            corner, cell, key, arguments = running[future]
-            results.setdefault(corner, {}).setdefault(cell, {})[key] = future.result()
-            if not keep:
-                shutil.rmtree(arguments[-1], ignore_errors=True)
+        # Measure the restoring inputs first
+        first = []
+        for corner in corners:
+            for name in sorted({c["unbuffered"]["restoring_cell"] for c in cells if "unbuffered" in c}):
+                if name not in library:
+                    raise CharError(f"restoring cell {name} has no set-up")
+                cell = library[name]
+                netlist = extracted_netlist(extracted, name)
+                folder = pathlib.Path(work) / corner["name"] / name
+                pins = setup.ports(netlist, name)
+                first.append((corner["name"], name, ("capacitance",), capacitance_job,
+                              (cell, corner, netlist, pins, common, folder / "capacitance")))
+        run_jobs(pool, first, results, keep)
+        jobs = []
+        for corner in corners:
+            for cell in cells:
+                if cell["kind"] != "logic":
+                    continue
+                if "unbuffered" in cell:
+                    entry = cell["unbuffered"]
+                    measured = results[corner["name"]][entry["restoring_cell"]][("capacitance",)]
+                    pin = measured[entry["restoring_pin"]]
+                    cell = setup.corner_cell(cell, max(pin["rise"], pin["fall"]))
+                setups.setdefault(corner["name"], {})[cell["name"]] = cell
+                netlist = extracted_netlist(extracted, cell["name"])
+                folder = pathlib.Path(work) / corner["name"] / cell["name"]
+                done = results.get(corner["name"], {}).get(cell["name"], {})
+                for key, function, arguments in plan(cell, corner, netlist, common, folder):
+                    if key not in done:
+                        jobs.append((corner["name"], cell["name"], key, function, arguments))
+        run_jobs(pool, jobs, results, keep)
     finally:
         # Drop the jobs not started once one has failed.
         pool.shutdown(wait=True, cancel_futures=True)
-    return results
+    return results, setups
+
+
+def extracted_netlist(extracted, name):
+    netlist = pathlib.Path(extracted) / f"{name}.spice"
+    if not netlist.is_file():
+        raise CharError(f"no extracted netlist {netlist} (run signoff extract)")
+    return netlist.resolve()
+
+
+def run_jobs(pool, jobs, results, keep):
+    """Run jobs on the pool; results by corner, cell and key."""
+    running = {pool.submit(function, *arguments): (corner, cell, key, arguments)
+               for corner, cell, key, function, arguments in jobs}
+    for future in concurrent.futures.as_completed(running):
+        corner, cell, key, arguments = running[future]
+        results.setdefault(corner, {}).setdefault(cell, {})[key] = future.result()
+        if not keep:
+            shutil.rmtree(arguments[-1], ignore_errors=True)

@@ -83,11 +83,70 @@ def cells(path=ROOT / "char/cells.toml"):
                 raise SetupError(f"{path}: {name}.{output}: {error}") from None
         inputs = set().union(*(expr.names(tree) for _, tree in cell["functions"].values()))
         cell["inputs"] = sorted(inputs)
+        pass_outputs = data.get("unbuffered", {}).get(name)
+        if pass_outputs is not None:
+            cell["unbuffered"] = unbuffered(pass_outputs, cell, f"{path}: unbuffered.{name}")
         if cell["inputs"]:
-            for key in ("slews_ns", "loads_pf"):
-                values = entry.get(key)
-                if not values or len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):
-                    raise SetupError(f"{path}: {name}: {key} must rise, two values or more")
-                cell[key] = [float(v) for v in values]
+            keys = ("slews_ns",) if pass_outputs is not None else ("slews_ns", "loads_pf")
+            if pass_outputs is not None and "loads_pf" in entry:
+                raise SetupError(f"{path}: {name}: an unbuffered cell takes its loads from max_capacitance, "
+                                 f"not loads_pf")
+            for key in keys:
+                cell[key] = rising(entry.get(key), f"{path}: {name}: {key}")
+        if "settle_ns" in entry:
+            settle = entry["settle_ns"]
+            if not isinstance(settle, (int, float)) or isinstance(settle, bool) or settle <= 0:
+                raise SetupError(f"{path}: {name}: settle_ns must be a number above 0")
+            cell["settle_ns"] = float(settle)
         result[name] = cell
+    for name in data.get("unbuffered", {}):
+        if name not in result:
+            raise SetupError(f"{path}: unbuffered.{name} names no [cell.{name}]")
+    for name, cell in result.items():
+        restoring = cell.get("unbuffered", {}).get("restoring_cell")
+        if restoring and (restoring not in result or cell["unbuffered"]["restoring_pin"] not in result[restoring]["inputs"]):
+            raise SetupError(f"{path}: unbuffered.{name}: restoring input "
+                             f"{restoring}/{cell['unbuffered']['restoring_pin']} is no input of a cell here")
     return result, {"slew_ns": float(common["slew_ns"]), "load_pf": float(common["load_pf"])}
+
+
+def rising(values, what):
+    """A list of two or more numbers, each larger than the one before."""
+    if (not isinstance(values, list) or len(values) < 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values)
+            or any(b <= a for a, b in zip(values, values[1:]))):
+        raise SetupError(f"{what} must rise, two values or more")
+    return [float(v) for v in values]
+
+
+def unbuffered(entry, cell, what):
+    """Pass outputs of a cell: which, the restoring input, the wire and its shares in the tables."""
+    outputs = entry.get("outputs")
+    if not outputs or sorted(outputs) != sorted(cell["functions"]):
+        raise SetupError(f"{what}: outputs must be the cell's outputs, {', '.join(cell['functions'])}")
+    restoring = str(entry.get("restoring_input", ""))
+    if restoring.count("/") != 1 or not all(restoring.split("/")):
+        raise SetupError(f"{what}: restoring_input must be CELL/PIN")
+    wire = entry.get("wire_pf")
+    if not isinstance(wire, (int, float)) or isinstance(wire, bool) or wire < 0:
+        raise SetupError(f"{what}: wire_pf must be a number of 0 or more")
+    shares = rising(entry.get("wire_shares"), f"{what}: wire_shares")
+    if shares[0] < 0 or shares[-1] != 1:
+        raise SetupError(f"{what}: wire_shares must start at 0 or above and end at 1 (max_capacitance)")
+    cell_name, pin = restoring.split("/")
+    return {"outputs": list(outputs), "restoring_cell": cell_name, "restoring_pin": pin,
+            "wire_pf": float(wire), "wire_shares": shares}
+
+
+def corner_cell(cell, restoring_pf):
+    """A cell's set-up at one corner: an unbuffered cell's loads, its restoring input plus wire.
+
+    restoring_pf: the restoring input's capacitance at that corner. The loads run from that input
+    alone to max_capacitance, that input plus the whole wire allowance.
+    """
+    if "unbuffered" not in cell:
+        return cell
+    if not restoring_pf or restoring_pf <= 0:
+        raise SetupError(f"{cell['name']}: restoring input capacitance {restoring_pf!r} is not above 0")
+    wire = cell["unbuffered"]["wire_pf"]
+    return dict(cell, loads_pf=[round(restoring_pf + share * wire, 9) for share in cell["unbuffered"]["wire_shares"]])

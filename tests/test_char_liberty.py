@@ -56,8 +56,9 @@ def test_every_table_fits_its_indices(path):
                         if kind.startswith(("cell_", "rise_tr", "fall_tr")):
                             assert np.all(np.array(rows) > 0), f"{cell.args[0]} {kind}"
                         count += 1
-    # Count inv 1 + buf 1 + xnor 6 + mux 7 timing groups, each with 4 timing and 2 power tables.
-    assert count == 15 * 6
+    # Count inv 1 + buf 1 + xnor 6 + mux 7 + adder 18 (S 15, CO 3) timing groups, each with 4
+    # timing and 2 power tables.
+    assert count == 33 * 6
 
 
 # Verilog specify delays.
@@ -183,6 +184,32 @@ def test_delay_is_its_arc_entry(cell, path):
         assert (slews[1], loads[1]) == (COMMON["slew_ns"], COMMON["load_pf"])
         expected.append(rounded(rows[1][1]))
     assert verilog_delays(VERILOG.read_text())[cell][path] == tuple(expected)
+
+
+# The adder's outputs hold less than the common load: each path takes its arc's entry at
+# max_capacitance, the last column of row 1.
+def test_adder_delays_at_max_capacitance():
+    cell = libread.parse(TYPICAL.read_text()).one("cell", "wo_fa14tg_1")
+    expected = {}
+    for pin in cell.find("pin"):
+        limit = pin.get("max_capacitance")
+        if limit is None:
+            continue
+        assert float(limit) < COMMON["load_pf"]
+        for timing in pin.find("timing"):
+            arrow = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}[timing.get("timing_sense")]
+            when = timing.get("when")
+            if when is None and any(t.get("when") for t in pin.find("timing")
+                                    if t.get("related_pin") == timing.get("related_pin")):
+                when = "ifnone"
+            values = []
+            for kind in ("cell_rise", "cell_fall"):
+                slews, loads, rows = libread.read_table(timing.one(kind))
+                assert slews[1] == COMMON["slew_ns"] and loads[-1] == pytest.approx(float(limit), rel=1e-6)
+                values.append(rounded(rows[1][-1]))
+            expected[(when, timing.get("related_pin"), arrow, pin.args[0])] = tuple(values)
+    assert len(expected) == 18
+    assert verilog_delays(VERILOG.read_text())["wo_fa14tg_1"] == expected
 
 
 def test_verilog_header_names_the_common_point():
