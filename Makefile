@@ -101,6 +101,13 @@ unit:
 report-fa:
 	$(PYTHON) benches/fa_report.py
 
+# One adder bit of ours beside one of kit cells, both corners (reports/fa_bit_comparison.md).
+FA_BIT_CELLS := wo_fa14tg_1 wo_inv_1 wo_mux2tg_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_inv_1
+.PHONY: report-fa-bit
+report-fa-bit:
+	signoff extract signoff/wovix.toml $(FA_BIT_CELLS)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) benches/fa_bit.py --jobs 2
+
 .PHONY: check-lef check-pex
 check-lef:
 	$(PYTHON) scripts/check_lef.py lef/wovix.lef
