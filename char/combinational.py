@@ -41,23 +41,24 @@ def deck_head(cell, corner, netlist, pins, ramped=None, load_outputs=()):
     return lines
 
 
-def transient(slew_ns, load_pf, settle_ns=0):
+def transient(slew_ns, load_pf, settle_ns=0, step_ps=0):
     """(ramp, tstep, tstop, tmax) in seconds for one point.
 
     settle_ns: the least time after the ramp, for outputs whose last part of the swing is slow.
+    step_ps: the longest step, for outputs whose edges are far slower than the rough one below.
     """
     ramp = slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
     load = load_pf * 1e-12
     settle = max(0.3e-9 + 80e3 * load, settle_ns * 1e-9)
     # Step no longer than a 40th of a rough output edge: 10 ps, 5 kOhm x load and a tenth of the ramp.
     # The ramp itself needs no steps: its corners are breakpoints and it is straight between them.
-    tmax = min((10e-12 + 5e3 * load + 0.1 * ramp) / 40, 20e-12)
+    tmax = step_ps * 1e-12 or min((10e-12 + 5e3 * load + 0.1 * ramp) / 40, 20e-12)
     return ramp, tmax, HOLD_S + ramp + settle, tmax
 
 
-def edge_lines(vdd, slew_ns, load_pf, rising, side, save, settle_ns=0):
+def edge_lines(vdd, slew_ns, load_pf, rising, side, save, settle_ns=0, step_ps=0):
     """Control lines of one transient: the ramp, the load, the side state, and what to save."""
-    ramp, tstep, tstop, tmax = transient(slew_ns, load_pf, settle_ns)
+    ramp, tstep, tstop, tmax = transient(slew_ns, load_pf, settle_ns, step_ps)
     return [f"alterparam ramp={ramp:.6g}", f"alterparam cl={load_pf * 1e-12:.6g}",
             f"alterparam v0={0 if rising else vdd}", f"alterparam v1={vdd if rising else 0}",
             *(f"alterparam level_{p}={vdd * b}" for p, b in side.items()),
@@ -80,7 +81,7 @@ def arc_job(cell, corner, netlist, pins, pin, output, side, sense, folder):
             name = f"p{i}_{j}_{'r' if rising else 'f'}.txt"
             files.append((i, j, rising, name))
             lines += edge_lines(vdd, slew, load, rising, side, f"{name} v({pin}) v({output}) i(Vvdd) i(Vvss)",
-                                cell.get("settle_ns", 0))
+                                cell.get("settle_ns", 0), cell.get("step_ps", 0))
     lines += [".endc", ".end", ""]
     ngspice.run(folder, "\n".join(lines), [f[3] for f in files])
     shape = (len(cell["slews_ns"]), len(cell["loads_pf"]))

@@ -93,11 +93,12 @@ def cells(path=ROOT / "char/cells.toml"):
                                  f"not loads_pf")
             for key in keys:
                 cell[key] = rising(entry.get(key), f"{path}: {name}: {key}")
-        if "settle_ns" in entry:
-            settle = entry["settle_ns"]
-            if not isinstance(settle, (int, float)) or isinstance(settle, bool) or settle <= 0:
-                raise SetupError(f"{path}: {name}: settle_ns must be a number above 0")
-            cell["settle_ns"] = float(settle)
+        for key in ("settle_ns", "step_ps"):
+            if key in entry:
+                value = entry[key]
+                if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+                    raise SetupError(f"{path}: {name}: {key} must be a number above 0")
+                cell[key] = float(value)
         result[name] = cell
     for name in data.get("unbuffered", {}):
         if name not in result:

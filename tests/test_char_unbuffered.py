@@ -93,10 +93,19 @@ def test_entry_without_cell_fails(tmp_path):
         setup.cells(config(tmp_path, cell_extra="loads_pf = [0.001, 0.002]", unbuffered_name="wo_missing"))
 
 
+@pytest.mark.parametrize("key", ["settle_ns", "step_ps"])
 @pytest.mark.parametrize("value", ["0", "-1", '"1"', "true"])
-def test_bad_settle_time_fails(tmp_path, value):
-    with pytest.raises(setup.SetupError, match="settle_ns"):
-        setup.cells(config(tmp_path, cell_extra=f"settle_ns = {value}"))
+def test_bad_settle_time_or_step_fails(tmp_path, key, value):
+    with pytest.raises(setup.SetupError, match=key):
+        setup.cells(config(tmp_path, cell_extra=f"{key} = {value}"))
+
+
+# Take the longest step where given, else a 40th of the rough edge.
+def test_longest_step():
+    from char import combinational
+    assert combinational.transient(0.0186, 0.001, 1, 4)[3] == pytest.approx(4e-12)
+    assert combinational.transient(0.0186, 0.001)[3] == pytest.approx((10e-12 + 5e-12 + 0.1 * 0.031e-9) / 40)
+    assert combinational.transient(0.0186, 0.001, 1)[2] == pytest.approx(10e-12 + 0.031e-9 + 1e-9)
 
 
 # The committed Liberty: each pass output's max_capacitance is wo_inv_1's A plus the wire, at
