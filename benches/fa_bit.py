@@ -415,7 +415,7 @@ def report(results, area, commit, seconds, jobs, liberty):
         for bit in BITS:
             deviation, state = found[bit]["liberty_deviation"]
             out.append(f"| {bit} | " + " | ".join(f"{found[bit]['leak_states'][s]:.1f}" for s in STATES)
-                       + f" | {deviation * 100:.1f} % at {state_name(state)} |")
+                       + f" | {deviation * 100:.2g} % at {state_name(state)} |")
             out.append(f"| {bit}, Liberty sum | " + " | ".join(f"{found[bit]['liberty_states'][s]:.1f}" for s in STATES)
                        + " | |")
         out.append("")
