@@ -34,6 +34,15 @@ def rows(path, vdd):
     return found
 
 
+def device_count(text):
+    """The one device count that fa_count printed at every corner, or None."""
+    lines = [line for line in text.splitlines() if line.startswith("fa_count ")]
+    counts = {match[1] for match in (re.fullmatch(r"fa_count \S+: devices=(\d+)", line) for line in lines) if match}
+    if not lines or len(counts) != 1 or any(not re.fullmatch(r"fa_count \S+: devices=\d+", line) for line in lines):
+        return None
+    return int(counts.pop())
+
+
 def table(found):
     head = ["edge", "A B CI after", "S (V)", "CO (V)", "S off rail (mV)", "CO off rail (mV)", "delay (ps)"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
@@ -53,6 +62,16 @@ def main(argv=None):
            "wo_inv_1 input and 0.85 fF, the 24 single-input edges in the order the bench walks them.",
            "Levels are read 1 ns after each edge's 50 % point; a delay runs from that point to the",
            "output's 50 % crossing, on the edges that the bench times.", ""]
+    # Count the devices once
+    proc = subprocess.run(["signoff", "sim", "signoff/wovix.toml", "fa_count"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=600)
+    count = device_count(proc.stdout)
+    if count is None:
+        print(f"fa_report: signoff sim fa_count printed no single device count:\n{proc.stdout}{proc.stderr}",
+              file=sys.stderr)
+        return 1
+    out += [f"Devices in the extracted netlist: {count} (`signoff sim signoff/wovix.toml fa_count`,",
+            "benches/fa_count.py, m x ng for each device).", ""]
     for corner, vdd in CORNERS.items():
         proc = subprocess.run(["signoff", "sim", "signoff/wovix.toml", "fa_states", "--corner", corner],
                               cwd=ROOT, capture_output=True, text=True, timeout=600)

@@ -2,6 +2,8 @@
 import pathlib
 import sys
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
@@ -34,3 +36,16 @@ def test_row_with_a_level_short_of_its_rail(tmp_path):
     found = fa_report.rows(path, walk.VDD)
     # S crosses 0.6 V 10.36 ps into its 20 ps edge from 1.2 V to 0.042 V, which starts at 70 ps.
     assert found[event] == ("A rose", "1 0 1", "0.042", "1.200", "42.0", "0.0", "A to S 80.4")
+
+
+# Take the device count only where every corner printed the same one.
+def test_device_count():
+    assert fa_report.device_count("fa_count typ_1p20V_25C: devices=14\nfa_count slow_1p08V_125C: devices=14\n") == 14
+
+
+@pytest.mark.parametrize("text", ["", "row fa_devices, met: 14\n",
+                                  "fa_count typ_1p20V_25C: devices=14\nfa_count slow_1p08V_125C: devices=13\n",
+                                  "fa_count slow_1p08V_125C: devices=13\nfa_count typ_1p20V_25C: devices=14\n",
+                                  "fa_count typ_1p20V_25C: devices=14\nfa_count slow_1p08V_125C: devices=x\n"])
+def test_device_count_missing_unequal_or_garbled(text):
+    assert fa_report.device_count(text) is None
