@@ -6,13 +6,13 @@ hand-placed Magic layouts on an 8-track template, hand-written schematics, Veril
 (in later steps) characterised Liberty and a routed block. The checks a library designer does
 by eye in KLayout become decks that run every day.
 
-Built so far (steps 1 to 5a): the 8-track template and its SITE, the Magic view scripts,
+Built so far (steps 1 to 5b): the 8-track template and its SITE, the Magic view scripts,
 `wo_inv_1`, `wo_buf_2`, `wo_tiehl`, `wo_xnor2tg_1`, `wo_mux2tg_1` and the 14-transistor adder
 `wo_fa14tg_1` (the TG cells), `wo_tap`, `wo_fill_1`, the adder's state and device-count benches,
-the block flow with a routed block of the row cells, the tap distance of placed rows, the
-characteriser with Liberty at both corners and Verilog delays, and the whole sign-off run in CI.
-The adder has no Liberty and no place in the block yet (step 5b). What is not built
-yet is listed, a row each with its reason, in `signoff/pending`.
+the characteriser with Liberty of every cell at both corners and Verilog delays, the block flow
+with a routed block of the row cells that holds an 8-bit ripple adder, the tap distance of placed
+rows, the adder bit beside a kit-cell adder bit, and the whole sign-off run in CI. What is not
+built yet is listed, a row each with its reason, in `signoff/pending`.
 
 ## Set-up
 
@@ -37,6 +37,7 @@ project uses and checks that the rest is there.
 | `make liberty` | `signoff extract` of every cell, then `char/` at both corners: `build/lib/*.lib`, `build/verilog/wovix.v` |
 | `make update-liberty` | copies the rebuilt Liberty and Verilog over the committed ones |
 | `make sta` | times the routed block at both corners with our Liberty (`block/sta.tcl`, after `make block`) |
+| `make report-fa-bit` | one adder bit of ours beside one of kit cells at both corners: `reports/fa_bit_comparison.md` (see Adder benches) |
 | `make report-kit` | runs `char/` on the kit's sg13g2_inv_1, sg13g2_buf_2, sg13g2_xnor2_1 and sg13g2_mux2_1 and writes `reports/kit_comparison.md` |
 | `make check-lef` | every CORE MACRO says SYMMETRY X Y; every signal pin has a Via1 landing on Metal1 tracks 2 to 6; no cell is wider than the brief's cap (wo_mux2tg_1 10 sites, wo_fa14tg_1 17) |
 | `make check-pex` | every device of `build/pex/*.spice` has its body on a port and `pre_layout=0` |
@@ -81,7 +82,8 @@ Row cells hold no ties: `wo_tap` is placed every `D_tap` (template file) by Open
 Areas from the `area_um2` figures of `signoff run signoff/wovix.toml` at commit e13316e
 (2026-12-22, verdict SIGNOFF OPEN), for wo_buf_2 and wo_tiehl at commit 145a71e, for wo_mux2tg_1
 at commit f9e9748, for wo_fa14tg_1 at commit 0e576a4; the kit's from the SIZE lines of its
-`sg13g2_stdcell.lef`. Devices counted in the extracted netlists and the kit's CDL.
+`sg13g2_stdcell.lef`; the adder bit's from the LEF SIZE lines by `make report-fa-bit` at commit
+b76bb64 (`reports/fa_bit_comparison.md`). Devices counted in the extracted netlists and the kit's CDL.
 
 | our cell | um2 | devices | kit cell | um2 | devices | ours / kit |
 |---|---|---|---|---|---|---|
@@ -91,6 +93,7 @@ at commit f9e9748, for wo_fa14tg_1 at commit 0e576a4; the kit's from the SIZE li
 | wo_xnor2tg_1 | 12.902 | 8 | sg13g2_xnor2_1 (3.84 x 3.78) | 14.515 | 10 | 0.89 |
 | wo_mux2tg_1 | 14.515 | 12 | sg13g2_mux2_1 (4.80 x 3.78) | 18.144 | 12 | 0.80 |
 | wo_fa14tg_1 | 17.741 | 14 | 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 (3.84 + 3.84 + 2.88 + 1.44 um wide) | 45.360 | 30 | 0.39 |
+| adder bit: wo_fa14tg_1 + 2 x wo_inv_1, its restoring cells | 27.418 | 18 | the same four kit cells | 45.360 | 30 | 0.60 |
 | wo_fill_1 | 1.613 | 0 | sg13g2_fill_1 (0.48 x 3.78) | 1.814 | 0 | 0.89 |
 | wo_tap | 3.226 | 0 | none: the kit's cells carry their own ties | | | |
 
@@ -98,8 +101,8 @@ The same widths on 8 tracks instead of 9 give 0.89 of the kit's area, and wo_mux
 site narrower than sg13g2_mux2_1 as well (9 sites against the brief's aim of 8 and cap of 10;
 `cells/README.md` says what set the width). wo_fa14tg_1 takes 11 sites against the brief's aim of
 14 and cap of 17. The kit cells drive S and CO from restoring stages, while ours are
-unbuffered and the block puts a restoring cell after each; step 5b compares the two adders per
-bit with those cells included. A block also pays for
+unbuffered and the block puts a restoring cell after each, so the fair comparison is the adder
+bit with those cells included (see Adder benches). A block also pays for
 its taps (one 0.96 um wo_tap per 17.28 um of an inner row, about 6 % of the row; in the routed block below, 34 taps take 12 % of the row length of its 9 short rows, whose first and last rows and row ends carry more). Delay, capacitance and leakage
 beside the kit's cells are in `reports/kit_comparison.md` (see Characterisation).
 
@@ -126,14 +129,28 @@ check holds them equal. Units are the kit's: 1 ns, 1 pF, 1 pW, energy in pJ.
 | figure | how it is measured |
 |---|---|
 | delay, transition | 7 x 7 tables per arc: input transition by output load, with the indices of the kit cell that `char/cells.toml` names as `like`. The input is a straight ramp whose 20-80 % time is the index; delay from 50 % to 50 %, transition 20-80 % of the output's last edge, which must settle within 2 % of its rail |
+| unbuffered outputs | wo_fa14tg_1's S and CO: max_capacitance is wo_inv_1's A at that corner (its restoring cell) plus 0.85 fF of wire (`[unbuffered.wo_fa14tg_1]`, design review DR-19); its 7 x 3 tables take the kit's transitions and three loads, that input alone (min_capacitance), plus half the wire, plus all of it. Each run lasts at least 1 ns past the ramp, since the keepers finish the swing slowly, with steps of at most 4 ps |
+| adder arcs | 18: A, B and CI to S, each in its four side states with `when` (two of each sense) and one `non_unate` arc with the slowest; A, B and CI to CO, one `positive_unate` arc each with the slower of its two side states |
 | side states | every side state that lets the pin move the output. Where all have one sense, one arc keeps the slowest state at each table entry; where those states are exactly the ones some literals allow (wo_mux2tg_1's A0 moves X only while !S, A1 only while S), a second arc with the same tables carries those literals as its `when`. Where the senses differ (wo_xnor2tg_1 A and B, wo_mux2tg_1 S), each state gets its own arc with `when` and `sdf_cond`, and a `non_unate` arc without `when` keeps the slowest, as the kit writes `sg13g2_xnor2_1` and the S arc of `sg13g2_mux2_1`. A side state that is missing, repeated, garbled or of the wrong sense fails the run, and so does a leakage list without each input state once |
-| pin capacitance | charge the pin's source delivers over the swing, at the 0.0966 ns input transition, outputs at their largest load, in every side state; the largest is kept, for rise and fall. A pass input (wo_xnor2tg_1 A and B) is so measured with its pass path conducting |
+| pin capacitance | charge the pin's source delivers over the swing, at the 0.0966 ns input transition, outputs at their largest load, in every side state; the largest is kept, for rise and fall. A pass input (wo_xnor2tg_1 A and B, wo_fa14tg_1 A, B and CI) is so measured with its pass path conducting into that load |
 | leakage | total static power in each input state, from `.op`: VDD and every input source, since a pass-transistor cell draws part of its leakage through its inputs. `when` names the inputs and outputs; `cell_leakage_power` is the mean of the states |
-| internal energy | per output edge, in the convention with which `char/` on sg13g2_inv_1 and sg13g2_buf_2 lies within 10 % of the kit's Liberty: the mean of the energy drawn from VDD and the energy returned to VSS (VDD times its charge), each less its static part before and after the input's 50 % point, less half of C_load x VDD^2. Each edge carries half of the cell's own charging and its own short-circuit energy; rise plus fall is a cycle's supply energy less C_load x VDD^2. Energy that a pass input's driver delivers through the cell is not in it: it is in that pin's capacitance |
-| Verilog delays | each arc's `cell_rise` and `cell_fall` read at 0.0966 ns and 0.0234 pF |
+| internal energy | per output edge, in the convention with which `char/` on sg13g2_inv_1 and sg13g2_buf_2 lies within 10 % of the kit's Liberty: the mean of the energy drawn from VDD and the energy returned to VSS (VDD times its charge), each less its static part before and after the input's 50 % point, less half of C_load x VDD^2. Each edge carries half of the cell's own charging and its own short-circuit energy; rise plus fall is a cycle's supply energy less C_load x VDD^2. Energy that a pass input's driver delivers through the cell is not in it: it is in that pin's capacitance. A pass output's load (wo_fa14tg_1 S and CO) is charged through the cell by an input's driver, not from VDD, so none of its C_load x VDD^2 is taken off; a block's power counts that charge once as the output net's switching power and once more in the driving pin's capacitance, so it overstates it |
+| Verilog delays | each arc's `cell_rise` and `cell_fall` read at 0.0966 ns and 0.0234 pF, or at the output's max_capacitance where that is smaller (wo_fa14tg_1) |
 
-One ngspice process runs all 49 points and both input edges of one arc, one thread each, one
-run folder each (`build/char/`, deleted once read); jobs are spread over the cores.
+One ngspice process runs all points and both input edges of one arc, one thread each, one
+run folder each (`build/char/`, deleted once read); jobs are spread over the cores. The
+restoring input's capacitance is measured first at each corner, since the adder's loads follow it.
+
+The adder in the committed Liberty (`make liberty` at commit c3c757f):
+
+| figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| S and CO max_capacitance (fF) | 3.684 | 3.578 |
+| A, B, CI capacitance (fF) | 23.39, 18.94, 10.35 | 22.31, 18.30, 10.25 |
+| leakage, mean of the 8 states (pW) | 222.8 | 1572 |
+
+A's and B's capacitance holds the charge of P and PB, the keepers' fight and a conducting output;
+CI's drives one output through a TG and the P/PB-powered inverter's gates.
 
 `signoff`'s arcs check simulates leakage, pin capacitance and each pin's rise plus fall energy
 again; the split of energy between the edges is ours, and `tests/test_char_second.py` holds it:
@@ -143,7 +160,8 @@ again; the split of energy between the edges is ours, and `tests/test_char_secon
 | edge energy against a periodic run | wo_inv_1's rise and fall energy within 1 % of each half period of a square wave, at the two points where the committed Liberty's edges differ most (slow corner, 2.5074 ns, 0.039 pF: 4.40 %; typical, 0.3294 ns, 0.001 pF: 3.96 %), so swapped edges fail |
 | energy against node capacitance | each edge of wo_inv_1 within 0.8 to 1.3 x half of (C_Y + C_AY) x VDD^2, C_Y from an `.ac` run, at the fastest transition and smallest load |
 | convention against the kit | `char/` on sg13g2_inv_1 and sg13g2_buf_2 within 10 % of the kit's Liberty on each edge at 0.0966 ns (0.0234 and 0.0468 pF) |
-| planted faults | each patch `tests/faults/char_*.patch` plants one fault in a copy of `char/`, which characterises wo_inv_1 at the points above: the load taken twice or never, the energy doubled or halved and the first convention fail the node-capacitance comparison; swapped edges, doubled energy and the load taken twice fail the periodic one at both corners; the copy without a patch passes both |
+| pass output energy against a periodic run | `tests/test_char_pass_energy.py`: wo_fa14tg_1's A to S energy with B = CI = 0, rise and fall within 5 % of each half period of a square wave on A, S at max_capacitance (typical 0.0966 ns, slow 0.3294 ns); a copy of `char/` that takes half the load's CV^2 off each edge (`tests/faults/char_pass_load_taken.patch`) fails, the copy without it passes |
+| planted faults | each other patch `tests/faults/char_*.patch` plants one fault in a copy of `char/`, which characterises wo_inv_1 at the points above: the load taken twice or never, the energy doubled or halved and the first convention fail the node-capacitance comparison; swapped edges, doubled energy and the load taken twice fail the periodic one at both corners; the copy without a patch passes both |
 
 At the point of the kit comparison, the first convention gave wo_inv_1 rise 3.75 fJ and fall
 -0.32 fJ beside sg13g2_inv_1's 1.71 and 1.75 fJ; it now gives 1.71 and 1.72 fJ.
@@ -199,11 +217,40 @@ of S and CO after every edge and each timed edge's delay, at both corners.
 | CI to CO against `.meas` | `cin_cout_ps` at the typical corner within 3 % of the slowest of four ngspice `.meas` delays on a deck of the test's own, with the same edge and state (29.78 ps, CI falling with A = 1, B = 0, both) |
 | keeper-removed copy | `tests/faults/fa_keeper_removed.patch` removes MNK from a copy's layout and schematic; the copy extracts with 13 devices and prints `settle_mv` above 50 at both corners. Entering A = B = 1 with P left high, PB sits within 15 % of a hand estimate of VDD less the NMOS threshold with body effect (threshold at 100 nA x W/L from two DC sweeps of one pass device, then V = VDD - Vt(V) with 2 phi_F = 0.6 V), and S trails it |
 
+### The adder bit beside a kit-cell adder bit
+
+`make report-fa-bit` (`benches/fa_bit.py`, decks `benches/fa_bit*.sp`) sets one bit of ours,
+wo_fa14tg_1 with a wo_inv_1 restoring cell on S and one on CO, beside one bit of kit cells,
+2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 (this kit has no sg13g2_fa_1), on `signoff
+extract` netlists of all six cells, with the same drivers (wo_mux2tg_1 on A and B, wo_inv_1 on
+CI) and loads (a wo_inv_1 input and 0.85 fF on each bit output) at both corners (design review
+DR-22). It writes `reports/fa_bit_comparison.md`, which gives each figure, its worst edge or
+state and the design of the bench. Ours over the kit's, from that report (commit b76bb64):
+
+| ratio, ours / kit | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| area (27.418 / 45.360 um2) | 0.60 | 0.60 |
+| CI to CO, worst edge | 0.81 | 0.84 |
+| A to S, worst edge | 1.88 | 2.25 |
+| leakage, worst state (total static power) | 0.72 | 0.77 |
+| leakage, mean of the 8 states | 0.62 | 0.80 |
+| energy per input transition, the bit's own VDD | 0.68 | 0.66 |
+| energy per input transition, the bit's and its drivers' VDD | 1.17 | 1.15 |
+
+Our bit is smaller and leaks less and its carry is faster; A to S is about twice the kit's, since
+the pass devices must first overturn the keepers, and once the drivers' energy is counted (our
+pass inputs draw the outputs' charge from them) each transition costs about 16 % more. Our bit's
+outputs are inverted (!S, !CO). `tests/test_fa_bit.py` checks the leakage of every state against
+a second source: ours within 1 % of the sum of each cell's Liberty leakage_power (char/ runs each
+cell alone), where two states swapped or one doubled would miss; the kit's within 15 % of the
+same sum over the kit's Liberty.
+
 ## Routed block
 
-`block/wo_block.v` (written by `block/gen_block.py`) is an 8-bit equality comparator that uses
-every row cell; `make block` places, routes and fills it, checks its rows, streams it to GDS and
-prints each row's worst tap distance. It grows with each later cell (the plan, §9).
+`block/wo_block.v` (written by `block/gen_block.py`) is an 8-bit equality comparator and an
+8-bit ripple adder that use every row cell; `make block` places, routes and fills it, checks its
+rows, streams it to GDS and prints each row's worst tap distance. It grows with each later cell
+(the plan, §9).
 
 | port | direction | function |
 |---|---|---|
@@ -212,39 +259,57 @@ prints each row's worst tap distance. It grows with each later cell (the plan, �
 | eq_bits[7:0] | output | a[i] xnor operand[i] (wo_xnor2tg_1, then wo_buf_2) |
 | key_bits[7:0] | output | a[i] xnor KEY[i], KEY = 8'hA5 from four wo_tiehl (wo_xnor2tg_1, then wo_buf_2) |
 | diff_odd | output | 1 when a and the operand differ in an odd number of bits (a tree of seven wo_xnor2tg_1, then wo_inv_1) |
+| carry_in | input | carry into bit 0 |
+| sum_n[7:0] | output | ~(a + addend + carry_in), addend = select ? b : c from eight more wo_mux2tg_1, each driving only its adder's B; eight wo_fa14tg_1, each S restored by a wo_inv_1 |
+| carry_out | output | carry out of bit 7; each CO passes a restoring wo_inv_1 and a second wo_inv_1 into the next CI |
 | VDD, VSS | supply | pins on the TopMetal1 straps |
 
 `tests/test_block_netlist.py` simulates the netlist (Icarus, the cells' Verilog) on all 65,536
-pairs of a and b with select low and high, c = b xor 8'h5A (131,072 words); a copy with one
-mux's data pins swapped and a copy with a swapped key bit must each fail on every word.
+pairs of a and b with select low and high, c = b xor 8'h5A (131,072 words), and checks sum_n and
+carry_out too, with carry_in = select xor the parity of b, so each (a, addend, carry_in) is tried
+once; a copy with one mux's data pins swapped and a copy with a swapped key bit must each fail on
+every word, and a copy with bit 4's carry cut on exactly 32,768.
+
+The carry passes two inverters a stage: an alternating-polarity chain would drop one, but its odd
+stages need inverted operands, from a driver weaker than the one the adder's bench assumes.
 
 The flow (`block/flow.tcl`, OpenROAD, fixed settings, 2 threads): the kit's technology LEF and
 ours, floorplan on WoSite at 50 % utilisation with the template's Metal1/Metal2 tracks, `tapcell`
-with wo_tap as tap and endcap at D_tap, pin placement (Metal2/Metal3), global and detailed
-placement, a power grid of Metal1 follow-pins on the rails and TopMetal1 straps, global and
+with wo_tap as tap and endcap at D_tap, pin placement (Metal2/Metal3), global placement, then
+each wo_fa14tg_1 set with its restoring wo_inv_1 in the row above (CO) and the row below (S),
+each input over its output on one Metal2 track and clear of the straps' via stacks, held there
+while detailed placement legalises the rest (an S or CO with any other load fails the flow), a
+power grid of Metal1 follow-pins on the rails and TopMetal1 straps, global and
 detailed routing on Metal2 to Metal5 (any violation fails), `filler_placement wo_fill_1`, then
 DEF and ODB in `build/block/`. `block/stream.py` (KLayout) writes the GDS from the DEF with each
 cell's Magic GDS and the kit's layer map, read where it lies.
 
-Results of `make block` and `signoff run signoff/wovix.toml` (routed) at commit f9e9748 (2026-12-22):
+Results of `make block` and `signoff run signoff/wovix.toml` (routed) at commit c3c757f (2026-12-23):
 
 | figure | value |
 |---|---|
-| die | 43.68 x 43.68 um, 11 rows |
-| instances | 496: 52 row cells (23 wo_xnor2tg_1, 16 wo_buf_2, 8 wo_mux2tg_1, 4 wo_tiehl, 1 wo_inv_1), 48 wo_tap, 396 wo_fill_1 |
+| die | 50.40 x 50.40 um, 13 rows |
+| instances | 632: 92 row cells (23 wo_xnor2tg_1, 25 wo_inv_1, 16 wo_buf_2, 16 wo_mux2tg_1, 8 wo_fa14tg_1, 4 wo_tiehl), 56 wo_tap, 484 wo_fill_1 |
 | routing violations | 0 |
-| `signoff` routed | PASS: every row cell as now drawn, kit DRC no violation, LVS 394 devices match |
-| worst tap distance | 8.493 um (ROW_9, a wo_xnor2tg_1 PMOS), 0 devices past the specification's 10 um |
+| `signoff` routed | PASS: every row cell as now drawn, kit DRC no violation, LVS 650 devices match |
+| worst tap distance | 8.500 um (ROW_7), 0 devices past the specification's 10 um |
 
 Timing of the routed block with our Liberty (`make sta`, `block/sta.tcl`): parasitics from
 OpenRCX with the platform's `rcx_patterns.rules` (one RC model for both corners), a virtual
 clock, input and output delays of 0, inputs driven by wo_buf_2, each output loaded with one
-wo_inv_1 input and 2 fF of wire. Results at commit f9e9748:
+wo_inv_1 input and 2 fF of wire. `block/sta.tcl` writes every pin with a max_capacitance or
+max_transition limit to `capacitance.rpt` and counts the rows marked VIOLATED itself, since
+OpenSTA's own count passes over slacks within 1 fF, more than the adder's whole wire allowance;
+any violation, or an S or CO without a limit, fails. Results at commit c3c757f:
 
-| corner | worst max path | worst min path | endpoints |
-|---|---|---|---|
-| typ_1p20V_25C | 0.852 ns, select to diff_odd (select fans out to eight wo_mux2tg_1 S pins, then four wo_xnor2tg_1 and wo_inv_1) | 0.154 ns, a[5] to key_bits[5] | 17, none unconstrained |
-| slow_1p08V_125C | 1.385 ns, select to diff_odd | 0.252 ns, a[5] to key_bits[5] | 17, none unconstrained |
+| corner | worst max path | worst min path | endpoints | max_capacitance, max_transition violations | largest S, CO load against its limit |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.786 ns, select to sum_n[7] (addend_0, add_0 B to CO, seven carry stages, add_7 CI to S, sum_restore_7) | 0.089 ns, carry_in to sum_n[0] | 26, none unconstrained | 0, 0 | add_1/S 3.543 fF, add_1/CO 3.379 fF, against 3.684 fF |
+| slow_1p08V_125C | 3.059 ns, select to sum_n[7] | 0.148 ns, carry_in to sum_n[0] | 26, none unconstrained | 0, 0 | add_1/S 3.436 fF, add_1/CO 3.272 fF, against 3.578 fF |
+
+Each S and CO wire is one straight Metal2 run to its restoring cell; the spread of their loads
+comes from neighbouring wires, which the router does not hold, so the margin of the worst S is
+small.
 
 ## Folders
 
@@ -258,7 +323,7 @@ wo_inv_1 input and 2 fF of wire. Results at commit f9e9748:
 | `block/` | the block netlist and its generator; the block flow (OpenROAD Tcl): `flow.tcl` runs `place.tcl` (floorplan, taps, placement) and `route.tcl` (power grid, routing, fill), `common.tcl` reads their settings and the template; `stream.py` (KLayout) writes the GDS; `sta.tcl` times it |
 | `char/` | the characteriser (Python, ngspice) and `cells.toml`, its set-up of each cell |
 | `lib/`, `verilog/` | the generated Liberty of each corner and the Verilog models with delays |
-| `reports/` | generated reports: our cells beside the kit's, the adder's states and delays |
+| `reports/` | generated reports: our cells beside the kit's, the adder's states, delays and device count, the adder bit beside a kit-cell adder bit |
 | `decks/` | `tap_distance.py` (KLayout): each placed row's worst distance from a device to a tie of its kind |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
 | `signoff/` | the locked specification, the configuration, `pending` |

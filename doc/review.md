@@ -32,7 +32,7 @@ and stays open as a pending row until that part and its test exist.
 | DR-12 | Cells wider than the free span between fixed taps (17.04 um in inner rows with our two-site wo_tap) cannot be placed | `own:case:wide_cell_tap_span` | 12, 13 |
 | DR-13 | A constraint search seeded with a +-32 ps bracket and 6 steps can return a value it never bracketed | `own:case:constraint_bracket` | 10 |
 | DR-14 | Setup and hold taken at the capture cliff, where CLK-to-Q is far above its table | `own:case:setup_hold_pushout` | 10 |
-| DR-15 | Leakage read from VDD alone misses current delivered by pass inputs | the Liberty's leakage_power sums VDD and every input source (`char/combinational.py`); `signoff run` arcs compares leakage states of each cell with its own all-source ngspice figure (the one-device `.op` test of `tests/test_char_second.py` repeated that judgement and was removed in issue 19); the leakage benches are `own:case:leakage_from_all_sources` | Liberty built (step 3), wo_mux2tg_1's 8 states added in step 4 (a state list that misses, repeats or garbles a state fails, `tests/test_char_assemble.py`); the leakage and leak_agree benches come in step 14 |
+| DR-15 | Leakage read from VDD alone misses current delivered by pass inputs | the Liberty's leakage_power sums VDD and every input source (`char/combinational.py`); `signoff run` arcs compares leakage states of each cell with its own all-source ngspice figure (the one-device `.op` test of `tests/test_char_second.py` repeated that judgement and was removed in issue 19); the leakage benches are `own:case:leakage_from_all_sources` | Liberty built (step 3), wo_mux2tg_1's 8 states added in step 4 (a state list that misses, repeats or garbles a state fails, `tests/test_char_assemble.py`), wo_fa14tg_1's 8 states in step 5b (`signoff run` arcs at commit c3c757f passes its worst and best state at both corners); the adder bit bench of step 5b sums VDD and the three input sources in each state (`tests/test_fa_bit.py`); the leakage and leak_agree benches come in step 14 |
 | DR-16 | The switch-level evaluator leaves the adder and master-slave flops undecided | `own:case:switch_level_storage_loops` | 7, 11 |
 
 ## Review of step 1 and the work orders: DR-17 to DR-22
@@ -41,10 +41,10 @@ and stays open as a pending row until that part and its test exist.
 |---|---|---|---|
 | DR-17 | Cells said SYMMETRY Y only, so 20 of 80 cells found no place in alternating R0/MX rows; with X allowed, routing left 6 Metal2 and Via1 spacing faults beside the shared VDD rails | `make check-lef` (every CORE MACRO says X Y; a MACRO with only Y fails); `make place-case` places `tests/cases/place/parity40.v` in alternating rows with `tapcell`, and the same flow with Y-only cells fails (`tests/test_check_placement.py`) | applied. The rail faults came from pins whose only Via1 landings sat on tracks 1 and 7, next to a rail that the power grid's vias reach under each strap; wo_inv_1 Y and wo_xnor2tg_1 A gained landings on inner tracks, `make check-lef` holds every pin to one, and `make route-case` routes the case under straps with no violation. The kit's DRC on the routed block comes with `routed` (step 2) |
 | DR-18 | A settle level read from `.op` or a long hold passes a degraded output | `benches/fa_states.py` reads S and CO 1 ns after each input's 50 % point (`tests/test_fa_states.py`: a level that ramps to its rail at 200 mV a ns and is 100 mV off at the read prints 100.000, so a read 50 ps early, which printed 110, fails); `tests/test_fa_bench.py`: the keeper-removed copy prints settle_mv 599.4 (typical) and 1013.3 (slow), and its PB within 15 % of VDD less Vtn with body effect by hand, S below it | built (step 5a) |
-| DR-19 | A bench lighter than the block: a bare inverter load and a strong driver | `benches/fa_states.sp` drives A and B from wo_mux2tg_1 and CI from wo_inv_1 and loads S and CO with a wo_inv_1 input and 0.85 fF, the wire allowance that `char/cells.toml` gives for step 5b's max_capacitance; STA with no max_capacitance violation comes with the block chain | bench built (step 5a); Liberty and STA in step 5b |
+| DR-19 | A bench lighter than the block: a bare inverter load and a strong driver | `benches/fa_states.sp` drives A and B from wo_mux2tg_1 and CI from wo_inv_1 and loads S and CO with a wo_inv_1 input and 0.85 fF; the Liberty's S and CO max_capacitance is wo_inv_1's A at each corner plus that wire (`tests/test_char_unbuffered.py` reads both from the committed Liberty); in the block each adder's B is driven by a wo_mux2tg_1 with nothing else on it and CI by a wo_inv_1, each S and CO drives its restoring wo_inv_1 alone (the flow fails otherwise, `tests/test_route.py`), and `make sta` counts max_capacitance violations itself and fails on any (`tests/test_sta.py`: an S limit 0.002 fF under the largest routed S load fails, 0.002 fF over passes, at both corners) | built (steps 5a and 5b): `make sta` at commit c3c757f, 0 violations at both corners, the worst S 0.141 fF under its limit. Each a[i] drives the adder's A and two wo_xnor2tg_1 pass inputs from an input port, heavier than the bench's wo_mux2tg_1 with the adder alone on it: the bench is not the heavier case for A |
 | DR-20 | Width caps below what a Metal1-only TG cell can reach | `scripts/check_lef.py` (`make check-lef`; `tests/test_check_lef.py`) holds each cell's LEF SIZE to the brief's cap: wo_mux2tg_1 at most 10 sites and wo_fa14tg_1 at most 17, each with a case at its cap that passes and one a site past it that fails; the committed LEF passes the same check | built: mux 9 sites (step 4), adder 11 sites (step 5a), both within their caps in the committed LEF |
 | DR-21 | Steps twice their size | the build-out order (architecture.md §11): repairs in their own order, step 5 split into 5a and 5b | applied |
-| DR-22 | The adder compared with a kit adder that drives its own outputs | one ngspice bench of both adder bits, restoring cells included, same drivers and loads | not built yet, step 5b |
+| DR-22 | The adder compared with a kit adder that drives its own outputs | `make report-fa-bit` (`benches/fa_bit.py`): wo_fa14tg_1 with its two restoring wo_inv_1 beside 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, in one deck per corner with the same drivers and loads, on `signoff extract` netlists of all six cells; `tests/test_fa_bit.py` checks the leakage of every state against the cells' Liberty leakage sums (ours within 1 %, the kit's within 15 %) | built (step 5b): `reports/fa_bit_comparison.md` at commit b76bb64, area 0.60, CI to CO 0.81 and 0.84, A to S 1.88 and 2.25 of the kit bit's (typical, slow) |
 
 ## Review of the deck orders: DR-23 to DR-27
 
