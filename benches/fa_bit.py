@@ -70,32 +70,9 @@ def compose(deck, corner):
 def read_walk(path):
     """Time and {name: values} from the walk's wrdata file; every column named, every value a number."""
     try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as e:
-        raise BitError(f"cannot read {path}: {e.strerror}") from None
-    names = [n.lower() for n in lines[0].split()] if lines else []
-    if names != ["time", *WALK_COLUMNS]:
-        raise BitError(f"{path}: header is not time and {' '.join(WALK_COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != len(names):
-            raise BitError(f"{path} line {number}: {len(words)} values for {len(names)} names")
-        try:
-            row = [float(w) for w in words]
-        except ValueError:
-            row = [math.nan]
-        if not all(math.isfinite(v) for v in row):
-            raise BitError(f"{path} line {number}: not a number in {line.strip()!r}")
-        if rows and row[0] <= rows[-1][0]:
-            raise BitError(f"{path} line {number}: time {row[0]:g} does not rise")
-        rows.append(row)
-    if len(rows) < MIN_ROWS:
-        raise BitError(f"{path}: {len(rows)} rows, fewer than {MIN_ROWS}")
-    columns = {name: [row[i] for row in rows] for i, name in enumerate(names)}
-    return columns.pop("time"), columns
+        return fa_states.read(path, WALK_COLUMNS, MIN_ROWS, exact=True)
+    except fa_states.WalkError as error:
+        raise BitError(str(error)) from None
 
 
 def bit_columns(columns, bit):

@@ -18,8 +18,13 @@ class WalkError(ValueError):
     pass
 
 
-def read(path):
-    """Time and {name: values} from a wrdata file with vector names."""
+def read(path, wanted=INPUTS + OUTPUTS, least=None, exact=False):
+    """Time and {name: values} from a wrdata file with vector names.
+
+    wanted: the columns it must hold (exact: those and no other, in that order); least: the
+    fewest rows, MIN_ROWS by default.
+    """
+    least = MIN_ROWS if least is None else least
     try:
         with open(path) as f:
             lines = f.read().splitlines()
@@ -28,7 +33,9 @@ def read(path):
     names = [n.lower() for n in lines[0].split()] if lines else []
     if names[:1] != ["time"]:
         raise WalkError(f"{path}: header does not begin with time")
-    for name in INPUTS + OUTPUTS:
+    if exact and names != ["time", *wanted]:
+        raise WalkError(f"{path}: header is not time and {' '.join(wanted)}")
+    for name in wanted:
         if name not in names:
             raise WalkError(f"{path}: no column {name}")
     rows = []
@@ -47,8 +54,8 @@ def read(path):
         if rows and row[0] <= rows[-1][0]:
             raise WalkError(f"{path} line {number}: time {row[0]:g} does not rise")
         rows.append(row)
-    if len(rows) < MIN_ROWS:
-        raise WalkError(f"{path}: {len(rows)} rows, fewer than {MIN_ROWS}")
+    if len(rows) < least:
+        raise WalkError(f"{path}: {len(rows)} rows, fewer than {least}")
     columns = {name: [row[i] for row in rows] for i, name in enumerate(names)}
     return columns.pop("time"), columns
 
