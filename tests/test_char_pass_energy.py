@@ -6,7 +6,8 @@ import sys
 
 import pytest
 
-from test_char_second import corner, extracted, models, print_values
+from test_char_second import (HALF_PERIOD_VALUES, corner, extracted, half_period_control, models, print_values,
+                              square_wave)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -44,33 +45,12 @@ def periodic_edges(folder, point, slew_ns, load_pf, other_pf, period):
     CO holds the table's smallest load, as in char/'s arc runs.
     """
     vdd = point["vdd"]
-    ramp = slew_ns * 1e-9 / 0.6
-    delay = 0.1e-9
-    points = []
-    for number in range(3):
-        edge = delay + number * period
-        points += [(edge, 0 if number else "{low}"), (edge + ramp, vdd), (edge + period / 2, vdd),
-                   (edge + period / 2 + ramp, 0), (edge + period - 0.05e-9, 0)]
-    start = delay + period - 0.05e-9
-    middle, stop = start + period / 2, start + period
+    wave, start, middle, stop = square_wave(vdd, slew_ns, period)
     lines = [f"* {CELL} energy of each S edge from A", *models(point), f".include {extracted(CELL)}",
              ".param low=0", f"Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", "Vpin_B B 0 0", "Vpin_CI CI 0 0",
-             f"Vpin_A A 0 pwl(0 {{low}} {' '.join(f'{time:.9g} {level}' for time, level in points)})",
-             f"Cload_S S 0 {load_pf}p", f"Cload_CO CO 0 {other_pf}p", f"Xcell {' '.join(PORTS)} {CELL}",
-             ".control", "set num_threads=1",
-             # Take static currents from the operating point of each state.
-             "op", "let vdd_low = i(Vvdd)", "let vss_low = i(Vvss)", "print vdd_low vss_low",
-             f"alterparam low={vdd}", "reset", "op", "let vdd_high = i(Vvdd)", "let vss_high = i(Vvss)",
-             "print vdd_high vss_high", "alterparam low=0", "reset",
-             f"tran 0.5p {stop + 0.01e-9:.6g} 0 {period / 1999:.6g}",
-             *(f"meas tran {name} integ i({source}) from={begin:.6g} to={end:.6g}"
-               for name, source, begin, end in (("vdd_up", "Vvdd", start, middle), ("vss_up", "Vvss", start, middle),
-                                                ("vdd_down", "Vvdd", middle, stop),
-                                                ("vss_down", "Vvss", middle, stop))),
-             ".endc", ".end", ""]
-    text = ngspice.run(folder, "\n".join(lines), [])
-    found = print_values(text, ["vdd_low", "vss_low", "vdd_high", "vss_high",
-                                "vdd_up", "vss_up", "vdd_down", "vss_down"])
+             f"Vpin_A A 0 {wave}", f"Cload_S S 0 {load_pf}p", f"Cload_CO CO 0 {other_pf}p",
+             f"Xcell {' '.join(PORTS)} {CELL}", *half_period_control(vdd, period, start, middle, stop)]
+    found = print_values(ngspice.run(folder, "\n".join(lines), []), HALF_PERIOD_VALUES)
     # A is low in the second half of the period and high in the first.
     static = {"up": (found["vdd_high"], found["vss_high"]), "down": (found["vdd_low"], found["vss_low"])}
 
@@ -90,7 +70,7 @@ def edge_faults(liberty, periodic):
             if found != pytest.approx(expected, rel=0.05, abs=0)]
 
 
-# Points where the two edges differ most; the largest load is max_capacitance.
+# Points where the two edges differ 2.5-fold or more; the largest load is max_capacitance.
 POINTS = [
     pytest.param(("typ_1p20V_25C", 0.0966, -1, 10e-9), id="typ-0.0966ns-max"),
     pytest.param(("slow_1p08V_125C", 0.3294, -1, 10e-9), id="slow-0.3294ns-max"),

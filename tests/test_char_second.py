@@ -230,6 +230,40 @@ def test_planted_energy_fault_fails(fault, hand_energy, tmp_path):
 
 # Periodic run
 
+HALF_PERIOD_VALUES = ["vdd_low", "vss_low", "vdd_high", "vss_high", "vdd_up", "vss_up", "vdd_down", "vss_down"]
+
+
+def square_wave(vdd, slew_ns, period, delay=0.1e-9, periods=3):
+    """A pwl square wave that starts at {low}, and the second period's start, middle and stop.
+
+    Each half period of the second runs from 50 ps before an input edge to 50 ps before the next.
+    """
+    ramp = slew_ns * 1e-9 / 0.6
+    points = []
+    for number in range(periods):
+        edge = delay + number * period
+        points += [(edge, 0 if number else "{low}"), (edge + ramp, vdd), (edge + period / 2, vdd),
+                   (edge + period / 2 + ramp, 0), (edge + period - 0.05e-9, 0)]
+    start = delay + period - 0.05e-9
+    wave = f"pwl(0 {{low}} {' '.join(f'{time:.9g} {level}' for time, level in points)})"
+    return wave, start, start + period / 2, start + period
+
+
+def half_period_control(vdd, period, start, middle, stop):
+    """Control lines: static currents of each input level, then VDD's and VSS's charge each half."""
+    return [".control", "set num_threads=1",
+            # Take static currents from the operating point of each state, not the waveform.
+            "op", "let vdd_low = i(Vvdd)", "let vss_low = i(Vvss)", "print vdd_low vss_low",
+            f"alterparam low={vdd}", "reset", "op", "let vdd_high = i(Vvdd)", "let vss_high = i(Vvss)",
+            "print vdd_high vss_high", "alterparam low=0", "reset",
+            f"tran 0.5p {stop + 0.01e-9:.6g} 0 {period / 1999:.6g}",
+            *(f"meas tran {name} integ i({source}) from={begin:.6g} to={end:.6g}"
+              for name, source, begin, end in (("vdd_up", "Vvdd", start, middle), ("vss_up", "Vvss", start, middle),
+                                               ("vdd_down", "Vvdd", middle, stop),
+                                               ("vss_down", "Vvss", middle, stop))),
+            ".endc", ".end", ""]
+
+
 def edge_energy(folder, point, slew_ns, load_pf, period):
     """(rise, fall) internal energy of Y, in J, from one period of a square wave on A.
 
@@ -238,35 +272,12 @@ def edge_energy(folder, point, slew_ns, load_pf, period):
     half of C_load x VDD^2.
     """
     vdd = point["vdd"]
-    ramp = slew_ns * 1e-9 / 0.6
-    delay = 0.1e-9
-    periods = 3
-    # Write the square wave point by point; measure the second period.
-    points = []
-    for number in range(periods):
-        edge = delay + number * period
-        points += [(edge, 0 if number else "{low}"), (edge + ramp, vdd), (edge + period / 2, vdd),
-                   (edge + period / 2 + ramp, 0), (edge + period - 0.05e-9, 0)]
-    start = delay + period - 0.05e-9
-    middle, stop = start + period / 2, start + period
+    wave, start, middle, stop = square_wave(vdd, slew_ns, period)
     lines = [f"* {CELL} energy of each edge", *models(point), f".include {extracted(CELL)}",
-             ".param low=0", f"Vvdd VDD 0 {vdd}", "Vvss VSS 0 0",
-             f"Vpin_A A 0 pwl(0 {{low}} {' '.join(f'{time:.9g} {level}' for time, level in points)})",
+             ".param low=0", f"Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", f"Vpin_A A 0 {wave}",
              f"Cload Y 0 {load_pf}p", f"Xcell A Y VDD VSS {CELL}",
-             ".control", "set num_threads=1",
-             # Take static currents from the operating point of each state, not the waveform.
-             "op", "let vdd_low = i(Vvdd)", "let vss_low = i(Vvss)", "print vdd_low vss_low",
-             f"alterparam low={vdd}", "reset", "op", "let vdd_high = i(Vvdd)", "let vss_high = i(Vvss)",
-             "print vdd_high vss_high", "alterparam low=0", "reset",
-             f"tran 0.5p {stop + 0.01e-9:.6g} 0 {period / 1999:.6g}",
-             *(f"meas tran {name} integ i({source}) from={begin:.6g} to={end:.6g}"
-               for name, source, begin, end in (("vdd_up", "Vvdd", start, middle), ("vss_up", "Vvss", start, middle),
-                                                ("vdd_down", "Vvdd", middle, stop),
-                                                ("vss_down", "Vvss", middle, stop))),
-             ".endc", ".end", ""]
-    text = ngspice.run(folder, "\n".join(lines), [])
-    found = print_values(text, ["vdd_low", "vss_low", "vdd_high", "vss_high",
-                                "vdd_up", "vss_up", "vdd_down", "vss_down"])
+             *half_period_control(vdd, period, start, middle, stop)]
+    found = print_values(ngspice.run(folder, "\n".join(lines), []), HALF_PERIOD_VALUES)
     static_vdd = (found["vdd_low"] + found["vdd_high"]) / 2 * period / 2
     static_vss = (found["vss_low"] + found["vss_high"]) / 2 * period / 2
     load = load_pf * 1e-12 * vdd ** 2
