@@ -1,13 +1,11 @@
 """Pass output energy tests"""
 import pathlib
-import shutil
-import subprocess
 import sys
 
 import pytest
 
-from test_char_second import (HALF_PERIOD_VALUES, corner, extracted, half_period_control, models, print_values,
-                              square_wave)
+from test_char_second import (HALF_PERIOD_VALUES, copy_char, corner, extracted, half_period_control, models,
+                              print_values, square_wave)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -109,36 +107,19 @@ def test_pass_edge_energy_matches_periodic_run(edges):
     assert not edge_faults(liberty, periodic), edge_faults(liberty, periodic)
 
 
-def copy_liberty(patch, name, slew_ns, load_pf, folder):
+def copy_liberty(patch, name, slew_ns, folder):
     """wo_fa14tg_1's Liberty at one point from a copy of char/ with patch applied, or none."""
-    copy = folder / "project"
-    for part in ("char", "scripts"):
-        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-    (copy / "signoff").mkdir()
-    shutil.copy2(ROOT / "signoff/wovix.limits.toml", copy / "signoff")
-    if patch:
-        with open(ROOT / "tests/faults" / f"{patch}.patch") as text:
-            subprocess.run(["patch", "-p1", "-s"], cwd=copy, stdin=text, check=True)
+    extracted("wo_inv_1")
     # Put the point at the first slew; the restoring cell sets the loads, its own capacitance
     # taken at its largest load as in char/cells.toml.
-    config = copy / "point.toml"
-    config.write_text("\n".join([
+    return copy_char(patch, [
         "[common]", "slew_ns = 0.0966", "load_pf = 0.0234",
         "[cell.wo_inv_1]", 'kind = "logic"', 'functions = { Y = "!A" }',
         "slews_ns = [0.0186, 0.0966]", "loads_pf = [0.001, 0.3]",
         f"[cell.{CELL}]", 'kind = "logic"', 'functions = { S = "A^B^CI", CO = "(A&B)|(CI&(A^B))" }',
         f"slews_ns = [{slew_ns}, {2 * slew_ns}]", "settle_ns = 1", "step_ps = 4",
         f"[unbuffered.{CELL}]", 'outputs = ["S", "CO"]', 'restoring_input = "wo_inv_1/A"',
-        "wire_pf = 0.00085", "wire_shares = [0.0, 1.0]", ""]))
-    netlists = extracted(CELL).parent
-    extracted("wo_inv_1")
-    result = subprocess.run([sys.executable, "-m", "char", "liberty", "--config", str(config), "--cells", CELL,
-                             "--corner", name, "--name", "point", "--extracted", str(netlists),
-                             "--lef", str(ROOT / "lef/wovix.lef"), "--out", str(folder / "lib"),
-                             "--work", str(folder / "work"), "--jobs", "2"],
-                            cwd=copy, capture_output=True, text=True, timeout=900)
-    assert result.returncode == 0, f"char/ copy with {patch} failed:\n{result.stdout}{result.stderr}"
-    return folder / "lib" / f"point_{name}.lib"
+        "wire_pf = 0.00085", "wire_shares = [0.0, 1.0]"], CELL, name, folder, jobs=2)
 
 
 # Planted fault at the typical point; the copy without a patch must pass there. When written, the
@@ -146,7 +127,7 @@ def copy_liberty(patch, name, slew_ns, load_pf, folder):
 @pytest.mark.parametrize("fault", ["as is", "char_pass_load_taken"])
 def test_planted_pass_energy_fault_fails(fault, typical_edges, tmp_path):
     name, slew_ns, load_pf, _, periodic = typical_edges
-    path = copy_liberty(None if fault == "as is" else fault, name, slew_ns, load_pf, tmp_path)
+    path = copy_liberty(None if fault == "as is" else fault, name, slew_ns, tmp_path)
     _, loads = tables(path)
     assert loads[-1] == pytest.approx(load_pf, rel=1e-4), f"the copy's max_capacitance is {loads[-1]} pF"
     planted = liberty_edges(path, slew_ns, loads[-1])

@@ -186,8 +186,8 @@ ENERGY_FAULTS = {"load twice": "char_load_twice", "load never": "char_load_never
                  "first convention": "char_first_convention"}
 
 
-def copy_liberty(patch, name, slew_ns, load_pf, folder):
-    """Liberty of the cell at one point from a copy of char/ with patch applied, or none."""
+def copy_char(patch, config_lines, cell, name, folder, jobs=1):
+    """Liberty of cell at one corner from a copy of char/ with patch applied, or none."""
     copy = folder / "project"
     for part in ("char", "scripts"):
         shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
@@ -196,20 +196,24 @@ def copy_liberty(patch, name, slew_ns, load_pf, folder):
     if patch:
         with open(ROOT / "tests/faults" / f"{patch}.patch") as text:
             subprocess.run(["patch", "-p1", "-s"], cwd=copy, stdin=text, check=True)
-    # Put the point at the first index of a 2 x 2 table.
     config = copy / "point.toml"
-    config.write_text("\n".join([
-        "[common]", f"slew_ns = {slew_ns}", f"load_pf = {load_pf}", f"[cell.{CELL}]", 'kind = "logic"',
-        'functions = { Y = "!A" }', f"slews_ns = [{slew_ns}, {2 * slew_ns}]",
-        f"loads_pf = [{load_pf}, {2 * load_pf}]", ""]))
-    netlists = extracted(CELL).parent
-    result = subprocess.run([sys.executable, "-m", "char", "liberty", "--config", str(config), "--cells", CELL,
+    config.write_text("\n".join(config_lines + [""]))
+    netlists = extracted(cell).parent
+    result = subprocess.run([sys.executable, "-m", "char", "liberty", "--config", str(config), "--cells", cell,
                              "--corner", name, "--name", "point", "--extracted", str(netlists),
                              "--lef", str(ROOT / "lef/wovix.lef"), "--out", str(folder / "lib"),
-                             "--work", str(folder / "work"), "--jobs", "1"],
-                            cwd=copy, capture_output=True, text=True, timeout=600)
+                             "--work", str(folder / "work"), "--jobs", str(jobs)],
+                            cwd=copy, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, f"char/ copy with {patch} failed:\n{result.stdout}{result.stderr}"
     return folder / "lib" / f"point_{name}.lib"
+
+
+def copy_liberty(patch, name, slew_ns, load_pf, folder):
+    """wo_inv_1's Liberty at one point from a copy of char/ with patch applied, or none."""
+    # Put the point at the first index of a 2 x 2 table.
+    return copy_char(patch, ["[common]", f"slew_ns = {slew_ns}", f"load_pf = {load_pf}", f"[cell.{CELL}]",
+                             'kind = "logic"', 'functions = { Y = "!A" }', f"slews_ns = [{slew_ns}, {2 * slew_ns}]",
+                             f"loads_pf = [{load_pf}, {2 * load_pf}]"], CELL, name, folder)
 
 
 # When written, with the hand estimate above, the copies gave rise and fall of 0.853 and 0.850 fJ
