@@ -73,6 +73,7 @@ def adder():
     """The ripple adder's lines: sum_n = ~(a + addend + carry_in), carry_out."""
     lines = [
         "  // Ripple adder: sum_n = ~(a + addend + carry_in), addend = select ? b : c",
+        f"  wire [{WIDTH - 1}:0] augend;",
         f"  wire [{WIDTH - 1}:0] addend;",
         f"  wire [{WIDTH - 1}:0] sum;",
         f"  wire [{WIDTH - 1}:0] cout;",
@@ -80,8 +81,10 @@ def adder():
         f"  wire [{WIDTH - 1}:1] carry;",
     ]
     # Per bit: the adder's B comes from a mux of its own, with nothing else on its output,
-    # as benches/fa_states.sp drives B from a wo_mux2tg_1 (design review DR-19). S and CO are
-    # unbuffered pass outputs whose max_capacitance is one wo_inv_1 input plus 0.85 fF of
+    # as benches/fa_states.sp drives B from a wo_mux2tg_1 (design review DR-19). a[i] also
+    # feeds two wo_xnor2tg_1 pass inputs, so A takes a wo_buf_2 of its own, stronger than the
+    # bench's wo_mux2tg_1. S and CO are
+    # unbuffered pass outputs whose max_capacitance is one wo_inv_1 input plus 1.2 fF of
     # wire, so each has one restoring wo_inv_1 as its only load, placed next to the adder:
     # in the row above (CO) or below (S), its input over the output (block/place.tcl).
     # The carry passes two inverters per stage, carry_restore and then carry_drive, so the
@@ -91,8 +94,9 @@ def adder():
     # driver weaker than the bench's wo_mux2tg_1.
     for i in range(WIDTH):
         lines += [
+            f"  wo_buf_2 augend_{i} (.A(a[{i}]), .X(augend[{i}]));",
             f"  wo_mux2tg_1 addend_{i} (.A0(c[{i}]), .A1(b[{i}]), .S(select), .X(addend[{i}]));",
-            f"  wo_fa14tg_1 add_{i} (.A(a[{i}]), .B(addend[{i}]), .CI({carry(i)}), "
+            f"  wo_fa14tg_1 add_{i} (.A(augend[{i}]), .B(addend[{i}]), .CI({carry(i)}), "
             f".S(sum[{i}]), .CO(cout[{i}]));",
             f"  wo_inv_1 sum_restore_{i} (.A(sum[{i}]), .Y(sum_n[{i}]));",
             f"  wo_inv_1 carry_restore_{i} (.A(cout[{i}]), .Y(cout_n[{i}]));",
