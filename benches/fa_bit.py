@@ -341,9 +341,9 @@ def report(results, area, commit, seconds, jobs, liberty):
            "| cells | wo_fa14tg_1, a wo_inv_1 on S and one on CO | P = sg13g2_xor2_1(A, B), "
            "S = sg13g2_xor2_1(P, CI), Y = sg13g2_a22oi_1(A, B, P, CI) = !(A&B \\| P&CI), CO = sg13g2_inv_1(Y) |",
            "| bit outputs | SN = !S and CON = !CO, the restoring inverters' outputs | S and CO |",
-           "| wire inside the bit | 0.85 fF on S and on CO, adder to restoring cell | none |",
+           "| wire inside the bit | 1.2 fF on S and on CO, adder to restoring cell | none |",
            "| drivers, own supply | A and B each from a wo_mux2tg_1, CI from a wo_inv_1 | the same, a set of its own |",
-           "| loads, own supply | each bit output: a wo_inv_1 input and 0.85 fF | the same |", "",
+           "| loads, own supply | each bit output: a wo_inv_1 input and 1.2 fF | the same |", "",
            "You find both bits in one deck per corner (`benches/fa_bit_walk.sp` with `benches/fa_bit.sp`),",
            "walked through the 24 single-input transitions of `benches/fa_states.sp`, an edge every 2 ns.",
            "Each output is read 1 ns after each input's 50 % point and must be on the bit's side of VDD/2",

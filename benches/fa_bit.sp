@@ -8,8 +8,8 @@ VBIT_K vbit_k 0 {vdd}
 
 * Our bit; S and CO carry the block's wire allowance to their restoring cells
 XFA_O a_o b_o ci_o s_o co_o vbit_o 0 wo_fa14tg_1
-CWS_O s_o 0 0.85f
-CWCO_O co_o 0 0.85f
+CWS_O s_o 0 1.2f
+CWCO_O co_o 0 1.2f
 XRS_O s_o sn_o vbit_o 0 wo_inv_1
 XRCO_O co_o con_o vbit_o 0 wo_inv_1
 

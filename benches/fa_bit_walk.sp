@@ -22,17 +22,17 @@ XDA_K a_in 0 0 a_k vdrv_k 0 wo_mux2tg_1
 XDB_K b_in 0 0 b_k vdrv_k 0 wo_mux2tg_1
 XDCI_K ci_in ci_k vdrv_k 0 wo_inv_1
 
-* Load each bit output with a wo_inv_1 input and 0.85 fF of wire (char/cells.toml), own supplies
+* Load each bit output with a wo_inv_1 input and 1.2 fF of wire (char/cells.toml), own supplies
 VLOAD_O vload_o 0 {vdd}
 VLOAD_K vload_k 0 {vdd}
 XLS_O sn_o ls_o vload_o 0 wo_inv_1
 XLCO_O con_o lco_o vload_o 0 wo_inv_1
-CLS_O sn_o 0 0.85f
-CLCO_O con_o 0 0.85f
+CLS_O sn_o 0 1.2f
+CLCO_O con_o 0 1.2f
 XLS_K s_k ls_k vload_k 0 wo_inv_1
 XLCO_K co_k lco_k vload_k 0 wo_inv_1
-CLS_K s_k 0 0.85f
-CLCO_K co_k 0 0.85f
+CLS_K s_k 0 1.2f
+CLCO_K co_k 0 1.2f
 
 .tran 5p 49n 0 5p
 .control

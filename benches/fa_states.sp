@@ -16,11 +16,11 @@ XDB b_in 0 0 b vdd 0 wo_mux2tg_1
 XDCI ci_in ci vdd 0 wo_inv_1
 XFA a b ci s co vdd 0 wo_fa14tg_1
 
-* Load S and CO with max_capacitance: a wo_inv_1 input and 0.85 fF of wire (char/cells.toml)
+* Load S and CO with max_capacitance: a wo_inv_1 input and 1.2 fF of wire (char/cells.toml)
 XLS s s_out vdd 0 wo_inv_1
 XLCO co co_out vdd 0 wo_inv_1
-CWS s 0 0.85f
-CWCO co 0 0.85f
+CWS s 0 1.2f
+CWCO co 0 1.2f
 
 .tran 5p 49n 0 5p
 .control

@@ -1,6 +1,7 @@
 """Pass output energy tests"""
 import pathlib
 import sys
+import tomllib
 
 import pytest
 
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from char import libread, ngspice  # noqa: E402
 
 CELL = "wo_fa14tg_1"
+WIRE_PF = tomllib.loads((ROOT / "char/cells.toml").read_text())["unbuffered"][CELL]["wire_pf"]
 PORTS = ["A", "B", "CI", "S", "CO", "VDD", "VSS"]
 LIBERTY = {"typ_1p20V_25C": ROOT / "lib/wovix_typ_1p20V_25C.lib",
            "slow_1p08V_125C": ROOT / "lib/wovix_slow_1p08V_125C.lib"}
@@ -119,7 +121,7 @@ def copy_liberty(patch, name, slew_ns, folder):
         f"[cell.{CELL}]", 'kind = "logic"', 'functions = { S = "A^B^CI", CO = "(A&B)|(CI&(A^B))" }',
         f"slews_ns = [{slew_ns}, {2 * slew_ns}]", "settle_ns = 1", "step_ps = 4",
         f"[unbuffered.{CELL}]", 'outputs = ["S", "CO"]', 'restoring_input = "wo_inv_1/A"',
-        "wire_pf = 0.00085", "wire_shares = [0.0, 1.0]"], CELL, name, folder, jobs=2)
+        f"wire_pf = {WIRE_PF}", "wire_shares = [0.0, 1.0]"], CELL, name, folder, jobs=2)
 
 
 # Planted fault at the typical point; the copy without a patch must pass there. When written, the

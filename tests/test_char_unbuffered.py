@@ -1,5 +1,6 @@
 """Unbuffered output set-up tests"""
 import pathlib
+import re
 import sys
 
 import pytest
@@ -124,3 +125,17 @@ def test_committed_max_capacitance(corner):
         for timing in pin.find("timing"):
             loads = libread.read_table(timing.one("cell_rise"))[1]
             assert loads[-1] == pytest.approx(float(pin.get("max_capacitance")), rel=1e-4)
+
+
+# The benches load S and CO with the wire allowance of the set-up, in every deck that loads them.
+@pytest.mark.parametrize("deck, names", [("benches/fa_states.sp", ("CWS", "CWCO")),
+                                         ("benches/fa_bit.sp", ("CWS_O", "CWCO_O")),
+                                         ("benches/fa_bit_walk.sp", ("CLS_O", "CLCO_O", "CLS_K", "CLCO_K"))])
+def test_bench_wire_is_the_allowance(deck, names):
+    cells, _ = setup.cells()
+    wire = cells["wo_fa14tg_1"]["unbuffered"]["wire_pf"]
+    text = (ROOT / deck).read_text()
+    for name in names:
+        found = re.findall(rf"^{name} \S+ 0 ([0-9.]+)f$", text, flags=re.M)
+        assert len(found) == 1, f"{deck}: {len(found)} lines {name} NODE 0 VALUEf"
+        assert float(found[0]) * 1e-3 == pytest.approx(wire, rel=1e-9), f"{deck} {name}: {found[0]} fF"

@@ -19,6 +19,7 @@ from char import ngspice  # noqa: E402
 
 CONFIG = "signoff/wovix.toml"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+WIRE_PF = tomllib.loads((ROOT / "char/cells.toml").read_text())["unbuffered"]["wo_fa14tg_1"]["wire_pf"]
 FIGURE = re.compile(r"^fa_states (\S+): (.*)$", re.M)
 # Surface potential 2 phi_F = 0.6 V ("Full Adders in Transmission-Gate and Pass-Transistor
 # Logic", section 2.3, gives phi_F of about 0.3 V).
@@ -69,7 +70,7 @@ def meas_deck(point):
              "XDA a_in 0 0 a vdd 0 wo_mux2tg_1", "XDB b_in 0 0 b vdd 0 wo_mux2tg_1",
              "XDCI ci_in ci vdd 0 wo_inv_1", "XFA a b ci s co vdd 0 wo_fa14tg_1",
              "XLS s s_out vdd 0 wo_inv_1", "XLCO co co_out vdd 0 wo_inv_1",
-             "CWS s 0 0.85f", "CWCO co 0 0.85f", ".tran 5p 19n 0 5p"]
+             f"CWS s 0 {WIRE_PF}p", f"CWCO co 0 {WIRE_PF}p", ".tran 5p 19n 0 5p"]
     for name, edge, start in (("rise_a1b0", "rise", 1), ("fall_a1b0", "fall", 4),
                               ("rise_a0b1", "rise", 12), ("fall_a0b1", "fall", 15)):
         lines.append(f".meas tran {name} trig v(ci) val={half} td={start}n {edge}=1 "
