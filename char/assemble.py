@@ -103,6 +103,54 @@ def check_leakage(cell, entries):
             raise CharError(f"{cell['name']} leakage: no figure for state {expr.condition(state) or 'static'}")
 
 
+def check_holds(cell, pin, entries, expected):
+    """Refuse an input power list that misses, repeats or garbles a hold state, or adds one.
+
+    entries: list of {"state", "rise", "fall"} from input_power_job; expected: the side states
+    from expr.held, in which pin toggles and no output moves.
+    """
+    where = f"{cell['name']} {pin} input power"
+    names = sorted(p for p in cell["inputs"] if p != pin)
+    size = len(cell["slews_ns"])
+    seen = set()
+    for entry in entries:
+        state = entry.get("state") if isinstance(entry, dict) else None
+        key = state_key(state, names, f"{where}: state")
+        if key in seen:
+            raise CharError(f"{where}: state {expr.condition(state) or 'alone'} given twice")
+        seen.add(key)
+        for edge in ("rise", "fall"):
+            values = np.asarray(entry.get(edge, []), dtype=float)
+            if values.shape != (size,) or not np.all(np.isfinite(values)):
+                raise CharError(f"{where}: {edge} of {expr.condition(state) or 'alone'} is not "
+                                f"{size} finite values")
+    wanted = {tuple(sorted(side.items())) for side in expected}
+    for side in sorted(wanted - seen):
+        raise CharError(f"{where}: no figure for state {expr.condition(dict(side)) or 'alone'}")
+    for side in sorted(seen - wanted):
+        raise CharError(f"{where}: state {expr.condition(dict(side)) or 'alone'} moves an output")
+
+
+def input_power(cell, pin, results):
+    """One internal power group per hold state of pin, in the order of expr.held."""
+    trees = [tree for _, tree in cell["functions"].values()]
+    expected = expr.held(trees, pin, cell["inputs"])
+    key = ("input_power", pin)
+    if key not in results:
+        if expected:
+            raise CharError(f"{cell['name']}: no input power result for {pin}")
+        return []
+    entries = results[key]
+    check_holds(cell, pin, entries, expected)
+    by_state = {tuple(sorted(e["state"].items())): e for e in entries}
+    groups = []
+    for side in expected:
+        entry = by_state[tuple(sorted(side.items()))]
+        groups.append({"when": expr.condition(side) or None,
+                       "rise": np.asarray(entry["rise"], dtype=float), "fall": np.asarray(entry["fall"], dtype=float)})
+    return groups
+
+
 def cell_model(cell, area, results):
     """One cell's Liberty content at one corner."""
     model = {"name": cell["name"], "kind": cell["kind"], "area": area, "leakage": [], "pins": []}
@@ -120,7 +168,8 @@ def cell_model(cell, area, results):
         rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
         model["pins"].append({"name": pin, "direction": "input", "capacitance": max(rise, fall),
                               "rise_capacitance": rise, "fall_capacitance": fall,
-                              "max_transition": cell["slews_ns"][-1]})
+                              "max_transition": cell["slews_ns"][-1],
+                              "power": input_power(cell, pin, results)})
     for output, (text, tree) in cell["functions"].items():
         pin_model = {"name": output, "direction": "output", "function": text, "timing": []}
         if cell["inputs"]:

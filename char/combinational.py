@@ -209,6 +209,62 @@ def largest(values, what):
     return max(values)
 
 
+def input_power_job(cell, corner, netlist, pins, pin, sides, folder):
+    """Energy of pin toggling in each side state that holds every output, in one ngspice process.
+
+    Each input edge's energy is the mean of VDD's drawn and VSS's returned energy, less static
+    power, at each of the cell's slews with every output at its smallest load. Nothing is taken
+    off for a load, since no output moves; the charge of the pin's own source is in its
+    capacitance.
+    """
+    vdd = corner["vdd"]
+    outputs = list(cell["functions"])
+    load_pf = cell["loads_pf"][0]
+    lines = deck_head(cell, corner, netlist, pins, ramped=pin)
+    files = []
+    for k, side in enumerate(sides):
+        for i, slew in enumerate(cell["slews_ns"]):
+            for rising in (True, False):
+                name = f"s{k}_{i}_{'r' if rising else 'f'}.txt"
+                files.append((k, i, rising, name))
+                save = f"{name} v({pin}) {' '.join(f'v({o})' for o in outputs)} i(Vvdd) i(Vvss)"
+                lines += edge_lines(vdd, slew, load_pf, rising, side, save,
+                                    cell.get("settle_ns", 0), cell.get("step_ps", 0))
+    lines += [".endc", ".end", ""]
+    ngspice.run(folder, "\n".join(lines), [f[3] for f in files])
+    waves = {(k, i, rising): ngspice.read_columns(pathlib.Path(folder) / name, 3 + len(outputs))
+             for k, i, rising, name in files}
+    found = [{"state": side, "rise": np.zeros(len(cell["slews_ns"])), "fall": np.zeros(len(cell["slews_ns"]))}
+             for side in sides]
+    for (k, i, rising), (time, (vin, *vouts, ivdd, ivss)) in waves.items():
+        side = sides[k]
+        where = f"{cell['name']} {pin} {'rising' if rising else 'falling'} {expr.condition(side) or 'alone'} slew {i}"
+        try:
+            t_in = measure.last_crossing(time, vin, 0.5 * vdd, rising, f"input {pin}")
+        except measure.MeasureError as error:
+            raise CharError(f"{where}: {error}") from None
+        # Hold every output within 10 % of VDD of its level through the run.
+        for output, vout in zip(outputs, vouts):
+            tree = cell["functions"][output][1]
+            level = expr.evaluate(tree, {**side, pin: 0})
+            if expr.evaluate(tree, {**side, pin: 1}) != level:
+                raise CharError(f"{where}: {output} moves with {pin} in this state")
+            held_output(vout, level, vdd, f"{where}: {output}")
+        # Take the static current after the edge from the other edge's operating point.
+        other = waves[(k, i, not rising)][1]
+        drawn = vdd * supply_charge(time, -ivdd, t_in, -other[-2][0])
+        returned = vdd * supply_charge(time, ivss, t_in, other[-1][0])
+        found[k]["rise" if rising else "fall"][i] = internal_energy(drawn, returned, 0) * 1e12
+    return found
+
+
+def held_output(value, level, vdd, what):
+    """Refuse an output that strays more than 10 % of VDD from its held level (0 or 1)."""
+    worst = float(np.max(np.abs(np.asarray(value, dtype=float) - level * vdd)))
+    if not worst <= 0.1 * vdd:
+        raise CharError(f"{what} moves {worst:.4g} V from {level * vdd:g} V, more than 10 % of VDD")
+
+
 def plan(cell, corner, netlist, common, folder):
     """The jobs of one cell: (key, function, arguments)."""
     pins = setup.ports(netlist, cell["name"])
@@ -222,6 +278,13 @@ def plan(cell, corner, netlist, common, folder):
                 label = f"arc_{pin}_{output}_{expr.condition(side).replace('!', 'n').replace('&', '_') or 'alone'}"
                 jobs.append((("arc", output, pin, tuple(side.items()), sense), arc_job,
                              (cell, corner, netlist, pins, pin, output, side, sense, folder / label)))
+    # Run each pin's hold states in one job.
+    trees = [tree for _, tree in cell["functions"].values()]
+    for pin in cell["inputs"]:
+        sides = expr.held(trees, pin, cell["inputs"])
+        if sides:
+            jobs.append((("input_power", pin), input_power_job,
+                         (cell, corner, netlist, pins, pin, sides, folder / f"power_{pin}")))
     return jobs
 
 

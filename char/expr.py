@@ -144,3 +144,10 @@ def sensitised(tree, pin, inputs):
         if low != high:
             found.append((side, "positive_unate" if high else "negative_unate"))
     return found
+
+
+def held(trees, pin, inputs):
+    """Side states in which pin toggles and no output of trees moves."""
+    others = [name for name in inputs if name != pin]
+    return [side for side in states(others)
+            if all(evaluate(tree, {**side, pin: 0}) == evaluate(tree, {**side, pin: 1}) for tree in trees)]

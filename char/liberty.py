@@ -22,6 +22,12 @@ def table(kind, template, index_1, index_2, values, indent):
     return lines
 
 
+def table_1(kind, template, index_1, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{row(index_1)}");',
+            f"{pad}  values ( \\", f'{pad}    "{row(values)}" \\', f"{pad}  );", f"{pad}}}"]
+
+
 def header(name, corner, command):
     vdd, temp = corner["vdd"], corner["temp"]
     slews = "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074"
@@ -30,7 +36,8 @@ def header(name, corner, command):
    Characterised by ngspice on the netlists of `signoff extract` (build/extracted), kit models
    cornerMOSlv.lib section mos_{corner['process']}, {vdd:g} V, {temp:g} C. Leakage is total static power
    (VDD and every input source); internal energy per output edge is the mean of the energy drawn from
-   VDD and returned to VSS, less static power and half the load's CV^2. */
+   VDD and returned to VSS, less static power and half the load's CV^2; an input pin's, while it
+   toggles and no output moves, is that mean less static power, outputs at their smallest load. */
 library ({name}) {{
   comment : "characterised by char/ with ngspice";
   delay_model : table_lookup;
@@ -76,6 +83,10 @@ library ({name}) {{
     index_1 ("{slews}");
     index_2 ("{loads}");
   }}
+  power_lut_template (passive_energy_7) {{
+    variable_1 : input_transition_time;
+    index_1 ("{slews}");
+  }}
 """.splitlines()
 
 
@@ -98,6 +109,13 @@ def cell_lines(model):
                       f"      capacitance : {number(pin['capacitance'])};",
                       f"      rise_capacitance : {number(pin['rise_capacitance'])};",
                       f"      fall_capacitance : {number(pin['fall_capacitance'])};"]
+            for group in pin.get("power", []):
+                lines.append("      internal_power () {")
+                if group["when"]:
+                    lines.append(f'        when : "{group["when"]}";')
+                lines += table_1("rise_power", "passive_energy_7", slews, group["rise"], 8)
+                lines += table_1("fall_power", "passive_energy_7", slews, group["fall"], 8)
+                lines.append("      }")
         else:
             lines.append(f'      function : "{pin["function"]}";')
             if "max_capacitance" in pin:

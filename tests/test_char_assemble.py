@@ -262,3 +262,117 @@ def test_mux_leakage_with_a_state_twice_fails():
     states = list(expr.states(MUX_INPUTS))
     with pytest.raises(CharError, match="given twice"):
         mux_leakage(states + states[:1])
+
+
+# Input pin power: one group per hold state.
+
+MUX_CELL = {"name": "wo_mux2tg_1", "kind": "logic", "inputs": MUX_INPUTS,
+            "functions": {"X": ("(S&A1)|(!S&A0)", MUX)}, "slews_ns": [0.0186, 0.174], "loads_pf": [0.001, 0.039]}
+
+
+def hold_entry(state, rise, fall):
+    return {"state": state, "rise": np.array(rise, dtype=float), "fall": np.array(fall, dtype=float)}
+
+
+# Each pin's groups in the order of expr.held: when, rise and fall.
+HOLD_FIGURES = {
+    "A0": [("!A1&S", [0.01, 0.02], [0.03, 0.04]), ("A1&S", [0.11, 0.12], [0.13, 0.14])],
+    "A1": [("!A0&!S", [1.01, 1.02], [1.03, 1.04]), ("A0&!S", [1.11, 1.12], [1.13, 1.14])],
+    "S": [("!A0&!A1", [2.01, 2.02], [2.03, 2.04]), ("A0&A1", [2.11, 2.12], [2.13, 2.14])]}
+
+
+def mux_results():
+    """Every result of wo_mux2tg_1 on a 2 x 2 grid, input power figures unequal by state and edge."""
+    results = {("leakage",): [{"state": state, "outputs": {"X": expr.evaluate(MUX, state)}, "power_pw": 100.0}
+                              for state in expr.states(MUX_INPUTS)],
+               ("capacitance",): {pin: {"rise": 0.002, "fall": 0.0021} for pin in MUX_INPUTS}}
+    for pin in MUX_INPUTS:
+        for side, sense in expr.sensitised(MUX, pin, MUX_INPUTS):
+            results[("arc", "X", pin, tuple(side.items()), sense)] = result(SLOW, FAST)
+    for pin, figures in HOLD_FIGURES.items():
+        results[("input_power", pin)] = [hold_entry(side, rise, fall) for side, (_, rise, fall)
+                                         in zip(expr.held([MUX], pin, MUX_INPUTS), figures)]
+    return results
+
+
+def test_mux_input_power_groups():
+    model = assemble.cell_model(MUX_CELL, 14.5152, mux_results())
+    pins = {pin["name"]: pin for pin in model["pins"]}
+    found = {name: [(g["when"], g["rise"].tolist(), g["fall"].tolist()) for g in pins[name]["power"]]
+             for name in MUX_INPUTS}
+    assert found == HOLD_FIGURES
+    assert "power" not in pins["X"]
+
+
+def test_mux_input_power_in_any_order():
+    results = mux_results()
+    results[("input_power", "S")] = results[("input_power", "S")][::-1]
+    groups = assemble.input_power(MUX_CELL, "S", results)
+    assert [(g["when"], g["rise"].tolist()) for g in groups] == [("!A0&!A1", [2.01, 2.02]), ("A0&A1", [2.11, 2.12])]
+
+
+def test_inverter_has_no_input_power():
+    cell, results = inverter_inputs(0.003, 0.003)
+    assert assemble.input_power(cell, "A", results) == []
+
+
+def test_input_power_where_every_toggle_moves_fails():
+    cell, results = inverter_inputs(0.003, 0.003)
+    results[("input_power", "A")] = [hold_entry({}, [1.0, 1.0], [1.0, 1.0])]
+    with pytest.raises(CharError, match="wo_inv_1 A input power: state alone moves an output"):
+        assemble.input_power(cell, "A", results)
+
+
+def test_mux_input_power_missing_fails():
+    results = mux_results()
+    del results[("input_power", "S")]
+    with pytest.raises(CharError, match="wo_mux2tg_1: no input power result for S"):
+        assemble.cell_model(MUX_CELL, 14.5152, results)
+
+
+def test_mux_input_power_state_missing_fails():
+    results = mux_results()
+    results[("input_power", "S")] = results[("input_power", "S")][1:]
+    with pytest.raises(CharError, match="S input power: no figure for state !A0&!A1"):
+        assemble.input_power(MUX_CELL, "S", results)
+
+
+def test_mux_input_power_state_twice_fails():
+    results = mux_results()
+    results[("input_power", "S")] += results[("input_power", "S")][:1]
+    with pytest.raises(CharError, match="S input power: state !A0&!A1 given twice"):
+        assemble.input_power(MUX_CELL, "S", results)
+
+
+def test_mux_input_power_moving_state_fails():
+    results = mux_results()
+    results[("input_power", "S")].append(hold_entry({"A0": 0, "A1": 1}, [1.0, 1.0], [1.0, 1.0]))
+    with pytest.raises(CharError, match="S input power: state !A0&A1 moves an output"):
+        assemble.input_power(MUX_CELL, "S", results)
+
+
+@pytest.mark.parametrize("state", [{"A0": 2, "A1": 2}, {"A0": 1, "S": 1}, {"A0": 1}, {"A0": "1", "A1": "1"},
+                                   {"A0": 1, "A1": 1, "S": 0}, None],
+                         ids=["value 2", "own pin", "pin missing", "text value", "pin too many", "no state"])
+def test_mux_input_power_garbled_state_fails(state):
+    results = mux_results()
+    results[("input_power", "S")][1] = hold_entry(state, [1.0, 1.0], [1.0, 1.0])
+    with pytest.raises(CharError, match=r"S input power: state .* is not a 0/1 state of A0, A1"):
+        assemble.input_power(MUX_CELL, "S", results)
+
+
+@pytest.mark.parametrize("rise, fall", [([1.0], [1.0, 1.0]), ([1.0, 1.0], [1.0, 1.0, 1.0]),
+                                        ([1.0, float("nan")], [1.0, 1.0]), ([1.0, 1.0], [])],
+                         ids=["rise short", "fall long", "not finite", "fall empty"])
+def test_mux_input_power_garbled_figures_fail(rise, fall):
+    results = mux_results()
+    results[("input_power", "S")][0] = hold_entry({"A0": 0, "A1": 0}, rise, fall)
+    with pytest.raises(CharError, match="S input power: (rise|fall) of !A0&!A1 is not 2 finite values"):
+        assemble.input_power(MUX_CELL, "S", results)
+
+
+def test_mux_input_power_entry_not_a_record_fails():
+    results = mux_results()
+    results[("input_power", "S")][0] = ({"A0": 0, "A1": 0}, [1.0, 1.0], [1.0, 1.0])
+    with pytest.raises(CharError, match="S input power: state None is not a 0/1 state"):
+        assemble.input_power(MUX_CELL, "S", results)

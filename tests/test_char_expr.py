@@ -166,3 +166,45 @@ def test_states_and_conditions():
                                              {"A": 1, "B": 0}, {"A": 1, "B": 1}]
     assert expr.condition({"A": 1, "B": 0}) == "A&!B"
     assert expr.condition({}) == ""
+
+
+# Hold states: the pin toggles and no output moves.
+
+def committed(cell):
+    """A cell's output trees and inputs from char/cells.toml."""
+    from char import setup
+    cells, _ = setup.cells()
+    return [tree for _, tree in cells[cell]["functions"].values()], cells[cell]["inputs"]
+
+
+@pytest.mark.parametrize("pin, held", [
+    ("S", [{"A0": 0, "A1": 0}, {"A0": 1, "A1": 1}]),
+    ("A0", [{"A1": 0, "S": 1}, {"A1": 1, "S": 1}]),
+    ("A1", [{"A0": 0, "S": 0}, {"A0": 1, "S": 0}]),
+])
+def test_mux_hold_states(pin, held):
+    trees, inputs = committed("wo_mux2tg_1")
+    assert inputs == ["A0", "A1", "S"]
+    assert expr.held(trees, pin, inputs) == held
+
+
+@pytest.mark.parametrize("cell", ["wo_xnor2tg_1", "wo_fa14tg_1", "wo_inv_1", "wo_buf_2"])
+def test_every_toggle_moves_an_output(cell):
+    trees, inputs = committed(cell)
+    assert inputs
+    for pin in inputs:
+        assert expr.held(trees, pin, inputs) == [], pin
+
+
+def test_hold_needs_every_output_still():
+    # Let A move Y while B = 1; Z follows B alone, so A holds both only while B = 0.
+    trees = [expr.parse("A&B"), expr.parse("B")]
+    assert expr.held(trees, "A", ["A", "B"]) == [{"B": 0}]
+    assert expr.held(trees, "B", ["A", "B"]) == []
+    # Let Z follow A: no state holds both.
+    assert expr.held([expr.parse("A&B"), expr.parse("!A")], "A", ["A", "B"]) == []
+
+
+def test_pin_outside_every_function_holds_in_every_state():
+    assert expr.held([expr.parse("B")], "A", ["A", "B"]) == [{"B": 0}, {"B": 1}]
+    assert expr.held([expr.parse("1")], "A", ["A"]) == [{}]

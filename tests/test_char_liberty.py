@@ -42,12 +42,30 @@ def test_both_corners_committed():
 
 # Content read with char/libread.py.
 
+def read_table_1(group):
+    """(index_1, values) of a table with one index and one row."""
+    assert group.get("index_2") is None, f"{group.kind}: an index_2"
+    index_1 = libread.numbers(group.get("index_1", [""])[0])
+    rows = [libread.numbers(r) for r in group.get("values", [])]
+    assert len(rows) == 1 and len(rows[0]) == len(index_1), f"{group.kind}: {rows} does not fit {index_1}"
+    assert index_1 and np.all(np.diff(index_1) > 0), f"{group.kind}: index_1 {index_1}"
+    return index_1, rows[0]
+
+
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
 def test_every_table_fits_its_indices(path):
     library = libread.parse(path.read_text())
     count = 0
+    inputs = 0
     for cell in library.find("cell"):
         for pin in cell.find("pin"):
+            if pin.get("direction") == "input":
+                for group in pin.find("internal_power"):
+                    for kind in ("rise_power", "fall_power"):
+                        assert group.one(kind).args == ["passive_energy_7"]
+                        read_table_1(group.one(kind))
+                        inputs += 1
+                continue
             for group in pin.find("timing") + pin.find("internal_power"):
                 for kind in TABLES:
                     for table in group.find(kind):
@@ -59,6 +77,8 @@ def test_every_table_fits_its_indices(path):
     # Count inv 1 + buf 1 + xnor 6 + mux 7 + adder 18 (S 15, CO 3) timing groups, each with 4
     # timing and 2 power tables.
     assert count == 33 * 6
+    # Count wo_mux2tg_1's A0, A1 and S, each with two hold states and 2 power tables.
+    assert inputs == 3 * 2 * 2
 
 
 # Verilog specify delays.
@@ -301,6 +321,104 @@ def test_written_cell_reads_back(tmp_path):
     assert libread.lookup(libread.read_table(timing.one("cell_rise")), 0.0186, 0.039) == 0.052
     status, text = sta_read(path, tmp_path, ["wo_inv_1"])
     assert status == 0 and complaints(text) == [], text
+
+
+def yosys_read(path, tmp_path):
+    """Yosys's output on reading path as a cell library."""
+    proc = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                          cwd=tmp_path)
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+def written_mux(tmp_path):
+    """wo_mux2tg_1 on a 2 x 2 grid, written with its input pin power, and the file's text."""
+    from test_char_assemble import MUX_CELL, mux_results
+    model = assemble.cell_model(MUX_CELL, 14.5152, mux_results())
+    path = tmp_path / "wo_test_typ_1p20V_25C.lib"
+    liberty.write(path, path.stem, CORNERS["typ_1p20V_25C"], [model], "tests/test_char_liberty.py")
+    return path, path.read_text()
+
+
+def test_input_power_group_layout(tmp_path):
+    _, text = written_mux(tmp_path)
+    assert """  power_lut_template (passive_energy_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
+""" in text
+    pin = re.search(r"^    pin \(S\) \{\n(.*?)^    \}\n", text, flags=re.S | re.M)
+    assert pin, "no pin (S)"
+    assert pin.group(1) == """      direction : "input";
+      max_transition : 0.174;
+      capacitance : 0.0021;
+      rise_capacitance : 0.002;
+      fall_capacitance : 0.0021;
+      internal_power () {
+        when : "!A0&!A1";
+        rise_power (passive_energy_7) {
+          index_1 ("0.0186, 0.174");
+          values ( \\
+            "2.01, 2.02" \\
+          );
+        }
+        fall_power (passive_energy_7) {
+          index_1 ("0.0186, 0.174");
+          values ( \\
+            "2.03, 2.04" \\
+          );
+        }
+      }
+      internal_power () {
+        when : "A0&A1";
+        rise_power (passive_energy_7) {
+          index_1 ("0.0186, 0.174");
+          values ( \\
+            "2.11, 2.12" \\
+          );
+        }
+        fall_power (passive_energy_7) {
+          index_1 ("0.0186, 0.174");
+          values ( \\
+            "2.13, 2.14" \\
+          );
+        }
+      }
+"""
+
+
+def test_written_mux_reads_back(tmp_path):
+    path, _ = written_mux(tmp_path)
+    cell = libread.parse(path.read_text()).one("cell", "wo_mux2tg_1")
+    found = {}
+    for pin in cell.find("pin"):
+        for group in pin.find("internal_power"):
+            if pin.get("direction") == "input":
+                found[(pin.args[0], group.get("when"))] = tuple(read_table_1(group.one(edge))[1]
+                                                                for edge in ("rise_power", "fall_power"))
+    assert found == {("A0", "!A1&S"): ([0.01, 0.02], [0.03, 0.04]), ("A0", "A1&S"): ([0.11, 0.12], [0.13, 0.14]),
+                     ("A1", "!A0&!S"): ([1.01, 1.02], [1.03, 1.04]), ("A1", "A0&!S"): ([1.11, 1.12], [1.13, 1.14]),
+                     ("S", "!A0&!A1"): ([2.01, 2.02], [2.03, 2.04]), ("S", "A0&A1"): ([2.11, 2.12], [2.13, 2.14])}
+    status, text = sta_read(path, tmp_path, ["wo_mux2tg_1"])
+    assert status == 0 and complaints(text) == [], text
+    assert "S input" in text, text
+    status, text = yosys_read(path, tmp_path)
+    assert status == 0 and complaints(text) == [], text
+
+
+# Show that OpenSTA reads an input pin's power group: an unknown template there warns.
+def test_input_power_control_case(tmp_path):
+    _, text = written_mux(tmp_path)
+    start = text.index("    pin (S) {")
+    path = tmp_path / "wo_bad_typ_1p20V_25C.lib"
+    path.write_text(text[:start] + text[start:].replace("(passive_energy_7)", "(passive_nosuch_7)", 1))
+    status, found = sta_read(path, tmp_path, ["wo_mux2tg_1"])
+    assert "table template passive_nosuch_7 not found" in found, found
+
+
+# Show that yosys_read sees an error.
+def test_yosys_control_case(tmp_path):
+    status, text = yosys_read(CASES / "unclosed.lib", tmp_path)
+    assert status != 0 or complaints(text)
 
 
 # Show that sta_read sees a warning and an error.
