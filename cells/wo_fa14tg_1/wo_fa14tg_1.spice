@@ -11,9 +11,9 @@ XMNX1 PB B A VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 XMNX2 PB A B VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 * Cross-coupled keepers of P and PB
 * They finish the swing where a PMOS passes a 0 or an NMOS a 1, hold P and PB while A = B, and
-* must lose to the pass devices (same article, section 4.2). At these widths S and CO read at
-* most 5.017 mV from their rail 1 ns after an edge at the slow corner (signoff sim fa_states,
-* slow_1p08V_125C, commit cb7cd8c).
+* must lose to the pass devices (same article, section 4.2). At these widths, each loaded by a
+* wo_inv_1 input and 1.2 fF, S and CO read at most 8.844 mV from their rail 1 ns after an edge
+* at the slow corner (signoff run signoff/wovix.toml, fa_states, commit be5c5a9).
 XMPK PB P VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 XMNK P PB VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 * Sum: TG on CI while P = 0, P/PB-powered inverter on CI while P = 1

@@ -129,24 +129,25 @@ check holds them equal. Units are the kit's: 1 ns, 1 pF, 1 pW, energy in pJ.
 | figure | how it is measured |
 |---|---|
 | delay, transition | 7 x 7 tables per arc: input transition by output load, with the indices of the kit cell that `char/cells.toml` names as `like`. The input is a straight ramp whose 20-80 % time is the index; delay from 50 % to 50 %, transition 20-80 % of the output's last edge, which must settle within 2 % of its rail |
-| unbuffered outputs | wo_fa14tg_1's S and CO: max_capacitance is wo_inv_1's A at that corner (its restoring cell) plus 0.85 fF of wire (`[unbuffered.wo_fa14tg_1]`, design review DR-19); its 7 x 3 tables take the kit's transitions and three loads, that input alone (min_capacitance), plus half the wire, plus all of it. Each run lasts at least 1 ns past the ramp, since the keepers finish the swing slowly, with steps of at most 4 ps |
+| unbuffered outputs | wo_fa14tg_1's S and CO: max_capacitance is wo_inv_1's A at that corner (its restoring cell) plus 1.2 fF of wire (`[unbuffered.wo_fa14tg_1]`, design review DR-19; a straight 3.78 um Metal2 run to the restoring cell took 0.86 fF between neighbouring wires in the routed block); its 7 x 3 tables take the kit's transitions and three loads, that input alone (min_capacitance), plus half the wire, plus all of it. Each run lasts at least 1 ns past the ramp, since the keepers finish the swing slowly, with steps of at most 4 ps |
 | adder arcs | 18: A, B and CI to S, each in its four side states with `when` (two of each sense) and one `non_unate` arc with the slowest; A, B and CI to CO, one `positive_unate` arc each with the slower of its two side states |
 | side states | every side state that lets the pin move the output. Where all have one sense, one arc keeps the slowest state at each table entry; where those states are exactly the ones some literals allow (wo_mux2tg_1's A0 moves X only while !S, A1 only while S), a second arc with the same tables carries those literals as its `when`. Where the senses differ (wo_xnor2tg_1 A and B, wo_mux2tg_1 S), each state gets its own arc with `when` and `sdf_cond`, and a `non_unate` arc without `when` keeps the slowest, as the kit writes `sg13g2_xnor2_1` and the S arc of `sg13g2_mux2_1`. A side state that is missing, repeated, garbled or of the wrong sense fails the run, and so does a leakage list without each input state once |
 | pin capacitance | charge the pin's source delivers over the swing, at the 0.0966 ns input transition, outputs at their largest load, in every side state; the largest is kept, for rise and fall. A pass input (wo_xnor2tg_1 A and B, wo_fa14tg_1 A, B and CI) is so measured with its pass path conducting into that load |
 | leakage | total static power in each input state, from `.op`: VDD and every input source, since a pass-transistor cell draws part of its leakage through its inputs. `when` names the inputs and outputs; `cell_leakage_power` is the mean of the states |
 | internal energy | per output edge, in the convention with which `char/` on sg13g2_inv_1 and sg13g2_buf_2 lies within 10 % of the kit's Liberty: the mean of the energy drawn from VDD and the energy returned to VSS (VDD times its charge), each less its static part before and after the input's 50 % point, less half of C_load x VDD^2. Each edge carries half of the cell's own charging and its own short-circuit energy; rise plus fall is a cycle's supply energy less C_load x VDD^2. Energy that a pass input's driver delivers through the cell is not in it: it is in that pin's capacitance. A pass output's load (wo_fa14tg_1 S and CO) is charged through the cell by an input's driver, not from VDD, so none of its C_load x VDD^2 is taken off; a block's power counts that charge once as the output net's switching power and once more in the driving pin's capacitance, so it overstates it |
+| input pin energy | per input edge, in each side state in which the pin's toggle moves no output (wo_mux2tg_1's S while A0 = A1, A0 while S, A1 while !S; no other cell has one): the mean of the energy drawn from VDD and returned to VSS, each less its static part, at each input transition with every output at its smallest load, nothing taken off for a load. One `internal_power` group per state on the input pin, `when` its state, tables `passive_energy_7` by input transition, as the kit writes sg13g2_mux2_1's S. An output moving more than 10 % of VDD in the run, or a state missing, repeated or garbled, fails the run |
 | Verilog delays | each arc's `cell_rise` and `cell_fall` read at 0.0966 ns and 0.0234 pF, or at the output's max_capacitance where that is smaller (wo_fa14tg_1) |
 
-One ngspice process runs all points and both input edges of one arc, one thread each, one
-run folder each (`build/char/`, deleted once read); jobs are spread over the cores. The
+One ngspice process runs all points and both input edges of one arc, and one all hold states,
+transitions and both edges of one input pin, one thread each, one run folder each (`build/char/`, deleted once read); jobs are spread over the cores. The
 restoring input's capacitance is measured first at each corner, since the adder's loads follow it.
 
-The adder in the committed Liberty (`make liberty` at commit c3c757f):
+The adder in the committed Liberty (`make liberty` at commit be5c5a9):
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| S and CO max_capacitance (fF) | 3.684 | 3.578 |
-| A, B, CI capacitance (fF) | 23.39, 18.94, 10.35 | 22.31, 18.30, 10.25 |
+| S and CO max_capacitance (fF) | 4.034 | 3.928 |
+| A, B, CI capacitance (fF) | 23.86, 19.30, 10.70 | 22.76, 18.65, 10.60 |
 | leakage, mean of the 8 states (pW) | 222.8 | 1572 |
 
 A's and B's capacitance holds the charge of P and PB, the keepers' fight and a conducting output;
@@ -161,6 +162,7 @@ again; the split of energy between the edges is ours, and `tests/test_char_secon
 | energy against node capacitance | each edge of wo_inv_1 within 0.8 to 1.3 x half of (C_Y + C_AY) x VDD^2, C_Y from an `.ac` run, at the fastest transition and smallest load |
 | convention against the kit | `char/` on sg13g2_inv_1 and sg13g2_buf_2 within 10 % of the kit's Liberty on each edge at 0.0966 ns (0.0234 and 0.0468 pF) |
 | pass output energy against a periodic run | `tests/test_char_pass_energy.py`: wo_fa14tg_1's A to S energy with B = CI = 0, rise and fall within 5 % of each half period of a square wave on A, S at max_capacitance (typical 0.0966 ns, slow 0.3294 ns); a copy of `char/` that takes half the load's CV^2 off each edge (`tests/faults/char_pass_load_taken.patch`) fails, the copy without it passes |
+| input pin energy against a periodic run | `tests/test_char_input_power.py`: wo_mux2tg_1's S rise and fall energy when !A0&!A1 within 1 % of each half period of a square wave on S with A0 = A1 = 0 (typical, 0.0186 ns, X at 0.001 pF); the edges differ by 11 % there, so `tests/faults/char_input_power_swapped.patch`, which swaps them in a copy of `char/`, fails; the copy without it passes |
 | planted faults | each other patch `tests/faults/char_*.patch` plants one fault in a copy of `char/`, which characterises wo_inv_1 at the points above: the load taken twice or never, the energy doubled or halved and the first convention fail the node-capacitance comparison; swapped edges, doubled energy and the load taken twice fail the periodic one at both corners; the copy without a patch passes both |
 
 At the point of the kit comparison, the first convention gave wo_inv_1 rise 3.75 fJ and fall
@@ -189,7 +191,7 @@ and A1 capacitance, where it keeps the largest side state with the output at its
 while you work.
 
 - `benches/fa_states.sp` drives A and B from wo_mux2tg_1 outputs and CI from a wo_inv_1, the
-  weakest cells the block puts there, and loads S and CO each with a wo_inv_1 input and 0.85 fF
+  weakest cells the block puts there, and loads S and CO each with a wo_inv_1 input and 1.2 fF
   of wire (`char/cells.toml`). It walks the 24 single-input transitions between the 8 states
   once each, an edge every 2 ns. `benches/fa_states.py` reads S and CO 1 ns after each input's
   50 % point, never from a settled level (design review DR-18), and prints the figures below.
@@ -198,13 +200,13 @@ while you work.
 
 | figure | what | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
-| `settle_mv` | worst distance of S and CO from their rail at the read (the specification allows 50) | 0.003 | 5.017 |
+| `settle_mv` | worst distance of S and CO from their rail at the read (the specification allows 50) | 0.006 | 8.844 |
 | `states_ok` | states whose S and CO are the adder's at every read | 8 | 8 |
-| `cin_cout_ps` | CI to CO, slowest edge over the states where P = 1 | 29.78 | 50.45 |
-| `a_s_ps` | A to S, slowest edge | 358.88 | 709.24 |
+| `cin_cout_ps` | CI to CO, slowest edge over the states where P = 1 | 31.74 | 53.81 |
+| `a_s_ps` | A to S, slowest edge | 365.19 | 721.44 |
 | `devices` | transistors in the extracted netlist | 14 | 14 |
 
-Figures from `signoff sim` at commit 0e576a4. The slowest A to S edges enter A = B, where a pass
+Figures from `signoff run signoff/wovix.toml` at commit be5c5a9, with 1.2 fF of wire on S and CO. The slowest A to S edges enter A = B, where a pass
 device takes P or PB only to a threshold of its rail and the keepers finish the swing; the other
 A edges take 280 to 320 ps at the typical corner, since the pass devices must first overturn the
 keepers. CI to CO passes one TG. `make report-fa` writes `reports/fa14tg_states.md`, the level
@@ -214,7 +216,7 @@ of S and CO after every edge and each timed edge's delay, at both corners.
 
 | test | what it compares |
 |---|---|
-| CI to CO against `.meas` | `cin_cout_ps` at the typical corner within 3 % of the slowest of four ngspice `.meas` delays on a deck of the test's own, with the same edge and state (29.78 ps, CI falling with A = 1, B = 0, both) |
+| CI to CO against `.meas` | `cin_cout_ps` at the typical corner within 3 % of the slowest of four ngspice `.meas` delays on a deck of the test's own, with the same edge and state (CI falling with A = 1, B = 0, both) |
 | keeper-removed copy | `tests/faults/fa_keeper_removed.patch` removes MNK from a copy's layout and schematic; the copy extracts with 13 devices and prints `settle_mv` above 50 at both corners. Entering A = B = 1 with P left high, PB sits within 15 % of a hand estimate of VDD less the NMOS threshold with body effect (threshold at 100 nA x W/L from two DC sweeps of one pass device, then V = VDD - Vt(V) with 2 phi_F = 0.6 V), and S trails it |
 
 ### The adder bit beside a kit-cell adder bit
@@ -223,7 +225,7 @@ of S and CO after every edge and each timed edge's delay, at both corners.
 wo_fa14tg_1 with a wo_inv_1 restoring cell on S and one on CO, beside one bit of kit cells,
 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1 (this kit has no sg13g2_fa_1), on `signoff
 extract` netlists of all six cells, with the same drivers (wo_mux2tg_1 on A and B, wo_inv_1 on
-CI) and loads (a wo_inv_1 input and 0.85 fF on each bit output) at both corners (design review
+CI) and loads (a wo_inv_1 input and 1.2 fF on each bit output) at both corners (design review
 DR-22). It writes `reports/fa_bit_comparison.md`, which gives each figure, its worst edge or
 state and the design of the bench. Ours over the kit's, from that report (commit b76bb64):
 
@@ -260,7 +262,7 @@ rows, streams it to GDS and prints each row's worst tap distance. It grows with 
 | key_bits[7:0] | output | a[i] xnor KEY[i], KEY = 8'hA5 from four wo_tiehl (wo_xnor2tg_1, then wo_buf_2) |
 | diff_odd | output | 1 when a and the operand differ in an odd number of bits (a tree of seven wo_xnor2tg_1, then wo_inv_1) |
 | carry_in | input | carry into bit 0 |
-| sum_n[7:0] | output | ~(a + addend + carry_in), addend = select ? b : c from eight more wo_mux2tg_1, each driving only its adder's B; eight wo_fa14tg_1, each S restored by a wo_inv_1 |
+| sum_n[7:0] | output | ~(a + addend + carry_in): eight wo_fa14tg_1, each A from a wo_buf_2 of a[i], each B from a wo_mux2tg_1 of its own (addend = select ? b : c), each S restored by a wo_inv_1 |
 | carry_out | output | carry out of bit 7; each CO passes a restoring wo_inv_1 and a second wo_inv_1 into the next CI |
 | VDD, VSS | supply | pins on the TopMetal1 straps |
 
@@ -284,15 +286,15 @@ detailed routing on Metal2 to Metal5 (any violation fails), `filler_placement wo
 DEF and ODB in `build/block/`. `block/stream.py` (KLayout) writes the GDS from the DEF with each
 cell's Magic GDS and the kit's layer map, read where it lies.
 
-Results of `make block` and `signoff run signoff/wovix.toml` (routed) at commit c3c757f (2026-12-23):
+Results of `make block` and `signoff run signoff/wovix.toml` (routed) at commit be5c5a9 (2026-12-23):
 
 | figure | value |
 |---|---|
-| die | 50.40 x 50.40 um, 13 rows |
-| instances | 632: 92 row cells (23 wo_xnor2tg_1, 25 wo_inv_1, 16 wo_buf_2, 16 wo_mux2tg_1, 8 wo_fa14tg_1, 4 wo_tiehl), 56 wo_tap, 484 wo_fill_1 |
+| die | 53.76 x 53.76 um, 14 rows |
+| instances | 777: 100 row cells (25 wo_inv_1, 24 wo_buf_2, 23 wo_xnor2tg_1, 16 wo_mux2tg_1, 8 wo_fa14tg_1, 4 wo_tiehl), 68 wo_tap, 609 wo_fill_1 |
 | routing violations | 0 |
-| `signoff` routed | PASS: every row cell as now drawn, kit DRC no violation, LVS 650 devices match |
-| worst tap distance | 8.500 um (ROW_7), 0 devices past the specification's 10 um |
+| `signoff` routed | PASS: every row cell as now drawn, kit DRC no violation, LVS 698 devices match |
+| worst tap distance | 8.500 um (ROW_12), 0 devices past the specification's 10 um |
 
 Timing of the routed block with our Liberty (`make sta`, `block/sta.tcl`): parasitics from
 OpenRCX with the platform's `rcx_patterns.rules` (one RC model for both corners), a virtual
@@ -300,16 +302,17 @@ clock, input and output delays of 0, inputs driven by wo_buf_2, each output load
 wo_inv_1 input and 2 fF of wire. `block/sta.tcl` writes every pin with a max_capacitance or
 max_transition limit to `capacitance.rpt` and counts the rows marked VIOLATED itself, since
 OpenSTA's own count passes over slacks within 1 fF, more than the adder's whole wire allowance;
-any violation, or an S or CO without a limit, fails. Results at commit c3c757f:
+any violation, or an S or CO without a limit, fails. Results with the Liberty of commit be5c5a9:
 
-| corner | worst max path | worst min path | endpoints | max_capacitance, max_transition violations | largest S, CO load against its limit |
+| corner | worst max path | worst min path | endpoints | max_capacitance, max_transition violations | largest S and CO load, against its limit |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 1.786 ns, select to sum_n[7] (addend_0, add_0 B to CO, seven carry stages, add_7 CI to S, sum_restore_7) | 0.089 ns, carry_in to sum_n[0] | 26, none unconstrained | 0, 0 | add_1/S 3.543 fF, add_1/CO 3.379 fF, against 3.684 fF |
-| slow_1p08V_125C | 3.059 ns, select to sum_n[7] | 0.148 ns, carry_in to sum_n[0] | 26, none unconstrained | 0, 0 | add_1/S 3.436 fF, add_1/CO 3.272 fF, against 3.578 fF |
+| typ_1p20V_25C | 1.839 ns, select to sum_n[7] (addend_0, add_0 B to CO, seven carry stages, add_7 CI to S, sum_restore_7) | 0.118 ns, carry_in to sum_n[0] | 26, none unconstrained | 0, 0 | add_6/S 3.693 fF, against 4.034 fF |
+| slow_1p08V_125C | 3.139 ns, select to sum_n[7] | 0.194 ns, carry_in to sum_n[0] | 26, none unconstrained | 0, 0 | add_6/S 3.586 fF, against 3.928 fF |
 
 Each S and CO wire is one straight Metal2 run to its restoring cell; the spread of their loads
-comes from neighbouring wires, which the router does not hold, so the margin of the worst S is
-small.
+comes from neighbouring wires, which the router does not hold. With 0.85 fF of wire allowed,
+add_6/S broke its limit by 0.008 fF once each adder's A took a wo_buf_2 of its own (commit
+6ae1788), so the allowance is now 1.2 fF.
 
 ## Folders
 
