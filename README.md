@@ -83,7 +83,7 @@ Areas from the `area_um2` figures of `signoff run signoff/wovix.toml` at commit 
 (2026-12-22, verdict SIGNOFF OPEN), for wo_buf_2 and wo_tiehl at commit 145a71e, for wo_mux2tg_1
 at commit f9e9748, for wo_fa14tg_1 at commit 0e576a4; the kit's from the SIZE lines of its
 `sg13g2_stdcell.lef`; the adder bit's from the LEF SIZE lines by `make report-fa-bit` at commit
-b76bb64 (`reports/fa_bit_comparison.md`). Devices counted in the extracted netlists and the kit's CDL.
+3b71244 (`reports/fa_bit_comparison.md`). Devices counted in the extracted netlists and the kit's CDL.
 
 | our cell | um2 | devices | kit cell | um2 | devices | ours / kit |
 |---|---|---|---|---|---|---|
@@ -206,10 +206,10 @@ while you work.
 | `a_s_ps` | A to S, slowest edge | 365.19 | 721.44 |
 | `devices` | transistors in the extracted netlist | 14 | 14 |
 
-Figures from `signoff run signoff/wovix.toml` at commit be5c5a9, with 1.2 fF of wire on S and CO. The slowest A to S edges enter A = B, where a pass
-device takes P or PB only to a threshold of its rail and the keepers finish the swing; the other
-A edges take 280 to 320 ps at the typical corner, since the pass devices must first overturn the
-keepers. CI to CO passes one TG. `make report-fa` writes `reports/fa14tg_states.md`, the level
+Figures from `signoff run signoff/wovix.toml` at commit be5c5a9, with 1.2 fF of wire on S and
+CO. The slowest A to S edges enter A = B, where a pass device takes P or PB only to a threshold of
+its rail and the keepers finish the swing; the other A edges take 285 to 330 ps at the typical
+corner (`reports/fa14tg_states.md`), since the pass devices must first overturn the keepers. CI to CO passes one TG. `make report-fa` writes `reports/fa14tg_states.md`, the level
 of S and CO after every edge and each timed edge's delay, at both corners.
 
 `tests/test_fa_bench.py` checks the bench against simulations of its own:
@@ -227,21 +227,21 @@ wo_fa14tg_1 with a wo_inv_1 restoring cell on S and one on CO, beside one bit of
 extract` netlists of all six cells, with the same drivers (wo_mux2tg_1 on A and B, wo_inv_1 on
 CI) and loads (a wo_inv_1 input and 1.2 fF on each bit output) at both corners (design review
 DR-22). It writes `reports/fa_bit_comparison.md`, which gives each figure, its worst edge or
-state and the design of the bench. Ours over the kit's, from that report (commit b76bb64):
+state and the design of the bench. Ours over the kit's, from that report (commit 3b71244):
 
 | ratio, ours / kit | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
 | area (27.418 / 45.360 um2) | 0.60 | 0.60 |
-| CI to CO, worst edge | 0.81 | 0.84 |
-| A to S, worst edge | 1.88 | 2.25 |
+| CI to CO, worst edge | 0.85 | 0.88 |
+| A to S, worst edge | 1.90 | 2.27 |
 | leakage, worst state (total static power) | 0.72 | 0.77 |
 | leakage, mean of the 8 states | 0.62 | 0.80 |
-| energy per input transition, the bit's own VDD | 0.68 | 0.66 |
-| energy per input transition, the bit's and its drivers' VDD | 1.17 | 1.15 |
+| energy per input transition, the bit's own VDD | 0.69 | 0.67 |
+| energy per input transition, the bit's and its drivers' VDD | 1.18 | 1.17 |
 
 Our bit is smaller and leaks less and its carry is faster; A to S is about twice the kit's, since
 the pass devices must first overturn the keepers, and once the drivers' energy is counted (our
-pass inputs draw the outputs' charge from them) each transition costs about 16 % more. Our bit's
+pass inputs draw the outputs' charge from them) each transition costs about 17 % more. Our bit's
 outputs are inverted (!S, !CO). `tests/test_fa_bit.py` checks the leakage of every state against
 a second source: ours within 1 % of the sum of each cell's Liberty leakage_power (char/ runs each
 cell alone), where two states swapped or one doubled would miss; the kit's within 15 % of the
@@ -302,7 +302,7 @@ clock, input and output delays of 0, inputs driven by wo_buf_2, each output load
 wo_inv_1 input and 2 fF of wire. `block/sta.tcl` writes every pin with a max_capacitance or
 max_transition limit to `capacitance.rpt` and counts the rows marked VIOLATED itself, since
 OpenSTA's own count passes over slacks within 1 fF, more than the adder's whole wire allowance;
-any violation, or an S or CO without a limit, fails. Results with the Liberty of commit be5c5a9:
+any violation, or an S or CO without a limit, fails. Results with the Liberty of commit 3b71244:
 
 | corner | worst max path | worst min path | endpoints | max_capacitance, max_transition violations | largest S and CO load, against its limit |
 |---|---|---|---|---|---|

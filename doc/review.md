@@ -41,10 +41,10 @@ and stays open as a pending row until that part and its test exist.
 |---|---|---|---|
 | DR-17 | Cells said SYMMETRY Y only, so 20 of 80 cells found no place in alternating R0/MX rows; with X allowed, routing left 6 Metal2 and Via1 spacing faults beside the shared VDD rails | `make check-lef` (every CORE MACRO says X Y; a MACRO with only Y fails); `make place-case` places `tests/cases/place/parity40.v` in alternating rows with `tapcell`, and the same flow with Y-only cells fails (`tests/test_check_placement.py`) | applied. The rail faults came from pins whose only Via1 landings sat on tracks 1 and 7, next to a rail that the power grid's vias reach under each strap; wo_inv_1 Y and wo_xnor2tg_1 A gained landings on inner tracks, `make check-lef` holds every pin to one, and `make route-case` routes the case under straps with no violation. The kit's DRC on the routed block comes with `routed` (step 2) |
 | DR-18 | A settle level read from `.op` or a long hold passes a degraded output | `benches/fa_states.py` reads S and CO 1 ns after each input's 50 % point (`tests/test_fa_states.py`: a level that ramps to its rail at 200 mV a ns and is 100 mV off at the read prints 100.000, so a read 50 ps early, which printed 110, fails); `tests/test_fa_bench.py`: the keeper-removed copy prints settle_mv 599.4 (typical) and 1013.3 (slow), and its PB within 15 % of VDD less Vtn with body effect by hand, S below it | built (step 5a) |
-| DR-19 | A bench lighter than the block: a bare inverter load and a strong driver | `benches/fa_states.sp` drives A and B from wo_mux2tg_1 and CI from wo_inv_1 and loads S and CO with a wo_inv_1 input and 0.85 fF; the Liberty's S and CO max_capacitance is wo_inv_1's A at each corner plus that wire (`tests/test_char_unbuffered.py` reads both from the committed Liberty); in the block each adder's B is driven by a wo_mux2tg_1 with nothing else on it and CI by a wo_inv_1, each S and CO drives its restoring wo_inv_1 alone (the flow fails otherwise, `tests/test_route.py`), and `make sta` counts max_capacitance violations itself and fails on any (`tests/test_sta.py`: an S limit 0.002 fF under the largest routed S load fails, 0.002 fF over passes, at both corners) | built (steps 5a and 5b): `make sta` at commit c3c757f, 0 violations at both corners, the worst S 0.141 fF under its limit. Each a[i] drives the adder's A and two wo_xnor2tg_1 pass inputs from an input port, heavier than the bench's wo_mux2tg_1 with the adder alone on it: the bench is not the heavier case for A |
+| DR-19 | A bench lighter than the block: a bare inverter load and a strong driver | `benches/fa_states.sp` drives A and B from wo_mux2tg_1 and CI from wo_inv_1 and loads S and CO with a wo_inv_1 input and 1.2 fF; the Liberty's S and CO max_capacitance is wo_inv_1's A at each corner plus that wire (`tests/test_char_unbuffered.py` reads both from the committed Liberty and holds every bench's wire to `char/cells.toml`); in the block each adder's A is driven by a wo_buf_2 and B by a wo_mux2tg_1, each with nothing else on it, and CI by a wo_inv_1, each S and CO drives its restoring wo_inv_1 alone (the flow fails otherwise, `tests/test_route.py`), and `make sta` counts max_capacitance violations itself and fails on any (`tests/test_sta.py`: an S limit 0.002 fF under the largest routed S load fails, 0.002 fF over passes, at both corners) | built (steps 5a and 5b): `make sta` with the Liberty of commit 3b71244, 0 violations at both corners (README, Routed block). With 0.85 fF of wire, add_6/S broke its limit by 0.008 fF (commit 6ae1788), so the allowance became 1.2 fF and the bench loads the same |
 | DR-20 | Width caps below what a Metal1-only TG cell can reach | `scripts/check_lef.py` (`make check-lef`; `tests/test_check_lef.py`) holds each cell's LEF SIZE to the brief's cap: wo_mux2tg_1 at most 10 sites and wo_fa14tg_1 at most 17, each with a case at its cap that passes and one a site past it that fails; the committed LEF passes the same check | built: mux 9 sites (step 4), adder 11 sites (step 5a), both within their caps in the committed LEF |
 | DR-21 | Steps twice their size | the build-out order (architecture.md §11): repairs in their own order, step 5 split into 5a and 5b | applied |
-| DR-22 | The adder compared with a kit adder that drives its own outputs | `make report-fa-bit` (`benches/fa_bit.py`): wo_fa14tg_1 with its two restoring wo_inv_1 beside 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, in one deck per corner with the same drivers and loads, on `signoff extract` netlists of all six cells; `tests/test_fa_bit.py` checks the leakage of every state against the cells' Liberty leakage sums (ours within 1 %, the kit's within 15 %) | built (step 5b): `reports/fa_bit_comparison.md` at commit b76bb64, area 0.60, CI to CO 0.81 and 0.84, A to S 1.88 and 2.25 of the kit bit's (typical, slow) |
+| DR-22 | The adder compared with a kit adder that drives its own outputs | `make report-fa-bit` (`benches/fa_bit.py`): wo_fa14tg_1 with its two restoring wo_inv_1 beside 2 x sg13g2_xor2_1 + sg13g2_a22oi_1 + sg13g2_inv_1, in one deck per corner with the same drivers and loads, on `signoff extract` netlists of all six cells; `tests/test_fa_bit.py` checks the leakage of every state against the cells' Liberty leakage sums (ours within 1 %, the kit's within 15 %) | built (step 5b): `reports/fa_bit_comparison.md` at commit 3b71244 |
 
 ## Review of the deck orders: DR-23 to DR-27
 
