@@ -36,8 +36,9 @@ def header(name, corner, command):
    Characterised by ngspice on the netlists of `signoff extract` (build/extracted), kit models
    cornerMOSlv.lib section mos_{corner['process']}, {vdd:g} V, {temp:g} C. Leakage is total static power
    (VDD and every input source); internal energy per output edge is the mean of the energy drawn from
-   VDD and returned to VSS, less static power and half the load's CV^2; an input pin's, while it
-   toggles and no output moves, is that mean less static power, outputs at their smallest load. */
+   VDD and returned to VSS, less static power and half the load's CV^2 (none of it for a pass output,
+   whose load an input's driver charges); an input pin's, while it toggles and no output moves, is
+   that mean less static power, outputs at their smallest load. */
 library ({name}) {{
   comment : "characterised by char/ with ngspice";
   delay_model : table_lookup;
