@@ -6,7 +6,10 @@ Measured on 2 cores (`taskset -c 0,1`) of this machine (8 cores, Debian 13, `chi
 of all cells, the unit tests and `signoff run` at commit 6c463cc (step 4, with wo_mux2tg_1);
 `.ci/run` at commit 7f8e5e6; the unit tests, `signoff run` and `.ci/run` again at commit 6597924
 (step 5a, with wo_fa14tg_1 and its benches); the unit tests and `.ci/run` at commit fc279ea (the
-repairs of steps 4 and 5a, whose planted char/ faults characterise wo_inv_1 14 times).
+repairs of steps 4 and 5a, whose planted char/ faults characterise wo_inv_1 14 times); on
+2026-12-23 the unit tests and `.ci/run` at commit 3dc0268 (step 5b: the adder's Liberty, the
+block's ripple adder, the adder bit bench) and the characterisation at commit 686df58 (with the
+input pins' energy).
 Whole-process wall clock; where three runs were counted, the median is quoted with the range.
 The plan's budgets are in the plan (architecture.md §12).
 
@@ -15,10 +18,10 @@ The plan's budgets are in the plan (architecture.md §12).
 | views (Magic) | `rm -rf build/{gds,cdl,pex,pex-magic,lef,work}; make all`: 6 cells x 4 views (GDS, CDL, extraction with R and C, LEF), the LEF merge and the site LEF | 5.8 s (5.7 to 6.0, 3 runs) | 2 min (15 cells) |
 | block flow | `make block`: wo_block (44 row cells, 294 instances) placed, tapped, routed and filled by OpenROAD (2 threads), its rows checked, streamed to GDS by KLayout, tap distance per row | 5.6 s (5.4 to 6.0, 3 runs) | 5 min (block flow, P&R and GDS) |
 | whole `signoff run signoff/wovix.toml` | every check on the eight cells and the routed block (52 row cells), logic, liberty and arcs included, and the fa_states and fa_count benches (verdict SIGNOFF OPEN) | 39.9 s (1 run, commit 6597924) | 25 min (checks and benches, all parts) |
-| characterisation, combinational | `python3 -m char liberty --jobs 2`: seven cells at both corners, 12 arcs at each of 49 points and two input edges, one ngspice process per arc and corner | 129.9 s (1 run) | 5 min (about 30 arcs) |
-| unit tests | `python3 -m pytest -q tests` (604 tests; some run OpenROAD, OpenSTA or ngspice, `tests/test_fa_bench.py` runs the adder's bench four times through `signoff sim`, two of them on a keeper-removed copy, and `tests/test_char_second.py` runs `char/` 14 times at one point) | 134.4 s at commit fc279ea; 107.6 s (583 tests) at commit 6597924 (1 run each, inside the `.ci/run` below) | 4 min |
+| characterisation, combinational | `python3 -m char liberty --jobs 2` on a clean clone: eight cells at both corners, 30 arcs (wo_fa14tg_1's 18 at 21 points, the others at 49) and three input pins' energy, both input edges, one ngspice process per arc or pin and corner | 220 s at commit 686df58 (1 run, `taskset -c 6,7`, another characterisation on other cores for part of it); 129.9 s at commit 6c463cc (12 arcs) | 5 min (about 30 arcs) |
+| unit tests | `python3 -m pytest -q tests` (604 tests; some run OpenROAD, OpenSTA or ngspice, `tests/test_fa_bench.py` runs the adder's bench four times through `signoff sim`, two of them on a keeper-removed copy, and `tests/test_char_second.py` runs `char/` 14 times at one point) | 181.4 s (707 tests) at commit 3dc0268; 134.4 s (604 tests) at commit fc279ea; 107.6 s (583 tests) at commit 6597924 (1 run each, inside the `.ci/run` below) | 4 min |
 | `make test` | `rm -rf build; make test`: check-props, views, Liberty, unit tests, check-pex, `make block`, `make sta`, `signoff run` | 215.3 s (1 run) | |
-| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list | 340 s at commit fc279ea (604 tests), 319 s at commit 6597924 (583 tests), 249 s at commit 7f8e5e6 (1 run each, 2 cores by `taskset -c 0,1`, HOME empty) | 60 min at most, goal 45 |
+| `.ci/run` on a clean clone | install step (packages already present), `make test` from nothing, print the pending list | 519 s at commit 3dc0268 (707 tests; `taskset -c 4,5`), 340 s at commit fc279ea (604 tests), 319 s at commit 6597924 (583 tests), 249 s at commit 7f8e5e6 (1 run each, 2 cores by `taskset`, HOME empty) | 60 min at most, goal 45 |
 | template probe | `make probe`: 13 kit DRC runs, 2 at a time | 65 s (1 run) | not in CI |
 
 Characterisation per cell, both corners, `python3 -m char liberty --cells NAME --jobs 2` (1 run
@@ -34,9 +37,11 @@ each, commit 6f41bc5):
 | wo_tap, wo_fill_1 | 0 (no devices) | 0.3 s each |
 
 An arc takes 4 to 13 s on one core (the step is held to a 40th of a rough output edge). The
-12 arcs of seven cells, at two corners, are 24 ngspice runs in 129.9 s on 2 cores, 5.4 s a run;
-the adder's 18 arcs bring the library to the plan's about 30, which at that rate take about
-5.4 min at two corners, over its 5 min.
+12 arcs of seven cells, at two corners, are 24 ngspice runs in 129.9 s on 2 cores, 5.4 s a run.
+wo_fa14tg_1's 18 arcs run at 21 points, each run at least 1 ns past its ramp; steps of at most
+4 ps (`char/cells.toml`) took one of them (A to S while !B&!CI, slow corner) 3.7 s on one core
+against 6.5 s at the rough edge's step, with three such runs sharing the machine. The whole
+library, 30 arcs and three input pins, takes 220 s on 2 cores, within the plan's 5 min.
 `make sta` takes under 1 s for both corners. The adder's two benches run inside `signoff run`
 (one `signoff sim` of fa_states took 7.0 s at the typical corner, all 8 cores free); the other benches and the faults do
 not exist yet (see `signoff/pending`); their figures come with the steps that add them.
