@@ -123,7 +123,8 @@ def rising(values, what):
 def unbuffered(entry, cell, what):
     """Pass outputs of a cell: which, the restoring input, the wire and its shares in the tables."""
     outputs = entry.get("outputs")
-    if not outputs or sorted(outputs) != sorted(cell["functions"]):
+    if (not isinstance(outputs, list) or not all(isinstance(o, str) for o in outputs)
+            or sorted(outputs) != sorted(cell["functions"])):
         raise SetupError(f"{what}: outputs must be the cell's outputs, {', '.join(cell['functions'])}")
     restoring = str(entry.get("restoring_input", ""))
     if restoring.count("/") != 1 or not all(restoring.split("/")):

@@ -71,6 +71,9 @@ def test_restoring_capacitance_must_be_above_zero(tmp_path, restoring_pf):
     ("restoring_input", '"wo_nand_1/A"', "no input"),
     ("outputs", '["S", "CO"]', "outputs must be"),
     ("outputs", "[]", "outputs must be"),
+    ("outputs", '"S"', "outputs must be"),
+    ("outputs", "[1]", "outputs must be"),
+    ("outputs", '["S", "S"]', "outputs must be"),
 ])
 def test_bad_entry_fails(tmp_path, key, value, message):
     with pytest.raises(setup.SetupError, match=message):
