@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from test_char_second import (HALF_PERIOD_VALUES, copy_char, corner, extracted, half_period_control, models,
-                              print_values, square_wave)
+                              planted_verdict, print_values, square_wave)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -116,10 +116,7 @@ def test_planted_input_power_fault_fails(fault, periodic, tmp_path):
     assert load_pf == 0.001, f"the copy's min_capacitance is {load_pf} pF"
     faults = edge_faults(planted, periodic)
     print(f"{fault}: rise {planted[0] * 1e15:.4f} fall {planted[1] * 1e15:.4f} fJ: {faults}")
-    if fault == "as is":
-        assert not faults, faults
-    else:
-        assert faults, f"{fault} passes"
+    planted_verdict(fault, faults)
 
 
 # Held outputs.

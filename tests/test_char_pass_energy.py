@@ -6,7 +6,7 @@ import tomllib
 import pytest
 
 from test_char_second import (HALF_PERIOD_VALUES, copy_char, corner, extracted, half_period_control, models,
-                              print_values, square_wave)
+                              planted_verdict, print_values, square_wave)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -135,7 +135,4 @@ def test_planted_pass_energy_fault_fails(fault, typical_edges, tmp_path):
     planted = liberty_edges(path, slew_ns, loads[-1])
     faults = edge_faults(planted, periodic)
     print(f"{fault} at {name}: {faults}")
-    if fault == "as is":
-        assert not faults, faults
-    else:
-        assert faults, f"{fault} passes at {name}"
+    planted_verdict(fault, faults, f" at {name}")

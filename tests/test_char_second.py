@@ -186,6 +186,14 @@ ENERGY_FAULTS = {"load twice": "char_load_twice", "load never": "char_load_never
                  "first convention": "char_first_convention"}
 
 
+def planted_verdict(fault, faults, where=""):
+    """The copy as is must show no fault; a patched copy must show one."""
+    if fault == "as is":
+        assert not faults, faults
+    else:
+        assert faults, f"{fault} passes{where}"
+
+
 def copy_char(patch, config_lines, cell, name, folder, jobs=1):
     """Liberty of cell at one corner from a copy of char/ with patch applied, or none."""
     copy = folder / "project"
@@ -226,10 +234,7 @@ def test_planted_energy_fault_fails(fault, hand_energy, tmp_path):
     rise, fall = liberty_edges(path, SLEW_NS, LOAD_PF)
     faults = energy_faults(rise, fall, hand_energy["energy"])
     print(f"{fault}: rise {rise * 1e15:.3f} fJ fall {fall * 1e15:.3f} fJ: {faults}")
-    if fault == "as is":
-        assert not faults, faults
-    else:
-        assert faults, f"{fault} passes: rise {rise:.4g} J, fall {fall:.4g} J"
+    planted_verdict(fault, faults, f": rise {rise:.4g} J, fall {fall:.4g} J")
 
 
 # Periodic run
@@ -339,10 +344,7 @@ def test_planted_edge_fault_fails(fault, edges, tmp_path):
     planted = liberty_edges(path, slew_ns, load_pf)
     faults = edge_faults(planted, periodic)
     print(f"{fault} at {name}: {faults}")
-    if fault == "as is":
-        assert not faults, faults
-    else:
-        assert faults, f"{fault} passes at {name}"
+    planted_verdict(fault, faults, f" at {name}")
 
 
 # Convention beside the kit's
