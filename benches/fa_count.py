@@ -64,10 +64,12 @@ def count(path):
         params = {k.lower(): v for k, v in (w.split("=", 1) for w in words[6:])}
         for key, value in params.items():
             require_number(value, where, key)
-        # Require a drawn width and length.
+        # Require a drawn width and length above zero.
         for key in ("w", "l"):
             if key not in params:
                 raise CountError(f"{where}: no {key}")
+            if not re.search(r"[1-9]", NUMBER.match(params[key]).group(1)):
+                raise CountError(f"{where}: {key}={params[key]} draws no device")
         # Count parallel devices and gate fingers as the transistors they draw.
         total += multiplier(params, "m", where) * multiplier(params, "ng", where)
     return total

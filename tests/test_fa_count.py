@@ -47,6 +47,7 @@ def test_path_argument():
     ("unread_width.spice", ":6: X3: w x is not a number"),
     ("negative_width.spice", ":6: X3: w -0.64u is not a number"),
     ("no_width.spice", ":6: X3: no w"),
+    ("zero_width.spice", ":6: X3: w=0u draws no device"),
     ("garbled_wiring.spice", ":20: Cw2: wiring value 1.2.3 is not a number"),
     ("garbled.spice", ":6: X3: device line not of the form"),
     ("short_device.spice", ":6: device X3 has too few nodes"),
