@@ -197,6 +197,38 @@ report-kit:
 	  --name kit_reference --out build/lib-kit --work build/char-kit --jobs 2
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/kit_comparison.py
 
+# The decks (decks/wovix.lvs, one thread) on every own cell, each compared with its schematic,
+# then on the routed block; any finding, mismatch or failed run fails.
+DECK := klayout -b -r decks/wovix.lvs
+KIT_CELL_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+KIT_CELL_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+SCHEMATICS := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+.PHONY: decks deck-kit
+decks: $(GDS)
+	@test -f $(BLOCK)/wo_block.gds || { echo "decks: $(BLOCK)/wo_block.gds is missing (run make block)"; exit 1; }
+	@mkdir -p build/decks/own build/decks/block
+	@$(DECK) -rd input=$(subst $(space),$(comma),$(GDS)) -rd topcell=$(subst $(space),$(comma),$(CELLS)) \
+	  -rd schematic=$(subst $(space),$(comma),$(SCHEMATICS)) -rd netlist=build/decks/own/netlist.cir \
+	  -rd report=build/decks/own/report.lyrdb -rd summary=build/decks/own/summary.txt; \
+	  status=$$?; grep -v '^join ' build/decks/own/summary.txt; [ $$status = 0 ] || { echo "decks: own cells ended with status $$status"; exit 1; }
+	@$(DECK) -rd input=$(BLOCK)/wo_block.gds -rd topcell=wo_block \
+	  -rd report=build/decks/block/report.lyrdb -rd summary=build/decks/block/summary.txt; \
+	  status=$$?; cat build/decks/block/summary.txt; [ $$status = 0 ] || { echo "decks: the block ended with status $$status"; exit 1; }
+
+# Every kit cell extracted in one process and compared with the kit's CDL:
+# reports/deck-extraction-vs-kit.md. Status 1 (findings, mismatches) still writes the report.
+deck-kit:
+	@mkdir -p build/decks/kit
+	@$(DECK) -rd input=$(KIT_CELL_GDS) -rd topcell=all -rd schematic=$(KIT_CELL_CDL) \
+	  -rd netlist=build/decks/kit/netlist.cir \
+	  -rd report=build/decks/kit/report.lyrdb -rd summary=build/decks/kit/summary.txt; \
+	  status=$$?; [ $$status -le 1 ] || { cat build/decks/kit/summary.txt; echo "deck-kit: the deck ended with status $$status"; exit 1; }
+	$(PYTHON) decks/kit_report.py build/decks/kit/summary.txt --out reports/deck-extraction-vs-kit.md
+	@grep -A3 '^| result' reports/deck-extraction-vs-kit.md
+
 # The unit tests already check the committed LEF and place and route the test case.
 test: check-props
 	$(MAKE) all

@@ -61,6 +61,10 @@ begin
     raise WovixAbort, "top cell #{name} is not in #{inputs.join(',')}" unless layout.cell(name)
   end
   raise WovixAbort, "no top cell named in -rd topcell=" if $wovix_judged.empty?
+  # Refuse glob characters, since extent() takes a cell name as a pattern
+  $wovix_judged.each do |name|
+    raise WovixAbort, "cell name #{name} holds a pattern character (*?[]{},)" if name =~ /[*?\[\]{}]/
+  end
   $wovix_judged.each { |name| $wovix_cells[name] = { status: 0, lines: [] } }
 
   # Refuse layers the kit does not name
@@ -101,6 +105,11 @@ begin
   def wovix_labels(name)
     source_layer = $wovix_layers[name]
     source_layer ? labels(*source_layer) : nil
+  end
+
+  # Flatten a layer before extraction, which leaves the layers it reads empty
+  def wovix_flat(layer)
+    layer.data.dup.flatten
   end
 
   source(wrapper)
@@ -197,23 +206,17 @@ begin
   categories["join"].description = "information: a well or substrate with no tie, joined to the cell's supply (DR-26)"
   $wovix_counts = { "WO.EXT" => 0 }
 
-  # Flatten one layer of the extraction
-  def wovix_flat(layer)
-    layer.data.dup.flatten
-  end
-
   # WO.EXT: unclassified gates and unassigned Activ and GatPoly
   regions = $wovix_regions
-  flat_nwell = flat_psd = flat_foreign = nil
+  flat_nwell = regions["nwell"]
+  flat_psd = regions["psd"]
+  flat_foreign = regions["foreign"]
   [["unclassified_gate", "gate of no known device"],
    ["unassigned_activ", "Activ of no device or tie"],
    ["unassigned_gatpoly", "GatPoly over no Activ"]].each do |key, what|
-    wovix_flat(regions[key]).each do |polygon|
+    regions[key].each do |polygon|
       name, shift = wovix_owner(polygon.bbox)
       next unless name
-      flat_nwell ||= wovix_flat(regions["nwell"])
-      flat_psd ||= wovix_flat(regions["psd"])
-      flat_foreign ||= wovix_flat(regions["foreign"])
       probe = RBA::Region.new(polygon)
       in_nwell = !(probe & flat_nwell).is_empty?
       in_psd = !(probe & flat_psd).is_empty?
@@ -252,7 +255,7 @@ begin
 
   # Compare with the schematic
   extracted.combine_devices
-  extracted.purge_nets
+  extracted.each_circuit { |circuit| circuit.purge_nets_keep_pins }
   if $schematic && !$schematic.strip.empty?
     reference = wovix_read_netlist($schematic.split(",").map(&:strip))
     reference.combine_devices
@@ -269,7 +272,7 @@ begin
     $wovix_judged.each do |name|
       circuit = extracted.circuit_by_name(name)
       devices = circuit.each_device.count
-      nets = circuit.each_net.count
+      nets = circuit.each_net.count { |net| net.terminal_count > 0 }
       pair = pairs[name]
       if pair && pair.second && [RBA::NetlistCrossReference::Match, RBA::NetlistCrossReference::MatchWithWarning].include?(pair.status)
         $wovix_cells[name][:lines] << "compare #{name} match devices #{devices} nets #{nets}"

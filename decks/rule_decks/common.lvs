@@ -107,17 +107,17 @@ rescue RuntimeError => error
   raise WovixAbort, "schematic #{paths.join(',')} cannot be read: #{error.message.lines.first.strip}"
 end
 
-# Compare tolerances: a thousandth of a micron
+# Compare tolerances: half a database unit
 def wovix_tolerances(netlist)
   netlist.each_device_class do |device_class|
     if device_class.is_a?(RBA::DeviceClassMOS4Transistor)
       device_class.equal_parameters =
-        RBA::EqualDeviceParameters.new(device_class.parameter_id("W"), 0.001, 0.0) +
-        RBA::EqualDeviceParameters.new(device_class.parameter_id("L"), 0.001, 0.0)
+        RBA::EqualDeviceParameters.new(device_class.parameter_id("W"), 0.0005, 0.0) +
+        RBA::EqualDeviceParameters.new(device_class.parameter_id("L"), 0.0005, 0.0)
     elsif device_class.is_a?(RBA::DeviceClassDiode)
       device_class.equal_parameters =
         RBA::EqualDeviceParameters.new(device_class.parameter_id("A"), 0.0001, 0.0) +
-        RBA::EqualDeviceParameters.new(device_class.parameter_id("P"), 0.001, 0.0)
+        RBA::EqualDeviceParameters.new(device_class.parameter_id("P"), 0.0005, 0.0)
     end
   end
 end

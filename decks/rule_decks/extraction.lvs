@@ -96,13 +96,12 @@ WovixLayers::METALS.each_with_index do |name, index|
   end
 end
 
-# Keep regions for WO.EXT and the join list
+# Keep flat copies for WO.EXT
 $wovix_regions = {
-  "unclassified_gate" => unclassified_gate,
-  "unassigned_activ" => unassigned_activ,
-  "unassigned_gatpoly" => unassigned_gatpoly,
-  "gate" => gate,
-  "psd" => psd,
-  "nwell" => nwell,
-  "foreign" => foreign,
+  "unclassified_gate" => wovix_flat(unclassified_gate),
+  "unassigned_activ" => wovix_flat(unassigned_activ),
+  "unassigned_gatpoly" => wovix_flat(unassigned_gatpoly),
+  "psd" => wovix_flat(psd),
+  "nwell" => wovix_flat(nwell),
+  "foreign" => wovix_flat(foreign),
 }
