@@ -129,6 +129,18 @@ def write(folder):
     case.rails(4000)
     layout.write(os.path.join(folder, "alone.gds"))
 
+    # Gates of no known device: pSD outside NWell, and under a poly resistor marker
+    layout = db.Layout()
+    layout.dbu = 0.001
+    case = Case(layout, "psd_gate")
+    case.mos(1000, 640, psd=True, names=("VSS", "A", "Y"))
+    case.rails(2500)
+    case = Case(layout, "marked_gate")
+    case.mos(1000, 640, names=("VSS", "A", "Y"))
+    case.box("RES.drawing", 900, 500, 1230, 1340)
+    case.rails(2500)
+    layout.write(os.path.join(folder, "marked.gds"))
+
     # Butted tie: the PMOS source reaches VDD only through the tie it abuts
     layout = db.Layout()
     layout.dbu = 0.001

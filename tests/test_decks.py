@@ -1,0 +1,284 @@
+"""Deck runner tests"""
+import os
+import re
+import subprocess
+import xml.etree.ElementTree as ElementTree
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "decks", "wovix.lvs")
+CASES = os.path.join(ROOT, "tests", "cases", "decks")
+LAYOUTS = os.path.join(ROOT, "build", "tests", "decks")
+PYTHON = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
+CELLS = ("wo_inv_1", "wo_buf_2", "wo_tiehl", "wo_xnor2tg_1", "wo_mux2tg_1", "wo_fa14tg_1",
+         "wo_tap", "wo_fill_1")
+UM = 1e-6
+
+
+@pytest.fixture(scope="session")
+def layouts():
+    # Write the case layouts into build/
+    proc = subprocess.run([PYTHON, os.path.join(CASES, "layouts.py"), LAYOUTS],
+                          capture_output=True, text=True, timeout=120)
+    assert proc.returncode == 0, proc.stderr
+    return LAYOUTS
+
+
+@pytest.fixture(scope="session")
+def cell_gds():
+    # Build the cells' GDS
+    proc = subprocess.run(["make"] + [f"build/gds/{c}.gds" for c in CELLS], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
+    return {cell: os.path.join(ROOT, "build", "gds", f"{cell}.gds") for cell in CELLS}
+
+
+class Run:
+    """One deck run: exit status, summary lines, marker database, netlist."""
+
+    def __init__(self, folder, inputs, topcell, **options):
+        self.summary = os.path.join(folder, "summary.txt")
+        self.report = os.path.join(folder, "report.lyrdb")
+        self.netlist = os.path.join(folder, "netlist.cir")
+        command = ["klayout", "-b", "-r", DECK]
+        settings = {"input": inputs, "topcell": topcell, "report": self.report,
+                    "summary": self.summary, "netlist": self.netlist}
+        settings.update(options)
+        for key, value in settings.items():
+            if value is not None:
+                command += ["-rd", f"{key}={','.join(value) if isinstance(value, (list, tuple)) else value}"]
+        proc = subprocess.run(command, capture_output=True, text=True, timeout=300)
+        self.status = proc.returncode
+        self.stderr = proc.stderr
+        self.lines = open(self.summary).read().splitlines() if os.path.exists(self.summary) else []
+
+    def cell(self, name):
+        """(status, WO.EXT count) from the cell's line."""
+        for line in self.lines:
+            match = re.fullmatch(rf"cell {re.escape(name)} status (\d) WO\.EXT (\d+)", line)
+            if match:
+                return int(match.group(1)), int(match.group(2))
+        raise AssertionError(f"no line for cell {name}: {self.lines}")
+
+    def count(self, rule):
+        found = [line for line in self.lines if line.startswith(f"count {rule} ")]
+        assert len(found) == 1, self.lines
+        return int(found[0].split()[2])
+
+    def markers(self, category):
+        """(cell, polygon values, text values) of each marker in a category."""
+        tree = ElementTree.parse(self.report)
+        found = []
+        for item in tree.getroot().iter("item"):
+            if item.findtext("category").strip("'") != category:
+                continue
+            values = [value.text for value in item.iter("value")]
+            found.append((item.findtext("cell"),
+                          [v for v in values if v.startswith("polygon")],
+                          [v for v in values if v.startswith("text")]))
+        return found
+
+
+def devices(path, cell):
+    """(model, d, g, s, b, W um, L um) of each device of one subcircuit in a deck netlist."""
+    text = open(path).read().replace("\n+", " ")
+    body = re.search(rf"^\.SUBCKT {re.escape(cell)}\b.*?$(.*?)^\.ENDS", text, re.M | re.S)
+    assert body, f"no .SUBCKT {cell} in {path}"
+    found = []
+    for line in body.group(1).splitlines():
+        if line.startswith("M"):
+            words = line.split()
+            params = dict(word.split("=") for word in words[6:])
+            found.append((words[5], *words[1:5], float(params["W"].rstrip("U")),
+                          float(params["L"].rstrip("U"))))
+    return found
+
+
+def test_own_cells_extract_clean_and_equal_their_schematics(tmp_path, cell_gds):
+    schematics = [os.path.join(ROOT, "cells", cell, f"{cell}.spice") for cell in CELLS]
+    run = Run(tmp_path, list(cell_gds.values()), list(CELLS), schematic=schematics)
+    assert run.status == 0, run.lines + [run.stderr]
+    for cell in CELLS:
+        assert run.cell(cell) == (0, 0)
+        assert any(re.match(rf"compare {cell} match devices", line) for line in run.lines), cell
+    assert run.count("WO.EXT") == 0
+    assert run.count("compare") == 0
+    assert run.markers("WO.EXT") == []
+
+
+def test_inverter_devices_equal_its_schematic(tmp_path, cell_gds):
+    run = Run(tmp_path, cell_gds["wo_inv_1"], "wo_inv_1")
+    assert run.status == 0, run.lines
+    found = sorted(devices(run.netlist, "wo_inv_1"))
+    # Read the schematic's devices: d g s b model w l
+    schematic = []
+    for line in open(os.path.join(ROOT, "cells", "wo_inv_1", "wo_inv_1.spice")):
+        if line.startswith("X"):
+            words = line.split()
+            params = dict(word.split("=") for word in words[6:])
+            schematic.append((words[5], *words[1:5], float(params["w"].rstrip("u")),
+                              float(params["l"].rstrip("u"))))
+    assert found == sorted(schematic)
+    assert [d[4] for d in found] == ["VSS", "VDD"]
+    # List the untied wells' joins (DR-26)
+    assert "join wo_inv_1 NWell with no tie -> VDD (bulk of 1 PMOS)" in run.lines
+    assert "join wo_inv_1 substrate with no tie -> VSS (bulk of 1 NMOS)" in run.lines
+
+
+def test_fill_cell_is_clean(tmp_path, cell_gds):
+    run = Run(tmp_path, cell_gds["wo_fill_1"], "wo_fill_1")
+    assert run.status == 0
+    assert run.cell("wo_fill_1") == (0, 0)
+    assert run.count("WO.EXT") == 0
+
+
+def test_thick_oxide_devices(tmp_path, layouts):
+    run = Run(tmp_path, os.path.join(layouts, "thick_oxide.gds"), "thick_oxide",
+              schematic=os.path.join(CASES, "thick_oxide.spice"))
+    assert run.status == 0, run.lines
+    found = sorted(devices(run.netlist, "thick_oxide"))
+    assert found == [("sg13_hv_nmos", "Y", "A", "VSS", "VSS", 0.64, 0.13),
+                     ("sg13_hv_pmos", "Z", "B", "VDD", "VDD", 1.0, 0.13)]
+    assert "compare thick_oxide match devices 2 nets 6" in run.lines
+
+
+def test_unclassified_gate(tmp_path, layouts):
+    run = Run(tmp_path, os.path.join(layouts, "gates.gds"), "gates_1")
+    assert run.status == 1
+    assert run.count("WO.EXT") == 1
+    assert run.cell("gates_1") == (1, 1)
+    assert ("WO.EXT gates_1 gate of no known device: in NWell with no pSD "
+            "(3.000, 0.600; 3.130, 1.600) um") in run.lines
+    # Mark the gate itself: 3.00 to 3.13 um by 0.60 to 1.60 um
+    assert run.markers("WO.EXT") == [("gates_1", ["polygon: (3,0.6;3,1.6;3.13,1.6;3.13,0.6)"],
+                                      ["text: 'gate of no known device: in NWell with no pSD "
+                                       "(3.000, 0.600; 3.130, 1.600) um'"])]
+    assert run.lines[-1] == "status 1"
+
+
+@pytest.mark.parametrize("order", [("gates_1", "gates_2"), ("gates_2", "gates_1")])
+def test_two_cells_counted_in_either_order(tmp_path, layouts, order):
+    run = Run(tmp_path, os.path.join(layouts, "gates.gds"), list(order))
+    assert run.status == 1
+    assert run.cell("gates_1") == (1, 1)
+    assert run.cell("gates_2") == (1, 2)
+    assert run.count("WO.EXT") == 3
+    cells = sorted(cell for cell, _, _ in run.markers("WO.EXT"))
+    assert cells == ["gates_1", "gates_2", "gates_2"]
+
+
+@pytest.mark.parametrize("order", [("gates_1", "nmos_640"), ("nmos_640", "gates_1")])
+def test_status_is_the_worst_cells_findings(tmp_path, layouts, order):
+    inputs = [os.path.join(layouts, "gates.gds"), os.path.join(layouts, "widths.gds")]
+    run = Run(tmp_path, inputs, list(order))
+    assert run.status == 1
+    assert run.cell("gates_1") == (1, 1)
+    assert run.cell("nmos_640") == (0, 0)
+
+
+@pytest.mark.parametrize("order", [("no_vss", "clean"), ("clean", "no_vss")])
+def test_status_is_the_worst_cells_could_not_run(tmp_path, layouts, order):
+    run = Run(tmp_path, os.path.join(layouts, "no_vss.gds"), list(order))
+    assert run.status == 2
+    assert run.cell("no_vss") == (2, 0)
+    assert run.cell("clean") == (0, 0)
+    assert "error no_vss: substrate with no tie and no net VSS to join it to" in run.lines
+
+
+@pytest.mark.parametrize("width, result", [(640, "match"), (641, "mismatch"), (645, "mismatch")])
+def test_compare_holds_the_drawn_width(tmp_path, layouts, width, result):
+    run = Run(tmp_path, os.path.join(layouts, "widths.gds"), f"nmos_{width}",
+              schematic=os.path.join(CASES, "widths.spice"))
+    line = [line for line in run.lines if line.startswith(f"compare nmos_{width} ")]
+    assert len(line) == 1
+    assert line[0].startswith(f"compare nmos_{width} {result} devices 1 nets 3")
+    assert run.status == (0 if result == "match" else 1)
+    if result == "mismatch":
+        assert f"layout device $1 sg13_lv_nmos L=0.13 W={width / 1000:g} has no schematic device" in line[0]
+        assert run.count("compare") == 1
+
+
+def test_butted_tie_joins_the_source_to_the_well(tmp_path, layouts):
+    run = Run(tmp_path, os.path.join(layouts, "butted_tie.gds"), "butted_tie")
+    assert run.status == 0, run.lines
+    assert devices(run.netlist, "butted_tie") == [("sg13_lv_pmos", "Y", "A", "VDD", "VDD", 1.0, 0.13)]
+    assert not [line for line in run.lines if line.startswith("join ")]
+
+
+@pytest.mark.parametrize("cell, text", [
+    ("activ_alone", "Activ of no device or tie: pSD Activ in NWell with no gate (3.000, 2.000; 3.600, 2.600) um"),
+    ("poly_alone", "GatPoly over no Activ: no channel (3.000, 1.000; 3.130, 2.600) um"),
+])
+def test_shapes_of_no_device(tmp_path, layouts, cell, text):
+    run = Run(tmp_path, os.path.join(layouts, "alone.gds"), cell)
+    assert run.status == 1
+    assert run.cell(cell) == (1, 1)
+    assert f"WO.EXT {cell} {text}" in run.lines
+
+
+# The pSD gate's source and drain read as a substrate tie; the marked gate's belong to nothing.
+@pytest.mark.parametrize("cell, cause, count", [("psd_gate", "pSD outside NWell", 1),
+                                                ("marked_gate", "under a marker of another device kind", 3)])
+def test_gate_of_no_known_device(tmp_path, layouts, cell, cause, count):
+    run = Run(tmp_path, os.path.join(layouts, "marked.gds"), cell)
+    assert run.status == 1
+    assert run.cell(cell) == (1, count)
+    assert f"WO.EXT {cell} gate of no known device: {cause} (1.000, 0.600; 1.130, 1.240) um" in run.lines
+    if count == 3:
+        for box in ("0.500, 0.600; 1.000, 1.240", "1.130, 0.600; 1.630, 1.240"):
+            assert (f"WO.EXT {cell} Activ of no device or tie: under a marker of another device kind "
+                    f"({box}) um") in run.lines
+
+
+def test_layer_the_kit_does_not_name(tmp_path, layouts):
+    run = Run(tmp_path, os.path.join(layouts, "unnamed_layer.gds"), "unnamed_layer")
+    assert run.status == 2
+    assert "error cell unnamed_layer has shapes on layer 255/255, which the kit's layer properties do not name" in run.lines
+    assert run.lines[-1] == "status 2"
+
+
+@pytest.mark.parametrize("content", ["random", "truncated", "empty"])
+def test_garbled_gds(tmp_path, layouts, content):
+    path = tmp_path / "garbled.gds"
+    good = open(os.path.join(layouts, "gates.gds"), "rb").read()
+    path.write_bytes({"random": bytes(range(256)) * 8, "truncated": good[: len(good) // 2],
+                      "empty": b""}[content])
+    run = Run(tmp_path, str(path), "all")
+    assert run.status == 2
+    assert any(line.startswith(f"error input {path} cannot be read") for line in run.lines), run.lines
+
+
+def test_missing_top_cell(tmp_path, layouts):
+    run = Run(tmp_path, os.path.join(layouts, "gates.gds"), "gates_1,nokit_cell")
+    assert run.status == 2
+    assert f"error top cell nokit_cell is not in {os.path.join(layouts, 'gates.gds')}" in run.lines
+
+
+@pytest.mark.parametrize("missing", ["input", "topcell", "report"])
+def test_missing_input(tmp_path, layouts, missing):
+    inputs = None if missing == "input" else os.path.join(layouts, "gates.gds")
+    topcell = None if missing == "topcell" else "gates_1"
+    run = Run(tmp_path, inputs, topcell, **({"report": None} if missing == "report" else {}))
+    assert run.status == 2
+    assert f"error missing input -rd {missing}=" in run.lines
+
+
+def test_missing_summary_still_exits_two(tmp_path, layouts):
+    run = Run(tmp_path, os.path.join(layouts, "gates.gds"), "gates_1", summary=None)
+    assert run.status == 2
+    assert "missing input -rd summary=" in run.stderr
+
+
+def test_missing_gds_file(tmp_path):
+    run = Run(tmp_path, str(tmp_path / "nokit.gds"), "all")
+    assert run.status == 2
+    assert f"error input {tmp_path / 'nokit.gds'} not found" in run.lines
+
+
+def test_garbled_schematic(tmp_path, layouts):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt nmos_640 A Y VDD VSS\nXM1 Y A VSS sg13_lv_nmos w=0.64u l=0.13u\n.ends\n")
+    run = Run(tmp_path, os.path.join(layouts, "widths.gds"), "nmos_640", schematic=str(path))
+    assert run.status == 2
+    assert any(line.startswith(f"error schematic {path} cannot be read") for line in run.lines), run.lines
