@@ -236,6 +236,7 @@ test: check-props
 	$(MAKE) check-pex
 	$(MAKE) block
 	$(MAKE) sta
+	$(MAKE) decks
 	signoff run signoff/wovix.toml
 
 clean:

@@ -6,12 +6,13 @@ hand-placed Magic layouts on an 8-track template, hand-written schematics, Veril
 (in later steps) characterised Liberty and a routed block. The checks a library designer does
 by eye in KLayout become decks that run every day.
 
-Built so far (steps 1 to 5b): the 8-track template and its SITE, the Magic view scripts,
+Built so far (steps 1 to 6): the 8-track template and its SITE, the Magic view scripts,
 `wo_inv_1`, `wo_buf_2`, `wo_tiehl`, `wo_xnor2tg_1`, `wo_mux2tg_1` and the 14-transistor adder
 `wo_fa14tg_1` (the TG cells), `wo_tap`, `wo_fill_1`, the adder's state and device-count benches,
 the characteriser with Liberty of every cell at both corners and Verilog delays, the block flow
 with a routed block of the row cells that holds an 8-bit ripple adder, the tap distance of placed
-rows, the adder bit beside a kit-cell adder bit, and the whole sign-off run in CI. What is not
+rows, the adder bit beside a kit-cell adder bit, the deck runner `decks/wovix.lvs` with its
+extraction and WO.EXT, and the whole sign-off run in CI. What is not
 built yet is listed, a row each with its reason, in `signoff/pending`.
 
 ## Set-up
@@ -28,7 +29,8 @@ project uses and checks that the rest is there.
     make block    # the routed block (see below)
     make test     # the template properties of each .mag, `make`, the unit tests (pytest, with
                   # the LEF check and the placed and routed test case), the parasitic views,
-                  # `make block`, `make sta`, then the whole `signoff run signoff/wovix.toml`
+                  # `make block`, `make sta`, `make decks`, then the whole
+                  # `signoff run signoff/wovix.toml`
 
 | target | what it does |
 |---|---|
@@ -43,6 +45,8 @@ project uses and checks that the rest is there.
 | `make check-pex` | every device of `build/pex/*.spice` has its body on a port and `pre_layout=0` |
 | `make route-case` | places, routes and fills `tests/cases/place/parity40.v` (80 cells) with the block flow and checks its rows; any routing violation fails |
 | `make probe` | the template's DRC probe (`doc/template_probe.md`) |
+| `make decks` | the decks on every own cell, each compared with its schematic, then on the routed block (after `make block`); any finding or mismatch fails |
+| `make deck-kit` | the decks on every kit cell in one process, compared with the kit's CDL: `reports/deck-extraction-vs-kit.md` |
 | `make study-pex` | the parasitic view simulated beside `signoff extract`'s netlist (`cells/README.md`) |
 
 ## Sign-off
@@ -60,6 +64,61 @@ is `signoff/wovix.toml`.
 Cells with no logic: `signoff`'s logic check notes that `wo_tap` and `wo_fill_1` have no
 output and so no logic to simulate, and its arcs check notes that they and `wo_tiehl` have no
 arc; their Liberty cells hold area and leakage only.
+
+## Decks
+
+`decks/wovix.lvs` is the runner, in KLayout's LVS script language; the rule files in
+`decks/rule_decks/` are included by it. You run it in batch, with one thread:
+
+    klayout -b -r decks/wovix.lvs -rd input=CELLS.gds -rd topcell=wo_inv_1,wo_buf_2 \
+      -rd report=build/decks/report.lyrdb -rd summary=build/decks/summary.txt
+
+| input | what |
+|---|---|
+| `input` | one GDS, or several joined by commas (a cell name in two files is refused) |
+| `topcell` | a cell, a comma list, or `all` (every top cell); all are judged in one process |
+| `report`, `summary` | the marker database and the text summary to write |
+| `supplies` | the nets an untied well is joined to, default `VDD,VSS` |
+| `schematic` | optional: SPICE or CDL files; each judged cell is compared with the subcircuit of its name |
+| `netlist` | optional: the extracted netlist, written as SPICE |
+| `lyp` | optional: the layer properties, default the kit's `sg13g2.lyp` |
+
+The extraction (`rule_decks/extraction.lvs`) takes every layer by its name in the kit's
+`sg13g2.lyp`. It extracts sg13_lv_nmos and sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos under
+ThickGateOx, with W and L in um as the kit's CDL writes them, and the antenna diodes dantenna
+and dpantenna. Substrate and NWell ties are a class of their own, a source or drain butted
+against a tie is joined to it (the silicide), and nets take their names from Metal labels. Our
+row cells hold no ties, so an NWell with no tie is joined to the cell's VDD and a substrate
+with no tie to its VSS; the summary lists each such join.
+
+| rule | finding |
+|---|---|
+| WO.EXT | a gate of no known device (GatPoly over Activ in NWell with no pSD, over pSD outside NWell, or under a marker of a device this deck does not model), Activ of no device or tie, GatPoly over no Activ; the marker sits on the shape |
+
+The summary gives one line per finding, join and compare, a line `cell NAME status S WO.EXT N`
+per cell, a `count RULE N` line for every rule that ran (zero included), and `status S` last.
+The marker database holds one category per rule; you open it in KLayout's marker browser
+(Tools, Marker Browser, File, Open) beside the GDS.
+
+| exit | meaning |
+|---|---|
+| 0 | clean |
+| 1 | findings or compare mismatches |
+| 2 | could not run: a missing input or file, a garbled GDS or schematic, a missing top cell, a shape on a layer the kit's `sg13g2.lyp` does not name, an untied well with no supply net to join; with several cells, the worst cell's status |
+
+Results:
+
+| run | result |
+|---|---|
+| `make deck-kit`, commit 4d69c26 | all 84 kit cells equal the kit's CDL (`reports/deck-extraction-vs-kit.md`); WO.EXT lists the Activ and GatPoly of the four sg13g2_fill cells; 4.25 s on one core |
+| `make decks`, commit 4d69c26 | every own cell equals its schematic, 0 WO.EXT findings on the own cells and the routed block |
+
+The decks bench (`benches/decks.py`, `[[bench]] decks` in `signoff/wovix.toml`) runs the
+runner on every library cell's GDS (`build/gds/`) and on the routed block's GDS and prints
+`unclassified = N` for the specification's row deck_extraction. A deck run that ends with 2
+makes the bench fail. `signoff` needs a command bench to read the netlist it extracts
+(`$SIGNOFF_NETLIST`), so the bench also checks that the decks' extraction of wo_fa14tg_1
+holds the same MOS widths per model and length as that netlist.
 
 ## Cells
 
@@ -320,14 +379,14 @@ add_6/S broke its limit by 0.008 fF once each adder's A took a wo_buf_2 of its o
 |---|---|
 | `template/` | `wovix_template.json`, the only place the template's numbers are typed; the DRC probe |
 | `cells/NAME/` | `NAME.mag` (hand-placed layout), `NAME.spice` (schematic), `NAME.v` (model); `draw.py` of wo_mux2tg_1 and wo_fa14tg_1 holds that cell's rectangles and writes its .mag through Magic (`cells/paint.py`) |
-| `benches/` | the adder's benches (ngspice deck and Python) and the studies' decks |
+| `benches/` | the adder's benches (ngspice deck and Python), the decks bench and the studies' decks |
 | `scripts/magic/` | the template procedures (Tcl) and the batch scripts for GDS, CDL, extraction with parasitics, LEF |
 | `scripts/` | the template reader and site LEF generator, the LEF merge and check, the parasitic view's body ties, the placed block check, the DEF layout reader that `block/stream.py` and `decks/tap_distance.py` share (Python) |
 | `block/` | the block netlist and its generator; the block flow (OpenROAD Tcl): `flow.tcl` runs `place.tcl` (floorplan, taps, placement) and `route.tcl` (power grid, routing, fill), `common.tcl` reads their settings and the template; `stream.py` (KLayout) writes the GDS; `sta.tcl` times it |
 | `char/` | the characteriser (Python, ngspice) and `cells.toml`, its set-up of each cell |
 | `lib/`, `verilog/` | the generated Liberty of each corner and the Verilog models with delays |
-| `reports/` | generated reports: our cells beside the kit's, the adder's states, delays and device count, the adder bit beside a kit-cell adder bit |
-| `decks/` | `tap_distance.py` (KLayout): each placed row's worst distance from a device to a tie of its kind |
+| `reports/` | generated reports: our cells beside the kit's, the adder's states, delays and device count, the adder bit beside a kit-cell adder bit, the deck extraction against the kit's CDL |
+| `decks/` | `wovix.lvs`, the deck runner, and `rule_decks/` (KLayout LVS script); `kit_report.py`, the kit report; `tap_distance.py` (KLayout): each placed row's worst distance from a device to a tie of its kind |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
 | `signoff/` | the locked specification, the configuration, `pending` |
 | `doc/` | template notes and probe report, review tables, budget, design review cases |

@@ -15,7 +15,7 @@ signoff/wovix.toml` or `make test`; until then it is "not built yet", with the b
 | DR-4 | The deck's P/PB tolerance differed from the locked spec rows, and pb_layer_diff_um was never printed | 4.9 and 5.1 %, 0.47 and 0.49 um, with P longer and with PB longer; a missing pair gives exit 2 | not built yet, step 8 |
 | DR-5 | Characterisation as first planned took far longer than the CI budget | characterisation time per part on 2 cores, with its run, in `doc/budget.md`: all points of an arc in one ngspice process, run folders deleted once read | combinational part built (step 3): 76 s for six cells at both corners on 2 cores; the sequential part comes in step 10 |
 | DR-6 | Enumerating all loop nets leaves synchronisers undecided, and a removed latch keeper escapes | a tie cell, a four-bit cell (128 evaluations), a flop with its keeper removed | not built yet, steps 7 and 11 |
-| DR-7 | One exit status for findings and for could-not-run: faults crash the bench, or undecided cells pass | garbled GDS gives 2, a cell past a state limit gives 2, the PMOS-deleted cell gives 1 with `tg_pair = 1` | not built yet, step 7 |
+| DR-7 | One exit status for findings and for could-not-run: faults crash the bench, or undecided cells pass | `tests/test_decks.py`: a garbled, truncated or empty GDS, a layer the kit does not name, a missing top cell, file or input, and an untied well with no supply net each give 2; unclassified gates give 1; with several cells the worst cell's status, in both orders; `tests/test_decks_bench.py`: the decks bench fails on a deck run that ends with 2 and prints its counts on 1. Still to come: a cell past a state limit gives 2, the PMOS-deleted cell gives 1 with `tg_pair = 1` | exit status built (step 6); the state limit and the fault come in step 7 |
 | DR-8 | The leakage agreement could not disagree: a median reference, and runs on clean cells only | 1 of 2 and 4 of 8 states in excess, in both orders; runs on keeper-removed and PMOS-deleted copies | not built yet, step 14 |
 | DR-9 | Each fault run rebuilt and re-characterised everything | fault time on 2 cores in `doc/budget.md` | not built yet, steps 7, 8 and 11 |
 | DR-10 | The tau bench was a slow serial fine-step search per flop and corner | forced-balance tau and the D-sweep method agree for wo_dfrtg_1 within a stated factor | not built yet, step 12 |
@@ -53,5 +53,5 @@ and stays open as a pending row until that part and its test exist.
 | DR-23 | A removed keeper unpairs P and PB, so WO.TG.2 never judges P and the fault run is undecided | the keeper-removed adder flags P degraded in (0,0,0) with exit 1 | not built yet, step 7b |
 | DR-24 | Keepers defined through switches leave the clean adder undecided | wo_fa14tg_1 decides in all 8 states | not built yet, step 7a |
 | DR-25 | WO.TG.3 flags every series-stack node | sg13g2_nand2_1 and sg13g2_dfrbp_1 give no WO.TG.3 finding, sg13g2_ebufn_2 with TE_B = 1 gives one | not built yet, step 7b |
-| DR-26 | Row cells have no ties, and a proof on kit cells cannot show it; the kit's `sg13g2.map` lacks Activ, GatPoly, pSD and NWell | wo_inv_1 and wo_fill_1 extract clean and wo_inv_1 equals its schematic | not built yet, step 6 |
+| DR-26 | Row cells have no ties, and a proof on kit cells cannot show it; the kit's `sg13g2.map` lacks Activ, GatPoly, pSD and NWell | `tests/test_decks.py`: wo_inv_1 and wo_fill_1 extract clean, wo_inv_1's devices, W, L and bodies equal its schematic, and its two joins are listed; every own cell equals its schematic; layers come from `sg13g2.lyp` by name (`decks/rule_decks/common.lvs`); the decks bench in `signoff run` (`unclassified = 0` over the own cells and the block) | covered (step 6); bulk-only nets in the switch-level rules come in step 7 |
 | DR-27 | `signoff extract` refuses a faulted copy whose device count differs from its schematic | `tests/faults/fa_keeper_removed.patch` removes MNK from the copy's layout and schematic; `tests/test_fa_bench.py` counts 13 devices in its extraction before it simulates; the confirmation runs come in step 7b | built for the adder (step 5a); step 7b |
