@@ -4,7 +4,6 @@
 
 $wovix_summary = []
 $wovix_cells = {}
-$wovix_status = 0
 
 # Write the summary and stop
 def wovix_finish(status)
@@ -63,7 +62,7 @@ begin
   raise WovixAbort, "no top cell named in -rd topcell=" if $wovix_judged.empty?
   # Refuse glob characters, since extent() takes a cell name as a pattern
   $wovix_judged.each do |name|
-    raise WovixAbort, "cell name #{name} holds a pattern character (*?[]{},)" if name =~ /[*?\[\]{}]/
+    raise WovixAbort, "cell name #{name} holds a pattern character (*?[]{})" if name =~ /[*?\[\]{}]/
   end
   $wovix_judged.each { |name| $wovix_cells[name] = { status: 0, lines: [] } }
 
@@ -95,7 +94,7 @@ begin
     x += box.width + gap
   end
 
-  # Set up one thread, deep mode
+  # Read kit layers by name
   def wovix_input(name)
     source_layer = $wovix_layers[name]
     raise WovixAbort, "the kit's layer properties do not name #{name}" unless source_layer
@@ -112,6 +111,7 @@ begin
     layer.data.dup.flatten
   end
 
+  # Set up one thread, deep mode
   source(wrapper)
   deep
   threads(1)
@@ -126,7 +126,7 @@ begin
   def wovix_owner(box)
     center = box.center
     $wovix_offsets.each { |name, (shift, placed)| return [name, shift] if placed.contains?(center) }
-    [nil, nil]
+    raise WovixAbort, "a finding at #{box} lies in no judged cell"
   end
 
   # Make pins of labelled nets
@@ -216,7 +216,6 @@ begin
    ["unassigned_gatpoly", "GatPoly over no Activ"]].each do |key, what|
     regions[key].each do |polygon|
       name, shift = wovix_owner(polygon.bbox)
-      next unless name
       probe = RBA::Region.new(polygon)
       in_nwell = !(probe & flat_nwell).is_empty?
       in_psd = !(probe & flat_psd).is_empty?

@@ -95,9 +95,31 @@ def devices(path, cell):
     return found
 
 
-def test_own_cells_extract_clean_and_equal_their_schematics(tmp_path, cell_gds):
+@pytest.fixture(scope="module")
+def own_run(tmp_path_factory, cell_gds):
+    """Every own cell in one run, each compared with its schematic."""
     schematics = [os.path.join(ROOT, "cells", cell, f"{cell}.spice") for cell in CELLS]
-    run = Run(tmp_path, list(cell_gds.values()), list(CELLS), schematic=schematics)
+    return Run(tmp_path_factory.mktemp("own"), list(cell_gds.values()), list(CELLS), schematic=schematics)
+
+
+@pytest.fixture(scope="module")
+def case_run(tmp_path_factory, layouts):
+    """The shape cases in one run, with no schematic."""
+    inputs = [os.path.join(layouts, f"{name}.gds") for name in ("gates", "alone", "marked", "butted_tie")]
+    return Run(tmp_path_factory.mktemp("cases"), inputs, "gates_1,activ_alone,poly_alone,psd_gate,"
+               "marked_gate,butted_tie")
+
+
+@pytest.fixture(scope="module")
+def compare_run(tmp_path_factory, layouts):
+    """The compare cases in one run: three widths and the thick-oxide devices."""
+    inputs = [os.path.join(layouts, f"{name}.gds") for name in ("widths", "thick_oxide")]
+    schematics = [os.path.join(CASES, f"{name}.spice") for name in ("widths", "thick_oxide")]
+    return Run(tmp_path_factory.mktemp("compare"), inputs, "all", schematic=schematics)
+
+
+def test_own_cells_extract_clean_and_equal_their_schematics(own_run):
+    run = own_run
     assert run.status == 0, run.lines + [run.stderr]
     for cell in CELLS:
         assert run.cell(cell) == (0, 0)
@@ -107,9 +129,8 @@ def test_own_cells_extract_clean_and_equal_their_schematics(tmp_path, cell_gds):
     assert run.markers("WO.EXT") == []
 
 
-def test_inverter_devices_equal_its_schematic(tmp_path, cell_gds):
-    run = Run(tmp_path, cell_gds["wo_inv_1"], "wo_inv_1")
-    assert run.status == 0, run.lines
+def test_inverter_devices_equal_its_schematic(own_run):
+    run = own_run
     found = sorted(devices(run.netlist, "wo_inv_1"))
     # Read the schematic's devices: d g s b model w l
     schematic = []
@@ -126,17 +147,15 @@ def test_inverter_devices_equal_its_schematic(tmp_path, cell_gds):
     assert "join wo_inv_1 substrate with no tie -> VSS (bulk of 1 NMOS)" in run.lines
 
 
-def test_fill_cell_is_clean(tmp_path, cell_gds):
-    run = Run(tmp_path, cell_gds["wo_fill_1"], "wo_fill_1")
-    assert run.status == 0
-    assert run.cell("wo_fill_1") == (0, 0)
-    assert run.count("WO.EXT") == 0
+def test_fill_cell_is_clean(own_run):
+    assert own_run.cell("wo_fill_1") == (0, 0)
+    assert not [line for line in own_run.lines if line.startswith(("WO.EXT wo_fill_1", "join wo_fill_1"))]
+    assert "compare wo_fill_1 match devices 0 nets 0" in own_run.lines
 
 
-def test_thick_oxide_devices(tmp_path, layouts):
-    run = Run(tmp_path, os.path.join(layouts, "thick_oxide.gds"), "thick_oxide",
-              schematic=os.path.join(CASES, "thick_oxide.spice"))
-    assert run.status == 0, run.lines
+def test_thick_oxide_devices(compare_run):
+    run = compare_run
+    assert run.cell("thick_oxide") == (0, 0), run.lines
     found = sorted(devices(run.netlist, "thick_oxide"))
     assert found == [("sg13_hv_nmos", "Y", "A", "VSS", "VSS", 0.64, 0.13),
                      ("sg13_hv_pmos", "Z", "B", "VDD", "VDD", 1.0, 0.13)]
@@ -144,7 +163,7 @@ def test_thick_oxide_devices(tmp_path, layouts):
 
 
 def test_unclassified_gate(tmp_path, layouts):
-    run = Run(tmp_path, os.path.join(layouts, "gates.gds"), "gates_1")
+    run = Run(tmp_path, os.path.join(layouts, "gates.gds"), "gates_1", netlist=None)
     assert run.status == 1
     assert run.count("WO.EXT") == 1
     assert run.cell("gates_1") == (1, 1)
@@ -177,42 +196,46 @@ def test_status_is_the_worst_cells_findings(tmp_path, layouts, order):
     assert run.cell("nmos_640") == (0, 0)
 
 
-@pytest.mark.parametrize("order", [("no_vss", "clean"), ("clean", "no_vss")])
+@pytest.mark.parametrize("order", [("no_vss", "clean", "gates_1"), ("gates_1", "clean", "no_vss")])
 def test_status_is_the_worst_cells_could_not_run(tmp_path, layouts, order):
-    run = Run(tmp_path, os.path.join(layouts, "no_vss.gds"), list(order))
+    inputs = [os.path.join(layouts, "no_vss.gds"), os.path.join(layouts, "gates.gds")]
+    run = Run(tmp_path, inputs, list(order))
     assert run.status == 2
     assert run.cell("no_vss") == (2, 0)
     assert run.cell("clean") == (0, 0)
+    assert run.cell("gates_1") == (1, 1)
     assert "error no_vss: substrate with no tie and no net VSS to join it to" in run.lines
 
 
 @pytest.mark.parametrize("width, result", [(640, "match"), (641, "mismatch"), (645, "mismatch")])
-def test_compare_holds_the_drawn_width(tmp_path, layouts, width, result):
-    run = Run(tmp_path, os.path.join(layouts, "widths.gds"), f"nmos_{width}",
-              schematic=os.path.join(CASES, "widths.spice"))
+def test_compare_holds_the_drawn_width(compare_run, width, result):
+    run = compare_run
     line = [line for line in run.lines if line.startswith(f"compare nmos_{width} ")]
     assert len(line) == 1
     assert line[0].startswith(f"compare nmos_{width} {result} devices 1 nets 3")
-    assert run.status == (0 if result == "match" else 1)
+    assert run.cell(f"nmos_{width}") == (0 if result == "match" else 1, 0)
     if result == "mismatch":
         assert f"layout device $1 sg13_lv_nmos L=0.13 W={width / 1000:g} has no schematic device" in line[0]
-        assert run.count("compare") == 1
 
 
-def test_butted_tie_joins_the_source_to_the_well(tmp_path, layouts):
-    run = Run(tmp_path, os.path.join(layouts, "butted_tie.gds"), "butted_tie")
-    assert run.status == 0, run.lines
+def test_compare_count(compare_run):
+    assert compare_run.count("compare") == 2
+    assert compare_run.status == 1
+
+
+def test_butted_tie_joins_the_source_to_the_well(case_run):
+    run = case_run
+    assert run.cell("butted_tie") == (0, 0), run.lines
     assert devices(run.netlist, "butted_tie") == [("sg13_lv_pmos", "Y", "A", "VDD", "VDD", 1.0, 0.13)]
-    assert not [line for line in run.lines if line.startswith("join ")]
+    assert not [line for line in run.lines if line.startswith("join butted_tie ")]
 
 
 @pytest.mark.parametrize("cell, text", [
     ("activ_alone", "Activ of no device or tie: pSD Activ in NWell with no gate (3.000, 2.000; 3.600, 2.600) um"),
     ("poly_alone", "GatPoly over no Activ: no channel (3.000, 1.000; 3.130, 2.600) um"),
 ])
-def test_shapes_of_no_device(tmp_path, layouts, cell, text):
-    run = Run(tmp_path, os.path.join(layouts, "alone.gds"), cell)
-    assert run.status == 1
+def test_shapes_of_no_device(case_run, cell, text):
+    run = case_run
     assert run.cell(cell) == (1, 1)
     assert f"WO.EXT {cell} {text}" in run.lines
 
@@ -220,9 +243,8 @@ def test_shapes_of_no_device(tmp_path, layouts, cell, text):
 # The pSD gate's source and drain read as a substrate tie; the marked gate's belong to nothing.
 @pytest.mark.parametrize("cell, cause, count", [("psd_gate", "pSD outside NWell", 1),
                                                 ("marked_gate", "under a marker of another device kind", 3)])
-def test_gate_of_no_known_device(tmp_path, layouts, cell, cause, count):
-    run = Run(tmp_path, os.path.join(layouts, "marked.gds"), cell)
-    assert run.status == 1
+def test_gate_of_no_known_device(case_run, cell, cause, count):
+    run = case_run
     assert run.cell(cell) == (1, count)
     assert f"WO.EXT {cell} gate of no known device: {cause} (1.000, 0.600; 1.130, 1.240) um" in run.lines
     if count == 3:

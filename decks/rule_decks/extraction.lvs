@@ -1,7 +1,4 @@
 # Wovix deck extraction
-#
-# Included by decks/wovix.lvs after the judged cells are placed under the wrapper cell.
-# Layer numbers come from the kit's layer properties by name (WovixLayers), never typed here.
 
 # Read the kit's drawn layers
 activ = wovix_input("Activ.drawing")
