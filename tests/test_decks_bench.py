@@ -5,20 +5,9 @@ import sys
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from test_decks import CASES, LAYOUTS, ROOT, layouts  # noqa: F401
+
 BENCH = os.path.join(ROOT, "benches", "decks.py")
-CASES = os.path.join(ROOT, "tests", "cases", "decks")
-LAYOUTS = os.path.join(ROOT, "build", "tests", "decks")
-PYTHON = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
-
-
-@pytest.fixture(scope="module")
-def layouts():
-    # Write the case layouts into build/
-    proc = subprocess.run([PYTHON, os.path.join(CASES, "layouts.py"), LAYOUTS],
-                          capture_output=True, text=True, timeout=120)
-    assert proc.returncode == 0, proc.stderr
-    return LAYOUTS
 
 
 def bench(tmp_path, cells, block="butted_tie.gds", netlist="nmos_640.spice", deck=None,

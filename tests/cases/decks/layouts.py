@@ -76,6 +76,12 @@ class Case:
             self.box("ThickGateOx.drawing", x - 700, 450, x + length + 700, top + 300)
 
 
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
 def inverter_pair(layout, name, width):
     """One NMOS of the given width, its body left untied (joined to VSS)."""
     case = Case(layout, name)
@@ -88,15 +94,13 @@ def write(folder):
     os.makedirs(folder, exist_ok=True)
 
     # Compare: one NMOS drawn 0.640, 0.641 and 0.645 um wide
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     for width in (640, 641, 645):
         inverter_pair(layout, f"nmos_{width}", width)
     layout.write(os.path.join(folder, "widths.gds"))
 
     # Thick oxide: an hv NMOS and an hv PMOS
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     case = Case(layout, "thick_oxide")
     case.mos(1000, 640, thick=True, names=("VSS", "A", "Y"))
     case.mos(3000, 1000, kind="p", thick=True, names=("VDD", "B", "Z"))
@@ -104,8 +108,7 @@ def write(folder):
     layout.write(os.path.join(folder, "thick_oxide.gds"))
 
     # Unclassified gates: GatPoly over Activ in NWell with no pSD
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     for count in (1, 2):
         case = Case(layout, f"gates_{count}")
         case.mos(1000, 640, names=("VSS", "A", "Y"))
@@ -115,8 +118,7 @@ def write(folder):
     layout.write(os.path.join(folder, "gates.gds"))
 
     # Shapes of no device: pSD Activ in NWell, GatPoly over no Activ
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     case = Case(layout, "activ_alone")
     case.mos(1000, 640, names=("VSS", "A", "Y"))
     case.box("Activ.drawing", 3000, 2000, 3600, 2600)
@@ -130,8 +132,7 @@ def write(folder):
     layout.write(os.path.join(folder, "alone.gds"))
 
     # Gates of no known device: pSD outside NWell, and under a poly resistor marker
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     case = Case(layout, "psd_gate")
     case.mos(1000, 640, psd=True, names=("VSS", "A", "Y"))
     case.rails(2500)
@@ -142,8 +143,7 @@ def write(folder):
     layout.write(os.path.join(folder, "marked.gds"))
 
     # Butted tie: the PMOS source reaches VDD only through the tie it abuts
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     case = Case(layout, "butted_tie")
     case.box("Activ.drawing", 500, 600, 2130, 1600)
     case.box("pSD.drawing", 900, 500, 2230, 1700)
@@ -158,8 +158,7 @@ def write(folder):
     layout.write(os.path.join(folder, "butted_tie.gds"))
 
     # No supply to join to: an untied NMOS in a cell with no VSS label
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     case = Case(layout, "no_vss")
     case.mos(1000, 640, names=("GND", "A", "Y"))
     case.rails(2500, vss=False)
@@ -167,8 +166,7 @@ def write(folder):
     layout.write(os.path.join(folder, "no_vss.gds"))
 
     # A layer the kit does not name
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     case = inverter_pair(layout, "unnamed_layer", 640)
     case.box(UNNAMED, 0, 0, 500, 500)
     layout.write(os.path.join(folder, "unnamed_layer.gds"))
