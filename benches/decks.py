@@ -147,6 +147,8 @@ def main(argv=None):
         totals = dict.fromkeys(FIGURES, 0)
         for name, files, topcell in (("cells", inputs, ",".join(cells)), ("block", [block], "all")):
             counts, judged = run_deck(args.deck, files, args.work, name, topcell)
+            if name == "cells" and sorted(judged) != sorted(cells):
+                raise BenchError(f"the deck judged {sorted(judged)}, not the library's {sorted(cells)}")
             for rule in FIGURES:
                 totals[rule] += counts[rule]
             # Name each run's cells and statuses
