@@ -88,10 +88,11 @@ begin
   $wovix_judged.each do |name|
     cell = layout.cell(name)
     box = cell.bbox
-    shift = RBA::Trans.new(x - box.left, -box.bottom)
+    # Place an empty cell too; it holds nothing to judge
+    shift = box.empty? ? RBA::Trans.new(x, 0) : RBA::Trans.new(x - box.left, -box.bottom)
     wrapper.insert(RBA::CellInstArray.new(cell.cell_index, shift))
     $wovix_offsets[name] = [shift, box.transformed(shift)]
-    x += box.width + gap
+    x += (box.empty? ? 0 : box.width) + gap
   end
 
   # Read kit layers by name

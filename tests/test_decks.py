@@ -253,6 +253,13 @@ def test_gate_of_no_known_device(case_run, cell, cause, count):
                     f"({box}) um") in run.lines
 
 
+def test_empty_cell_is_judged(tmp_path, layouts):
+    run = Run(tmp_path, os.path.join(layouts, "empty.gds"), "all")
+    assert run.status == 0, run.lines + [run.stderr]
+    assert run.cell("empty_cell") == (0, 0)
+    assert run.cell("clean") == (0, 0)
+
+
 def test_layer_the_kit_does_not_name(tmp_path, layouts):
     run = Run(tmp_path, os.path.join(layouts, "unnamed_layer.gds"), "unnamed_layer")
     assert run.status == 2

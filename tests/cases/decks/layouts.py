@@ -165,6 +165,12 @@ def write(folder):
     inverter_pair(layout, "clean", 640)
     layout.write(os.path.join(folder, "no_vss.gds"))
 
+    # An empty cell beside a clean one
+    layout = new_layout()
+    layout.create_cell("empty_cell")
+    inverter_pair(layout, "clean", 640)
+    layout.write(os.path.join(folder, "empty.gds"))
+
     # A layer the kit does not name
     layout = new_layout()
     case = inverter_pair(layout, "unnamed_layer", 640)

@@ -15,6 +15,7 @@ labelled VSS below and VDD above; no case cell holds a tie unless it says so.
 | `marked.gds` | psd_gate, marked_gate | a gate over pSD outside NWell; an NMOS under RES.drawing | 1 finding (its source and drain read as a substrate tie); 3 (the gate and its two diffusions) |
 | `butted_tie.gds` | butted_tie | a PMOS whose source has no contact and abuts an NWell tie on VDD | the source on VDD, no join |
 | `no_vss.gds` | no_vss, clean | an untied NMOS in a cell with no VSS label; a clean NMOS | exit 2 for no_vss, 0 for clean |
+| `empty.gds` | empty_cell, clean | a cell with no shapes; a clean NMOS | exit 0, both judged |
 | `unnamed_layer.gds` | unnamed_layer | a box on 255/255, which the kit does not name | exit 2 |
 | `cells/NAME.gds` | each cell of `gates.gds` and `widths.gds` | one GDS a cell, as the decks bench reads them | |
 
