@@ -305,6 +305,23 @@ def test_missing_gds_file(tmp_path):
     assert f"error input {tmp_path / 'nokit.gds'} not found" in run.lines
 
 
+@pytest.mark.parametrize("content, says", [(None, "not found"), ("<layer-properties><properties>", "cannot be read"),
+                                           ("<layer-properties/>", "name no layer")])
+def test_garbled_layer_properties(tmp_path, layouts, content, says):
+    path = tmp_path / "nokit.lyp"
+    if content is not None:
+        path.write_text(content)
+    run = Run(tmp_path, os.path.join(layouts, "gates.gds"), "gates_1", lyp=str(path))
+    assert run.status == 2
+    assert any(line.startswith(f"error layer properties {path} {says}") for line in run.lines), run.lines
+
+
+def test_supplies_name_two_nets(tmp_path, layouts):
+    run = Run(tmp_path, os.path.join(layouts, "gates.gds"), "gates_1", supplies="VDD")
+    assert run.status == 2
+    assert "error supplies must name two nets (VDD,VSS), not VDD" in run.lines
+
+
 def test_garbled_schematic(tmp_path, layouts):
     path = tmp_path / "garbled.spice"
     path.write_text(".subckt nmos_640 A Y VDD VSS\nXM1 Y A VSS sg13_lv_nmos w=0.64u l=0.13u\n.ends\n")
