@@ -1,6 +1,6 @@
 # Review table
 
-You find here, for each finding of the design review (design-review.md, DR-1 to DR-27), the
+You find here, for each finding of the design review (design-review.md, DR-1 to DR-32), the
 test or run that shows its fix holds and where it stands. The first review of the plan (DR-1 to
 DR-11) found eleven faults before work started; the plan was changed for each. A finding
 counts as covered only when that test or run exists and passes in `signoff run
@@ -55,3 +55,8 @@ and stays open as a pending row until that part and its test exist.
 | DR-25 | WO.TG.3 flags every series-stack node | sg13g2_nand2_1 and sg13g2_dfrbp_1 give no WO.TG.3 finding, sg13g2_ebufn_2 with TE_B = 1 gives one | not built yet, step 7b |
 | DR-26 | Row cells have no ties, and a proof on kit cells cannot show it; the kit's `sg13g2.map` lacks Activ, GatPoly, pSD and NWell | `tests/test_decks.py`: wo_inv_1 and wo_fill_1 extract clean, wo_inv_1's devices, W, L and bodies equal its schematic, and its two joins are listed; every own cell equals its schematic; layers come from `sg13g2.lyp` by name (`decks/rule_decks/common.lvs`); the decks bench in `signoff run` (`unclassified = 0` over the own cells and the block) | covered (step 6); bulk-only nets in the switch-level rules come in step 7 |
 | DR-27 | `signoff extract` refuses a faulted copy whose device count differs from its schematic | `tests/faults/fa_keeper_removed.patch` removes MNK from the copy's layout and schematic; `tests/test_fa_bench.py` counts 13 devices in its extraction before it simulates; the confirmation runs come in step 7b | built for the adder (step 5a); step 7b |
+| DR-28 | A dropped tap is never 10 um away if the neighbour row's ties count, and the fault re-streamed only the GDS | the ROW_1 case at 16.52 um by own row; the tap_dropped fault's test names its devices | not built yet, step 8b |
+| DR-29 | P and PB have no labels, and Magic drops a poly label | the clean library and the kit run give exit 0 or 1 with WO.TG.4 not applicable outside the adder; the adder's GDS holds both Metal1 labels | not built yet, step 8a |
+| DR-30 | Leaving pads out unbalances the clean adder's P and PB | draw.py and the deck within 0.01 um on the adder; the L-shaped hand case | not built yet, step 8a |
+| DR-31 | deck_rings passes over no ring | `rings_judged` held at 2 or more by a [[goal]]; the open-ring fault | not built yet, step 8b |
+| DR-32 | Geometric findings cannot be confirmed in ngspice | the confirmation table: WO.TG.2, WO.TG.3 and WO.LAT findings simulated, WO.TG.1 through its degraded level, WO.TG.4 and WO.LU.1 by their hand checks | not built yet, step 9 |
