@@ -29,6 +29,13 @@ def figures(proc):
             if " = " in line}
 
 
+def test_one_unclassified_gate(tmp_path, layouts):
+    proc = bench(tmp_path, ["gates_1", "nmos_640"])
+    assert proc.returncode == 0, proc.stderr
+    assert figures(proc) == {"unclassified": "1"}
+    assert "decks cells: gates_1 1, nmos_640 0" in proc.stdout
+
+
 # The cells' 1 + 2 unclassified gates and the block's 2 add up to 5.
 @pytest.mark.parametrize("cells", [["gates_1", "gates_2", "nmos_640"], ["nmos_640", "gates_2", "gates_1"]])
 def test_counts_add_in_either_order(tmp_path, layouts, cells):
