@@ -88,9 +88,8 @@ def widths(path, cell):
         if len(nodes) != 5 or "w" not in params or "l" not in params:
             raise BenchError(f"{where}: device {words[0]} is not d g s b model with w and l")
         model = nodes[4].lower()
-        count = spice_number(params.get("m", "1"), where) * spice_number(params.get("ng", "1"), where)
-        # Magic writes w per finger; KLayout writes the total of combined devices with no ng.
-        width = spice_number(params["w"], where) * 1e6 * count
+        # Take w as the total over fingers, as the kit's model does (w/ng a finger); m repeats it.
+        width = spice_number(params["w"], where) * 1e6 * spice_number(params.get("m", "1"), where)
         key = (model, round(spice_number(params["l"], where) * 1e6, 4))
         totals[key] = totals.get(key, 0.0) + width
     return totals

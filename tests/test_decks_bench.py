@@ -46,7 +46,8 @@ def test_counts_add_in_either_order(tmp_path, layouts, cells):
     assert "decks block: gates_2 1" in proc.stdout
 
 
-@pytest.mark.parametrize("netlist, agrees", [("nmos_640_w6409.spice", True), ("nmos_640_w6411.spice", False)])
+@pytest.mark.parametrize("netlist, agrees", [("nmos_640_w6409.spice", True), ("nmos_640_w6411.spice", False),
+                                             ("nmos_640_ng2.spice", True), ("nmos_640_m2.spice", True)])
 def test_bench_cell_against_the_extracted_netlist(tmp_path, layouts, netlist, agrees):
     proc = bench(tmp_path, ["nmos_640"], netlist=netlist)
     assert (proc.returncode == 0) == agrees, proc.stdout + proc.stderr
