@@ -46,14 +46,15 @@ def test_counts_add_in_either_order(tmp_path, layouts, cells):
     assert "decks block: gates_2 1" in proc.stdout
 
 
-@pytest.mark.parametrize("netlist, agrees", [("nmos_640_w6409.spice", True), ("nmos_640_w6411.spice", False),
-                                             ("nmos_640_ng2.spice", True), ("nmos_640_m2.spice", True)])
-def test_bench_cell_against_the_extracted_netlist(tmp_path, layouts, netlist, agrees):
+@pytest.mark.parametrize("netlist, holds", [("nmos_640_w6409.spice", None), ("nmos_640_w6411.spice", "0.641"),
+                                            ("nmos_640_w6389.spice", "0.639"), ("nmos_640_ng2.spice", None),
+                                            ("nmos_640_m2.spice", None)])
+def test_bench_cell_against_the_extracted_netlist(tmp_path, layouts, netlist, holds):
     proc = bench(tmp_path, ["nmos_640"], netlist=netlist)
-    assert (proc.returncode == 0) == agrees, proc.stdout + proc.stderr
-    if not agrees:
+    assert (proc.returncode == 0) == (holds is None), proc.stdout + proc.stderr
+    if holds:
         assert "the decks extract 0.640 um of sg13_lv_nmos L=0.13" in proc.stderr
-        assert "holds 0.641 um" in proc.stderr
+        assert f"holds {holds} um" in proc.stderr
 
 
 def test_bench_cell_missing_from_the_netlist(tmp_path, layouts):

@@ -25,7 +25,7 @@ The SPICE files:
 |---|---|
 | `widths.spice`, `thick_oxide.spice` | schematics of the compare cases |
 | `nmos_640.spice` | nmos_640 as Magic would extract it, for the decks bench's width check |
-| `nmos_640_w6409.spice`, `nmos_640_w6411.spice` | the same, 0.6409 and 0.6411 um wide: either side of the bench's 0.001 um |
+| `nmos_640_w6409.spice`, `nmos_640_w6411.spice`, `nmos_640_w6389.spice` | the same, 0.6409, 0.6411 and 0.6389 um wide: either side of the bench's 0.001 um, wider and narrower |
 | `nmos_640_ng2.spice`, `nmos_640_m2.spice` | the same 0.64 um as two fingers (`w=0.64u ng=2`, w the total as the kit's model takes it) and as `w=0.32u m=2` |
 
 The stub decks (`stub_*.lvs`) stand in for `decks/wovix.lvs` in the bench tests: a summary with
