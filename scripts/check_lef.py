@@ -7,8 +7,8 @@ import sys
 import lef_macros
 import wovix_template
 
-# Widest each cell may be, in sites: the brief's caps (design review DR-20).
-WIDTH_CAPS = {"wo_mux2tg_1": 10, "wo_fa14tg_1": 17}
+# Widest each cell may be, in sites: the plan's width limits (design review DR-20).
+WIDTH_LIMITS = {"wo_mux2tg_1": 10, "wo_fa14tg_1": 17}
 
 
 def heads(text, path):
@@ -102,10 +102,11 @@ def check(text, path, t):
             problems.append(f"{path}: MACRO {name} says SYMMETRY {' '.join(sym)}, the template "
                             f"asks for {' '.join(want)}: a cell without X fits no MX row")
         width, _ = lef_macros.size(name, body, path)
-        cap = WIDTH_CAPS.get(name)
+        limit = WIDTH_LIMITS.get(name)
         sites = width / t["site"]["width"]
-        if cap is not None and sites > cap + 1e-6:
-            problems.append(f"{path}: MACRO {name} is {sites:g} sites wide, the brief caps it at {cap}")
+        if limit is not None and sites > limit + 1e-6:
+            problems.append(f"{path}: MACRO {name} is {sites:g} sites wide, past the plan's width "
+                            f"limit of {limit} (design review DR-20)")
         for pin, rects in signal_pins(body, path, name).items():
             if not inner_landings(rects, width, t):
                 problems.append(f"{path}: MACRO {name} PIN {pin} has no Via1 landing on "

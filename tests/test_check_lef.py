@@ -98,18 +98,18 @@ def test_library_before_inner_landings_fails():
     assert proc.stderr.count("has no Via1 landing") == 2
 
 
-# Width caps: each capped cell at its cap, and one site past it.
+# Width limits: each limited cell at its limit, and one site past it.
 @pytest.mark.parametrize("name", ["mux_10_sites.lef", "fa_17_sites.lef"])
-def test_at_width_cap_passes(name):
+def test_at_width_limit_passes(name):
     proc = run(name)
     assert proc.returncode == 0, proc.stderr
 
 
 @pytest.mark.parametrize("name, says", [
-    ("mux_11_sites.lef", "MACRO wo_mux2tg_1 is 11 sites wide, the brief caps it at 10"),
-    ("fa_18_sites.lef", "MACRO wo_fa14tg_1 is 18 sites wide, the brief caps it at 17"),
+    ("mux_11_sites.lef", "MACRO wo_mux2tg_1 is 11 sites wide, past the plan's width limit of 10"),
+    ("fa_18_sites.lef", "MACRO wo_fa14tg_1 is 18 sites wide, past the plan's width limit of 17"),
 ])
-def test_past_width_cap_fails(name, says):
+def test_past_width_limit_fails(name, says):
     proc = run(name)
     assert proc.returncode == 1
     assert says in proc.stderr

@@ -188,7 +188,7 @@ island after its 0.21 um break need 4.38 um of Activ. The columns grow by 0.29 u
 g2, where the A and B contacts sit; by 0.11 um beside g3 and g4, for the poly steps under the CO
 and CI strips; and by 0.17 um between g6 and P's contact, for the CI line's way down. That is
 5.06 um of Activ (x 0.105..5.165), with 0.115 um to spare in 11 sites (5.28 um), against the
-brief's aim of 14 sites and cap of 17.
+plan's width aim of 14 sites and limit of 17 (design review DR-20).
 
 Lengths of P and PB on each layer, as `python3 cells/wo_fa14tg_1/draw.py --lengths` prints
 them from the drawn rectangles of each net: the longer side of each rectangle, less the length
