@@ -2,9 +2,9 @@
 
 Wovix is a set of KLayout DRC, LVS and QA decks for transmission-gate (TG) cell libraries on
 IHP SG13G2 (kit `ihp-sg13g2` under `$PDK_ROOT`), proved on a small library of our own TG cells:
-hand-placed Magic layouts on an 8-track template, hand-written schematics, Verilog models, and
-(in later steps) characterised Liberty and a routed block. The checks a library designer does
-by eye in KLayout become decks that run every day.
+hand-placed Magic layouts on an 8-track template, hand-written schematics, Verilog models,
+characterised Liberty and a routed block. The checks a library designer does by eye in KLayout
+become decks that run every day.
 
 Built so far (steps 1 to 6): the 8-track template and its SITE, the Magic view scripts,
 `wo_inv_1`, `wo_buf_2`, `wo_tiehl`, `wo_xnor2tg_1`, `wo_mux2tg_1` and the 14-transistor adder
@@ -12,8 +12,9 @@ Built so far (steps 1 to 6): the 8-track template and its SITE, the Magic view s
 the characteriser with Liberty of every cell at both corners and Verilog delays, the block flow
 with a routed block of the row cells that holds an 8-bit ripple adder, the tap distance of placed
 rows, the adder bit beside a kit-cell adder bit, the deck runner `decks/wovix.lvs` with its
-extraction and WO.EXT, and the whole sign-off run in CI. What is not
-built yet is listed, a row each with its reason, in `signoff/pending`.
+extraction and WO.EXT, proved against the kit's CDL on every kit cell (step 6), and the whole
+sign-off run in CI. What is not built yet is listed, a row each with its reason, in
+`signoff/pending`.
 
 ## Set-up
 
@@ -41,7 +42,7 @@ project uses and checks that the rest is there.
 | `make sta` | times the routed block at both corners with our Liberty (`block/sta.tcl`, after `make block`) |
 | `make report-fa-bit` | one adder bit of ours beside one of kit cells at both corners: `reports/fa_bit_comparison.md` (see Adder benches) |
 | `make report-kit` | runs `char/` on the kit's sg13g2_inv_1, sg13g2_buf_2, sg13g2_xnor2_1 and sg13g2_mux2_1 and writes `reports/kit_comparison.md` |
-| `make check-lef` | every CORE MACRO says SYMMETRY X Y; every signal pin has a Via1 landing on Metal1 tracks 2 to 6; no cell is wider than the brief's cap (wo_mux2tg_1 10 sites, wo_fa14tg_1 17) |
+| `make check-lef` | every CORE MACRO says SYMMETRY X Y; every signal pin has a Via1 landing on Metal1 tracks 2 to 6; no cell is wider than the plan's width limit (design review DR-20: wo_mux2tg_1 10 sites, wo_fa14tg_1 17) |
 | `make check-pex` | every device of `build/pex/*.spice` has its body on a port and `pre_layout=0` |
 | `make route-case` | places, routes and fills `tests/cases/place/parity40.v` (80 cells) with the block flow and checks its rows; any routing violation fails |
 | `make probe` | the template's DRC probe (`doc/template_probe.md`) |
@@ -157,9 +158,10 @@ at commit f9e9748, for wo_fa14tg_1 at commit 0e576a4; the kit's from the SIZE li
 | wo_tap | 3.226 | 0 | none: the kit's cells carry their own ties | | | |
 
 The same widths on 8 tracks instead of 9 give 0.89 of the kit's area, and wo_mux2tg_1 is one
-site narrower than sg13g2_mux2_1 as well (9 sites against the brief's aim of 8 and cap of 10;
-`cells/README.md` says what set the width). wo_fa14tg_1 takes 11 sites against the brief's aim of
-14 and cap of 17. The kit cells drive S and CO from restoring stages, while ours are
+site narrower than sg13g2_mux2_1 as well (9 sites against the plan's width aim of 8 and limit of
+10, design review DR-20; `cells/README.md` says what set the width). wo_fa14tg_1 takes 11 sites
+against the plan's aim of 14 and limit of 17. The kit cells drive S and CO from restoring
+stages, while ours are
 unbuffered and the block puts a restoring cell after each, so the fair comparison is the adder
 bit with those cells included (see Adder benches). A block also pays for
 its taps (one 0.96 um wo_tap per 17.28 um of an inner row, about 6 % of the row; in the routed block below, 34 taps take 12 % of the row length of its 9 short rows, whose first and last rows and row ends carry more). Delay, capacitance and leakage
@@ -389,7 +391,7 @@ add_6/S broke its limit by 0.008 fF once each adder's A took a wo_buf_2 of its o
 | `decks/` | `wovix.lvs`, the deck runner, and `rule_decks/` (KLayout LVS script); `kit_report.py`, the kit report; `tap_distance.py` (KLayout): each placed row's worst distance from a device to a tie of its kind |
 | `lef/` | `wovix.lef` (Magic's `lef write` of every cell, merged) and `wovix_site.lef` (SITE WoSite), both generated |
 | `signoff/` | the locked specification, the configuration, `pending` |
-| `doc/` | template notes and probe report, review tables, budget, design review cases |
+| `doc/` | template notes and probe report, the design review's table and cases, budget |
 | `tests/` | pytest tests; own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 
 Built files (GDS, extraction, LEF before it is copied, sign-off logs) stay in `build/`.
