@@ -1,4 +1,5 @@
 # Characterisation inputs
+import math
 import pathlib
 import sys
 import tomllib
@@ -70,6 +71,9 @@ def cells(path=ROOT / "char/cells.toml"):
     common = data.get("common", {})
     if "slew_ns" not in common or "load_pf" not in common:
         raise SetupError(f"{path}: [common] needs slew_ns and load_pf")
+    for key in ("slew_ns", "load_pf"):
+        if not number(common[key]) or common[key] <= 0:
+            raise SetupError(f"{path}: [common] {key} must be a number above 0")
     result = {}
     for name, entry in data.get("cell", {}).items():
         kind = entry.get("kind")
@@ -96,7 +100,7 @@ def cells(path=ROOT / "char/cells.toml"):
         for key in ("settle_ns", "step_ps"):
             if key in entry:
                 value = entry[key]
-                if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+                if not number(value) or value <= 0:
                     raise SetupError(f"{path}: {name}: {key} must be a number above 0")
                 cell[key] = float(value)
         result[name] = cell
@@ -111,12 +115,16 @@ def cells(path=ROOT / "char/cells.toml"):
     return result, {"slew_ns": float(common["slew_ns"]), "load_pf": float(common["load_pf"])}
 
 
+def number(value):
+    """A finite int or float, not a bool: TOML reads nan and inf as floats, and nan <= 0 is false."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def rising(values, what):
-    """A list of two or more numbers, each larger than the one before."""
-    if (not isinstance(values, list) or len(values) < 2
-            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values)
+    """A list of two or more finite numbers, each larger than the one before."""
+    if (not isinstance(values, list) or len(values) < 2 or not all(number(v) for v in values)
             or any(b <= a for a, b in zip(values, values[1:]))):
-        raise SetupError(f"{what} must rise, two values or more")
+        raise SetupError(f"{what} must rise, two finite numbers or more")
     return [float(v) for v in values]
 
 
@@ -130,8 +138,8 @@ def unbuffered(entry, cell, what):
     if restoring.count("/") != 1 or not all(restoring.split("/")):
         raise SetupError(f"{what}: restoring_input must be CELL/PIN")
     wire = entry.get("wire_pf")
-    if not isinstance(wire, (int, float)) or isinstance(wire, bool) or wire < 0:
-        raise SetupError(f"{what}: wire_pf must be a number of 0 or more")
+    if not number(wire) or wire < 0:
+        raise SetupError(f"{what}: wire_pf must be a finite number of 0 or more")
     shares = rising(entry.get("wire_shares"), f"{what}: wire_shares")
     if shares[0] < 0 or shares[-1] != 1:
         raise SetupError(f"{what}: wire_shares must start at 0 or above and end at 1 (max_capacitance)")
@@ -148,7 +156,7 @@ def corner_cell(cell, restoring_pf):
     """
     if "unbuffered" not in cell:
         return cell
-    if not restoring_pf or restoring_pf <= 0:
+    if not number(restoring_pf) or restoring_pf <= 0:
         raise SetupError(f"{cell['name']}: restoring input capacitance {restoring_pf!r} is not above 0")
     wire = cell["unbuffered"]["wire_pf"]
     return dict(cell, loads_pf=[round(restoring_pf + share * wire, 9) for share in cell["unbuffered"]["wire_shares"]])

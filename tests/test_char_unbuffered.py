@@ -66,6 +66,12 @@ def test_restoring_capacitance_must_be_above_zero(tmp_path, restoring_pf):
     ("wire_shares", '["x", 1.0]', "must rise"),
     ("wire_pf", "-0.00001", "wire_pf"),
     ("wire_pf", '"0.85f"', "wire_pf"),
+    ("wire_pf", "nan", "wire_pf"),
+    ("wire_pf", "inf", "wire_pf"),
+    ("wire_shares", "[0.0, nan, 1.0]", "must rise"),
+    ("wire_shares", "[nan, 0.5, 1.0]", "must rise"),
+    ("wire_shares", "[0.0, 0.5, inf]", "wire_shares"),
+    ("wire_shares", "[-inf, 0.5, 1.0]", "wire_shares"),
     ("restoring_input", '"wo_inv_1"', "CELL/PIN"),
     ("restoring_input", '"wo_inv_1/Y"', "no input"),
     ("restoring_input", '"wo_nand_1/A"', "no input"),
@@ -98,10 +104,38 @@ def test_entry_without_cell_fails(tmp_path):
 
 
 @pytest.mark.parametrize("key", ["settle_ns", "step_ps"])
-@pytest.mark.parametrize("value", ["0", "-1", '"1"', "true"])
+@pytest.mark.parametrize("value", ["0", "-1", '"1"', "true", "nan", "inf"])
 def test_bad_settle_time_or_step_fails(tmp_path, key, value):
     with pytest.raises(setup.SetupError, match=key):
         setup.cells(config(tmp_path, cell_extra=f"{key} = {value}"))
+
+
+# TOML reads nan and inf as floats; each load and transition must be a finite number.
+@pytest.mark.parametrize("line, value", [
+    ("loads_pf = [0.001, 0.0234]", "loads_pf = [0.001, nan]"),
+    ("loads_pf = [0.001, 0.0234]", "loads_pf = [nan, 0.0234]"),
+    ("loads_pf = [0.001, 0.0234]", "loads_pf = [0.001, inf]"),
+    ("slews_ns = [0.0186, 0.0966]\nloads_pf", "slews_ns = [0.0186, nan]\nloads_pf"),
+    ("slews_ns = [0.0186, 0.0966]\n\n[unbuffered", "slews_ns = [0.0186, inf]\n\n[unbuffered"),
+    ("load_pf = 0.0234", "load_pf = nan"),
+    ("load_pf = 0.0234", "load_pf = inf"),
+    ("slew_ns = 0.0966", "slew_ns = nan"),
+    ("load_pf = 0.0234", 'load_pf = "0.0234"'),
+])
+def test_load_or_transition_not_finite_fails(tmp_path, line, value):
+    path = config(tmp_path)
+    text = path.read_text()
+    assert text.count(line) == 1
+    path.write_text(text.replace(line, value))
+    with pytest.raises(setup.SetupError, match=value.split()[0]):
+        setup.cells(path)
+
+
+@pytest.mark.parametrize("restoring_pf", [float("nan"), float("inf")])
+def test_restoring_capacitance_not_finite_fails(tmp_path, restoring_pf):
+    cells, _ = setup.cells(config(tmp_path))
+    with pytest.raises(setup.SetupError, match="restoring input capacitance"):
+        setup.corner_cell(cells["wo_pass"], restoring_pf)
 
 
 # Take the longest step where given, else a 40th of the rough edge.
