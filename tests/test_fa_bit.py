@@ -12,14 +12,18 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/fa_bit"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 import fa_bit  # noqa: E402
 from char import libread  # noqa: E402
+from workspace import shared_build  # noqa: E402
 
 VDD = 1.2
 STEP = 5e-12
 EDGE = 20e-12
 DELAY = 100e-12
 END = 49e-9
+# An output edge that stops short of its rail creeps the rest of the way over this time.
+CREEP = 1.78e-9
 # The walk of benches/fa_bit_walk.sp, as its first lines list it.
 WALK = [tuple(int(c) for c in word) for word in
         "000 100 000 010 110 010 000 001 101 001 011 111 101 111 110 100 101 100 110 111 011 010 011 001 000".split()]
@@ -34,13 +38,15 @@ def adder(state):
     return a ^ b ^ ci, (a & b) | (ci & (a ^ b))
 
 
-def write_walk(path, delay=None, stuck=()):
+def write_walk(path, delay=None, stuck=(), short=None):
     """The walk as wrdata, an input edge every 2 ns from 1 ns, both bits' outputs following.
 
     delay maps (bit, event, "s" or "co") to the output's 50 % delay; stuck lists such keys whose
-    output does not move.
+    output does not move; short maps such keys to the volts by which the output's edge stops
+    short of its rail, from where it creeps to the rail over CREEP.
     """
     delay = delay or {}
+    short = short or {}
     time = np.arange(0.0, END + STEP / 2, STEP)
     points = {}
     for bit in fa_bit.BITS:
@@ -57,7 +63,11 @@ def write_walk(path, delay=None, stuck=()):
                 level ^= flip
                 if VDD * level != wave[output][-1][1] and (bit, k, output) not in stuck:
                     middle = start + EDGE / 2 + delay.get((bit, k, output), DELAY)
-                    wave[output] += [(middle - EDGE / 2, wave[output][-1][1]), (middle + EDGE / 2, VDD * level)]
+                    gap = short.get((bit, k, output), 0.0)
+                    near = VDD * level - gap if level else gap
+                    wave[output] += [(middle - EDGE / 2, wave[output][-1][1]), (middle + EDGE / 2, near)]
+                    if gap:
+                        wave[output].append((middle + EDGE / 2 + CREEP, VDD * level))
         for name, pairs in wave.items():
             points[net[f"v({name})"]] = np.interp(time, *zip(*pairs))
     for name, value in CURRENTS.items():
@@ -120,6 +130,25 @@ def test_worst_edge_either_order(tmp_path, bit, figure, output, events):
     assert found[bit][figure][1].endswith(" ".join(map(str, WALK[slower + 1])))
     other = "kit" if bit == "ours" else "ours"
     assert found[other][figure][0] == pytest.approx(100.0, abs=0.01)
+
+
+# An edge 100 mV short of its rail 120 ps after the input's edge starts creeps to the rail over
+# 1.78 ns; the read, 1 ns after the input's 50 % point, is 890 ps into the creep: 50 mV short.
+# One 80 mV short is 40 mV short at its read.
+@pytest.mark.parametrize("bit, output, events", [
+    ("ours", "s", A_EDGES[:2]), ("ours", "s", A_EDGES[1::-1]),
+    ("kit", "co", CIN_COUT[:2]), ("kit", "co", CIN_COUT[1::-1])])
+def test_worst_level_off_its_rail_either_order(tmp_path, bit, output, events):
+    """Of two levels short of their rails, one high and one low, the farther is kept."""
+    farther, nearer = events
+    path = write_walk(tmp_path / "walk.txt", short={(bit, farther, output): 0.1, (bit, nearer, output): 0.08})
+    found = figures(path)
+    millivolts, where = found[bit]["off_rail_mv"]
+    assert millivolts == pytest.approx(50.0, abs=0.01)
+    name = fa_bit.OUTPUT_NAMES[bit][f"v({output})"]
+    assert where.startswith(f"{name} after ") and where.endswith(" ".join(map(str, WALK[farther + 1])))
+    other = "kit" if bit == "ours" else "ours"
+    assert found[other]["off_rail_mv"][0] == 0.0
 
 
 @pytest.mark.parametrize("bit, output", [("ours", "s"), ("kit", "co")])
@@ -238,8 +267,9 @@ def test_garbled_liberty_fails(cell, says):
 
 @pytest.fixture(scope="module")
 def extracted():
-    proc = subprocess.run(["signoff", "extract", "signoff/wovix.toml", *fa_bit.CELLS], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
+    with shared_build("extracted"):
+        proc = subprocess.run(["signoff", "extract", "signoff/wovix.toml", *fa_bit.CELLS], cwd=ROOT,
+                              capture_output=True, text=True, timeout=600)
     assert proc.returncode == 0, f"signoff extract failed:\n{proc.stdout}{proc.stderr}"
 
 
@@ -247,7 +277,10 @@ def extracted():
 def leakage(request, extracted, tmp_path_factory):
     corner = next(c for c in fa_bit.corners() if c["name"] == request.param)
     folder = tmp_path_factory.mktemp(corner["name"])
-    fa_bit.simulate((corner, "fa_bit_leak", folder, [f"leak_{fa_bit.state_name(s)}.txt" for s in fa_bit.STATES]))
+    # Hold the lock while ngspice reads the netlists, since another worker may be extracting them.
+    with shared_build("extracted"):
+        fa_bit.simulate((corner, "fa_bit_leak", folder,
+                         [f"leak_{fa_bit.state_name(s)}.txt" for s in fa_bit.STATES]))
     return corner, fa_bit.leak_powers(folder, corner["vdd"])
 
 
