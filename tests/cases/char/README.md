@@ -16,3 +16,4 @@ Written by hand for the `tests/test_char_*.py` tests of `char/`.
 | `table_rows.lib`, `table_columns.lib`, `table_word.lib` | `table.lib` with a third row, a short row, a word in a row | fail |
 | `unknown_sense.lib` | an inverter with `timing_sense : sideways_unate` | OpenSTA warns |
 | `table_falling_index.lib`, `table_nan.lib` | `table.lib` with index_1 falling; with `nan` in index_2 and the rows | fail |
+| `fa_pass_capacitance.sp` | `wo_fa14tg_1` at tt, 1.2 V, 25 C: A, then CI, ramped up and down at a 0.0966 ns transition in each of the four states of the other inputs, S and CO at their max_capacitance and then at their min_capacitance (`loads.inc`, written by the test from the Liberty); prints `CHARGE most pin u w v0 v1 coulombs` per run | `tests/test_char_pass_capacitance.py`: the largest state at max_capacitance within 1 % of the typical Liberty's A and CI rise and fall capacitance |
