@@ -4,12 +4,29 @@
 
 $wovix_summary = []
 $wovix_cells = {}
+# The -rd names this deck reads
+WOVIX_OPTIONS = ["input", "topcell", "report", "summary", "supplies", "schematic", "netlist", "lyp"]
 
 # Write the summary and stop
 def wovix_finish(status)
   $wovix_summary << "status #{status}"
-  File.write($summary, $wovix_summary.join("\n") + "\n") if $summary && !$summary.empty?
+  if $summary && !$summary.strip.empty? && File.directory?(File.dirname(File.expand_path($summary)))
+    begin
+      File.write($summary, $wovix_summary.join("\n") + "\n")
+    rescue SystemCallError => error
+      STDERR.puts "wovix.lvs: cannot write the summary #{$summary}: #{error.message}"
+      status = 2
+    end
+  end
   exit(status)
+end
+
+# Names given with -rd, from this process's command line
+def wovix_rd_names
+  words = File.read("/proc/self/cmdline").split("\0")
+  words.each_cons(2).select { |flag, _| flag == "-rd" }.map { |_, word| word.split("=", 2)[0] }
+rescue SystemCallError => error
+  raise WovixAbort, "cannot read the command line for its -rd names: #{error.message}"
 end
 
 def wovix_cell_status(name, status)
@@ -17,9 +34,21 @@ def wovix_cell_status(name, status)
 end
 
 begin
+  # Refuse -rd names this deck does not read
+  wovix_rd_names.each do |name|
+    next if WOVIX_OPTIONS.include?(name)
+    raise WovixAbort, "unknown -rd #{name}= (the deck reads -rd #{WOVIX_OPTIONS.join(', ')})"
+  end
+
   # Check inputs
   { "input" => $input, "topcell" => $topcell, "report" => $report, "summary" => $summary }.each do |key, value|
     raise WovixAbort, "missing input -rd #{key}=" if value.nil? || value.to_s.strip.empty?
+  end
+  # Check that each output's folder exists
+  { "summary" => $summary, "report" => $report, "netlist" => $netlist }.each do |key, path|
+    next if path.nil? || path.strip.empty?
+    folder = File.dirname(File.expand_path(path))
+    raise WovixAbort, "-rd #{key}=#{path}: the folder #{folder} does not exist" unless File.directory?(folder)
   end
   inputs = $input.split(",").map(&:strip).reject(&:empty?)
   inputs.each { |path| raise WovixAbort, "input #{path} not found" unless File.file?(path) }
@@ -65,6 +94,16 @@ begin
     raise WovixAbort, "cell name #{name} holds a pattern character (*?[]{})" if name =~ /[*?\[\]{}]/
   end
   $wovix_judged.each { |name| $wovix_cells[name] = { status: 0, lines: [] } }
+
+  # Read the schematic before judging; each judged cell needs its subcircuit
+  if $schematic && !$schematic.strip.empty?
+    schematics = $schematic.split(",").map(&:strip).reject(&:empty?)
+    reference = wovix_read_netlist(schematics)
+    missing = $wovix_judged.reject { |name| reference.circuit_by_name(name) }
+    unless missing.empty?
+      raise WovixAbort, "schematic #{schematics.join(',')} has no subcircuit #{missing.join(', ')}"
+    end
+  end
 
   # Refuse layers the kit does not name
   named = $wovix_layers.values.to_set
@@ -180,6 +219,8 @@ begin
         next
       end
       well, supply = kinds.first == :pmos ? ["NWell", supplies[0]] : ["substrate", supplies[1]]
+      # Keep the well's shapes for its marker, in the cell's own coordinates
+      shapes = l2n_data.shapes_of_net(net, (kinds.first == :pmos ? nwell : substrate).data, true)
       supply_net = circuit.net_by_name(supply)
       unless supply_net
         $wovix_cells[name][:lines] << "error #{name}: #{well} with no tie and no net #{supply} to join it to"
@@ -189,7 +230,7 @@ begin
       count = net.terminal_count
       circuit.join_nets(supply_net, net)
       $wovix_cells[name][:lines] << "join #{name} #{well} with no tie -> #{supply} (bulk of #{count} #{kinds.first.to_s.upcase})"
-      $wovix_joins << [name, well, supply]
+      $wovix_joins << [name, well, supply, shapes]
     end
   end
 
@@ -248,16 +289,16 @@ begin
   end
 
   # Mark each join at its well
-  $wovix_joins.each do |name, well, supply|
+  $wovix_joins.each do |name, well, supply, shapes|
     item = rdb.create_item(rdb_cells[name].rdb_id, categories["join"].rdb_id)
+    shapes.merged.each { |polygon| item.add_value(polygon.to_dtype(dbu)) }
     item.add_value("#{well} with no tie joined to #{supply}")
   end
 
   # Compare with the schematic
   extracted.combine_devices
   extracted.each_circuit { |circuit| circuit.purge_nets_keep_pins }
-  if $schematic && !$schematic.strip.empty?
-    reference = wovix_read_netlist($schematic.split(",").map(&:strip))
+  if reference
     reference.combine_devices
     wovix_tolerances(extracted)
     wovix_tolerances(reference)
@@ -274,17 +315,19 @@ begin
       devices = circuit.each_device.count
       nets = circuit.each_net.count { |net| net.terminal_count > 0 }
       pair = pairs[name]
-      if pair && pair.second && [RBA::NetlistCrossReference::Match, RBA::NetlistCrossReference::MatchWithWarning].include?(pair.status)
+      # Pair pins by name too; the comparer pairs them by topology alone.
+      causes = if !pair || !pair.second
+        ["not compared"]
+      else
+        wovix_pin_causes(xref, pair)
+      end
+      matched = [RBA::NetlistCrossReference::Match, RBA::NetlistCrossReference::MatchWithWarning].include?(pair&.status)
+      if matched && causes.empty?
         $wovix_cells[name][:lines] << "compare #{name} match devices #{devices} nets #{nets}"
         next
       end
-      causes = if !reference.circuit_by_name(name)
-        ["no subcircuit #{name} in the schematic"]
-      elsif !pair || !pair.second
-        ["not compared"]
-      else
-        wovix_mismatch_cause(xref, pair)
-      end
+      causes += wovix_mismatch_cause(xref, pair) if pair && pair.second && !matched
+      causes << "circuits differ with no pin, device or net named" if causes.empty?
       $wovix_cells[name][:lines] << "compare #{name} mismatch devices #{devices} nets #{nets}: #{causes.join('; ')}"
       item = rdb.create_item(rdb_cells[name].rdb_id, categories["compare"].rdb_id)
       item.add_value(causes.join("; "))

@@ -93,18 +93,42 @@ def wovix_read_netlist(paths)
   paths.each { |path| raise WovixAbort, "schematic #{path} not found" unless File.file?(path) }
   netlist = RBA::Netlist.new
   reader = RBA::NetlistSpiceReader.new(WovixSpiceReader.new)
-  if paths.size == 1
-    netlist.read(paths[0], reader)
-  else
+  path = paths[0]
+  if paths.size > 1
     # Join several files through one file of .include lines
-    joined = File.join($wovix_work, "schematics.spice")
-    File.write(joined, "* schematics joined by decks/wovix.lvs\n" +
-                       paths.map { |path| ".include #{File.expand_path(path)}\n" }.join)
-    netlist.read(joined, reader)
+    path = File.join($wovix_work, "schematics.spice")
+    File.write(path, "* schematics joined by decks/wovix.lvs\n" +
+                     paths.map { |each| ".include #{File.expand_path(each)}\n" }.join)
   end
+  # Catch the reader's warnings, which KLayout prints on standard output.
+  warnings = wovix_capture_stdout { netlist.read(path, reader) }
+  warnings = warnings.lines.map(&:strip).select { |line| line.start_with?("Warning") }
+  unless warnings.empty?
+    raise WovixAbort, "schematic #{paths.join(',')} has a line the reader ignores: #{warnings.first}"
+  end
+  raise WovixAbort, "schematic #{paths.join(',')} holds no subcircuit" if netlist.each_circuit.count == 0
   netlist
 rescue RuntimeError => error
   raise WovixAbort, "schematic #{paths.join(',')} cannot be read: #{error.message.lines.first.strip}"
+end
+
+# Run a block with standard output in a file; return what it printed
+def wovix_capture_stdout
+  saved = STDOUT.dup
+  capture = File.open(File.join($wovix_work, "reader.out"), "w+")
+  STDOUT.flush
+  STDOUT.reopen(capture)
+  begin
+    yield
+  ensure
+    STDOUT.flush
+    STDOUT.reopen(saved)
+    saved.close
+  end
+  capture.rewind
+  text = capture.read
+  capture.close
+  text
 end
 
 # Compare tolerances: half a database unit
@@ -131,17 +155,41 @@ def wovix_device_text(device)
   "#{device.expanded_name} #{device.device_class.name} #{parameters.join(' ')}"
 end
 
+# Name pins paired under other names, or not paired
+def wovix_pin_causes(xref, pair)
+  causes, layout_alone, schematic_alone = [], [], []
+  xref.each_pin_pair(pair) do |pins|
+    if !pins.first
+      schematic_alone << pins.second
+    elsif !pins.second
+      layout_alone << pins.first
+    elsif pins.first.name.upcase != pins.second.name.upcase
+      causes << "layout pin #{pins.first.name} against schematic pin #{pins.second.name}"
+    end
+  end
+  # Pair by name the pins of nets that reach no device, which the comparer leaves alone
+  idle = lambda do |circuit, pin|
+    net = circuit.net_for_pin(pin.id)
+    net.nil? || net.terminal_count + net.subcircuit_pin_count == 0
+  end
+  layout_alone.dup.each do |pin|
+    partner = schematic_alone.find { |other| other.name.upcase == pin.name.upcase }
+    next unless partner && idle.call(pair.first, pin) && idle.call(pair.second, partner)
+    layout_alone.delete(pin)
+    schematic_alone.delete(partner)
+  end
+  schematic_alone.each { |pin| causes << "schematic pin #{pin.name} has no layout pin" }
+  layout_alone.each do |pin|
+    twin = pair.first.each_pin.any? { |other| other.id != pin.id && other.name.upcase == pin.name.upcase }
+    causes << (twin ? "layout pin #{pin.name} is a second net labelled #{pin.name}, with no schematic pin" :
+                      "layout pin #{pin.name} has no schematic pin")
+  end
+  causes
+end
+
 # Name what differs in one circuit pair
 def wovix_mismatch_cause(xref, pair)
   causes = []
-  xref.each_pin_pair(pair) do |pins|
-    next if pins.status == RBA::NetlistCrossReference::Match
-    if !pins.first
-      causes << "schematic pin #{pins.second.name} has no layout pin"
-    elsif !pins.second
-      causes << "layout pin #{pins.first.name} has no schematic pin"
-    end
-  end
   xref.each_device_pair(pair) do |devices|
     next if devices.status == RBA::NetlistCrossReference::Match
     if !devices.first
@@ -158,6 +206,5 @@ def wovix_mismatch_cause(xref, pair)
     second = nets.second ? nets.second.expanded_name : "none"
     causes << "net #{first} (layout) against #{second} (schematic)"
   end
-  causes << "circuits differ with no pin, device or net named" if causes.empty?
   causes
 end
