@@ -219,14 +219,16 @@ decks: $(GDS)
 	  status=$$?; cat build/decks/block/summary.txt; [ $$status = 0 ] || { echo "decks: the block ended with status $$status"; exit 1; }
 
 # Every kit cell extracted in one process and compared with the kit's CDL:
-# reports/deck-extraction-vs-kit.md. Status 1 (findings, mismatches) still writes the report.
+# reports/deck-extraction-vs-kit.md. Status 1 (findings, mismatches) still writes the report,
+# once the summary's last line says the same status.
 deck-kit:
 	@mkdir -p build/decks/kit
+	@rm -f build/decks/kit/summary.txt
 	@$(DECK) -rd input=$(KIT_CELL_GDS) -rd topcell=all -rd schematic=$(KIT_CELL_CDL) \
 	  -rd netlist=build/decks/kit/netlist.cir \
 	  -rd report=build/decks/kit/report.lyrdb -rd summary=build/decks/kit/summary.txt; \
-	  status=$$?; [ $$status -le 1 ] || { cat build/decks/kit/summary.txt; echo "deck-kit: the deck ended with status $$status"; exit 1; }
-	$(PYTHON) decks/kit_report.py build/decks/kit/summary.txt --out reports/deck-extraction-vs-kit.md
+	  status=$$?; [ $$status -le 1 ] || { cat build/decks/kit/summary.txt; echo "deck-kit: the deck ended with status $$status"; exit 1; }; \
+	  $(PYTHON) decks/kit_report.py build/decks/kit/summary.txt --status $$status --out reports/deck-extraction-vs-kit.md
 	@grep -A3 '^| result' reports/deck-extraction-vs-kit.md
 
 # The unit tests already check the committed LEF and place and route the test case.

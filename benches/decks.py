@@ -18,6 +18,21 @@ DECK = ROOT / "decks" / "wovix.lvs"
 FIGURES = {"WO.EXT": "unclassified"}
 
 
+# Every kind of summary line the deck writes, by its first word.
+LINES = {
+    "input": r"input \S.*",
+    "layers": r"layers \S.*",
+    "join": r"join \S+ (NWell|substrate) with no tie -> \S+ \(bulk of \d+ (NMOS|PMOS)\)",
+    "joins": r"joins \d+",
+    "error": r"error \S.*",
+    "WO.EXT": r"WO\.EXT \S+ \S.*",
+    "compare": r"compare \S+ (match|mismatch) devices \d+ nets \d+(: \S.*)?",
+    "cell": r"cell (\S+) status ([012]) WO\.EXT \d+",
+    "count": r"count (\S+) (\d+)",
+    "status": r"status [012]",
+}
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -33,17 +48,18 @@ def read_summary(path, status):
     if int(lines[-1].split()[1]) != status:
         raise BenchError(f"{path}: the summary says {lines[-1]} but the deck exited {status}")
     counts, cells, errors = {}, {}, []
-    for line in lines:
+    for number, line in enumerate(lines, 1):
         word = line.split(" ", 1)[0]
+        match = re.fullmatch(LINES[word], line) if word in LINES else None
+        if not match or (word == "status" and number != len(lines)):
+            raise BenchError(f"{path}:{number}: cannot read the line '{line}'")
         if word == "count":
-            match = re.fullmatch(r"count (\S+) (\d+)", line)
-            if not match:
-                raise BenchError(f"{path}: cannot read the line '{line}'")
+            if match.group(1) in counts:
+                raise BenchError(f"{path}:{number}: a second count line for {match.group(1)}")
             counts[match.group(1)] = int(match.group(2))
         elif word == "cell":
-            match = re.fullmatch(r"cell (\S+) status ([012]) WO\.EXT (\d+)", line)
-            if not match:
-                raise BenchError(f"{path}: cannot read the line '{line}'")
+            if match.group(1) in cells:
+                raise BenchError(f"{path}:{number}: a second cell line for {match.group(1)}")
             cells[match.group(1)] = int(match.group(2))
         elif word == "error":
             errors.append(line)
@@ -110,8 +126,10 @@ def run_deck(deck, inputs, work, name, topcell):
     folder = pathlib.Path(work) / name
     folder.mkdir(parents=True, exist_ok=True)
     summary = folder / "summary.txt"
-    if summary.exists():
-        summary.unlink()
+    # Remove a stale run's outputs
+    for stale in (summary, folder / "netlist.cir"):
+        if stale.exists():
+            stale.unlink()
     command = ["klayout", "-b", "-r", str(deck), "-rd", "input=" + ",".join(map(str, inputs)),
                "-rd", f"topcell={topcell}", "-rd", f"report={folder / 'report.lyrdb'}",
                "-rd", f"summary={summary}", "-rd", f"netlist={folder / 'netlist.cir'}"]

@@ -23,14 +23,16 @@ class ReportError(ValueError):
     pass
 
 
-def read(path):
-    """Per cell: devices, nets, compare result, cause, WO.EXT count."""
+def read(path, status=None):
+    """Per cell: devices, nets, compare result, cause, WO.EXT count; status is the deck's exit status."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
         raise ReportError(f"cannot read {path}: {error.strerror}") from None
     if not lines or not re.fullmatch(r"status [01]", lines[-1]):
         raise ReportError(f"{path}: the deck did not finish with status 0 or 1")
+    if status is not None and lines[-1] != f"status {status}":
+        raise ReportError(f"{path}: the summary says {lines[-1]} but the deck exited {status}")
     compares, statuses = {}, {}
     for line in lines:
         if line.startswith("compare "):
@@ -40,17 +42,24 @@ def read(path):
             cell, result, devices, nets, cause = match.groups()
             if (result == "mismatch") != bool(cause):
                 raise ReportError(f"{path}: '{line}' gives a cause only with a mismatch")
+            if cell in compares:
+                raise ReportError(f"{path}: a second compare line for {cell}")
             compares[cell] = (int(devices), int(nets), result, cause or "")
         elif line.startswith("cell "):
             match = re.fullmatch(r"cell (\S+) status ([012]) WO\.EXT (\d+)", line)
             if not match:
                 raise ReportError(f"{path}: cannot read the line '{line}'")
+            if match.group(1) in statuses:
+                raise ReportError(f"{path}: a second cell line for {match.group(1)}")
             statuses[match.group(1)] = int(match.group(3))
     if not statuses:
         raise ReportError(f"{path}: no cell judged")
     missing = sorted(set(statuses) - set(compares))
     if missing:
         raise ReportError(f"{path}: no compare line for {', '.join(missing)}")
+    strays = sorted(set(compares) - set(statuses))
+    if strays:
+        raise ReportError(f"{path}: a compare line for {', '.join(strays)}, which has no cell line")
     return {cell: compares[cell] + (statuses[cell],) for cell in statuses}
 
 
@@ -69,10 +78,11 @@ def render(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("summary")
+    parser.add_argument("--status", type=int, required=True, help="the deck's exit status")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        text = render(read(args.summary))
+        text = render(read(args.summary, args.status))
     except ReportError as error:
         print(f"kit_report: {error}", file=sys.stderr)
         return 1

@@ -55,7 +55,7 @@ def kit_run(tmp_path_factory):
                           capture_output=True, text=True, timeout=600)
     assert proc.returncode in (0, 1), proc.stderr + (summary.read_text() if summary.exists() else "")
     return {"status": proc.returncode, "summary": summary, "netlist": netlist,
-            "rows": kit_report.read(summary)}
+            "rows": kit_report.read(summary, proc.returncode)}
 
 
 def kit_cells():
@@ -144,12 +144,26 @@ def test_report_rows(tmp_path):
     ((": layout device $1 has no schematic device", ""), "gives a cause only with a mismatch"),
     (("compare cell_a match devices 2 nets 4\n", ""), "no compare line for cell_a"),
     (("cell cell_a status 0 WO.EXT 0", "cell cell_a status 0"), "cannot read the line"),
+    (("count WO.EXT 2\n", "compare cell_c match devices 1 nets 2\ncount WO.EXT 2\n"),
+     "a compare line for cell_c, which has no cell line"),
+    (("cell cell_a status 0 WO.EXT 0\n", "compare cell_a match devices 2 nets 4\ncell cell_a status 0 WO.EXT 0\n"),
+     "a second compare line for cell_a"),
+    (("count WO.EXT 2\n", "cell cell_a status 0 WO.EXT 0\ncount WO.EXT 2\n"), "a second cell line for cell_a"),
 ])
 def test_report_refuses_a_garbled_summary(tmp_path, change, says):
     path = tmp_path / "summary.txt"
     path.write_text(SUMMARY.replace(*change))
     with pytest.raises(kit_report.ReportError, match=re.escape(says)):
         kit_report.read(path)
+
+
+@pytest.mark.parametrize("status", [0, 2])
+def test_report_refuses_a_status_the_summary_does_not_give(tmp_path, status):
+    path = tmp_path / "summary.txt"
+    path.write_text(SUMMARY)
+    assert kit_report.read(path, 1)
+    with pytest.raises(kit_report.ReportError, match=f"the summary says status 1 but the deck exited {status}"):
+        kit_report.read(path, status)
 
 
 def test_report_refuses_a_missing_summary(tmp_path):

@@ -1,5 +1,8 @@
 """Decks bench tests"""
 import os
+import pathlib
+import re
+import shutil
 import subprocess
 import sys
 
@@ -8,6 +11,8 @@ import pytest
 from test_decks import CASES, LAYOUTS, ROOT, layouts  # noqa: F401
 
 BENCH = os.path.join(ROOT, "benches", "decks.py")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import decks  # noqa: E402
 
 
 def bench(tmp_path, cells, block="butted_tie.gds", netlist="nmos_640.spice", deck=None,
@@ -87,3 +92,55 @@ def test_unread_summary_fails(tmp_path, layouts, deck, says):
     proc = bench(tmp_path, ["nmos_640"], deck=deck)
     assert proc.returncode == 1
     assert says in proc.stderr
+
+
+@pytest.mark.parametrize("netlist, ours, theirs", [
+    ("nmos_640_extra_pmos.spice", "0.000 um of sg13_lv_pmos", "1.000 um"),
+    ("nmos_640_no_device.spice", "0.640 um of sg13_lv_nmos", "0.000 um"),
+    ("nmos_640_hv.spice", "0.000 um of sg13_hv_nmos", "0.640 um"),
+])
+def test_bench_cell_model_on_one_side_only(tmp_path, layouts, netlist, ours, theirs):
+    proc = bench(tmp_path, ["nmos_640"], netlist=netlist)
+    assert proc.returncode == 1, proc.stdout + proc.stderr
+    assert f"the decks extract {ours} L=0.13 and" in proc.stderr and f"holds {theirs}" in proc.stderr
+
+
+def test_stale_netlist_is_not_read(tmp_path, layouts):
+    # Leave a netlist that would pass the width check where the stub deck writes none
+    stale = tmp_path / "work" / "cells" / "netlist.cir"
+    stale.parent.mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, "nmos_640.spice"), stale)
+    proc = bench(tmp_path, ["nmos_640"], deck="stub_no_netlist.lvs")
+    assert proc.returncode == 1, proc.stdout + proc.stderr
+    assert f"cannot read {stale}" in proc.stderr
+
+
+GOOD = pathlib.Path(CASES) / "summary_good.txt"
+
+
+def test_summary_read():
+    counts, cells = decks.read_summary(GOOD, 1)
+    assert counts == {"WO.EXT": 1, "compare": 0}
+    assert cells == {"cell_a": 1, "cell_b": 0}
+
+
+@pytest.mark.parametrize("change, says", [
+    (("count compare 0\n", "count compare 0\ncount WO.EXT 0\n"), "a second count line for WO.EXT"),
+    (("count compare 0\n", "count WO.EXT 2\ncount compare 0\n"), "a second count line for WO.EXT"),
+    (("cell cell_b status 0 WO.EXT 0\n", "cell cell_b status 0 WO.EXT 0\ncell cell_a status 0 WO.EXT 0\n"),
+     "a second cell line for cell_a"),
+    (("joins 1\n", "joins 1\nnokit words\n"), "cannot read the line 'nokit words'"),
+    (("joins 1\n", "joins one\n"), "cannot read the line 'joins one'"),
+    (("devices 1 nets 3", "devices 1"), "cannot read the line 'compare cell_b match devices 1'"),
+    (("-> VDD (bulk of 1 PMOS)", "-> VDD"), "cannot read the line 'join cell_a NWell with no tie -> VDD'"),
+    (("joins 1\n", "joins 1\nstatus 0\n"), "cannot read the line 'status 0'"),
+    (("count WO.EXT 1\n", "count WO.EXT\n"), "cannot read the line 'count WO.EXT'"),
+    (("count WO.EXT 1\n", ""), "no count line for WO.EXT"),
+])
+def test_summary_refused(tmp_path, change, says):
+    path = tmp_path / "summary.txt"
+    text = GOOD.read_text()
+    assert change[0] in text
+    path.write_text(text.replace(*change, 1))
+    with pytest.raises(decks.BenchError, match=re.escape(says)):
+        decks.read_summary(path, 1)

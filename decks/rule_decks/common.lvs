@@ -95,10 +95,11 @@ def wovix_read_netlist(paths)
   reader = RBA::NetlistSpiceReader.new(WovixSpiceReader.new)
   path = paths[0]
   if paths.size > 1
-    # Join several files through one file of .include lines
+    # Join several files through one file of .include lines, each path quoted, since the
+    # reader takes a "-" in a bare path (ihp-sg13g2) for an operator
     path = File.join($wovix_work, "schematics.spice")
     File.write(path, "* schematics joined by decks/wovix.lvs\n" +
-                     paths.map { |each| ".include #{File.expand_path(each)}\n" }.join)
+                     paths.map { |each| ".include \"#{File.expand_path(each)}\"\n" }.join)
   end
   # Catch the reader's warnings, which KLayout prints on standard output.
   warnings = wovix_capture_stdout { netlist.read(path, reader) }
