@@ -105,12 +105,18 @@ Findings
      - serious
      - Exit 0 clean, 1 findings, 2 could not run or undecided; benches fail only on 2
      - ``tests/test_decks.py``: a garbled, truncated or empty GDS, a layer the kit does not
-       name, a missing top cell, file or input, and an untied well with no supply net each give
-       2; unclassified gates give 1; with several cells the worst cell's status, in both orders;
-       ``tests/test_decks_bench.py``: the decks bench fails on a deck run that ends with 2 and
-       prints its counts on 1. Still to come: a cell past a state limit gives 2, the
-       PMOS-deleted cell gives 1 with ``tg_pair = 1``
-     - Exit status built (step 6); the state limit and the fault come in step 7
+       name, a missing top cell, file or input, an untied well with no supply net, and a net
+       that is the bulk of both kinds each give 2; an unknown ``-rd`` name, a schematic line the
+       reader ignores, an empty schematic or one without a judged cell, and a report, summary or
+       netlist in a missing folder give 2 before any cell is judged (issue 31); unclassified
+       gates give 1; with several cells the worst cell's status, in both orders, and a cell with
+       a could-not-run cause and a finding gives 2; ``tests/test_decks_bench.py``: the decks
+       bench fails on a deck run that ends with 2, on a summary line it cannot read and on a
+       rule counted twice, and prints its counts on 1; ``tests/test_deck_kit.py``: the kit
+       report refuses a summary whose status is not the deck's exit status. Still to come: a
+       cell past a state limit gives 2, the PMOS-deleted cell gives 1 with ``tg_pair = 1``
+     - Exit status built (step 6, bad inputs in issue 31); the state limit and the fault come
+       in step 7
    * - DR-8
      - The leakage agreement could never disagree
      - "Over 10x the cell's median state" cannot fire for a two-state cell, nor when half of an
@@ -327,7 +333,8 @@ Findings
        and bodies equal its schematic, and its two joins are listed; every own cell equals its
        schematic; layers come from ``sg13g2.lyp`` by name (``decks/rule_decks/common.lvs``);
        the decks bench in ``signoff run`` (``unclassified = 0`` over the own cells and the
-       block)
+       block); each join's marker covers its well (``joined`` case, issue 31); a tie net
+       joining both wells gives 2 (``bulk_both`` case)
      - Covered (step 6); bulk-only nets in the switch-level rules come in step 7
    * - DR-27
      - ``signoff extract`` refuses a faulted copy

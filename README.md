@@ -84,13 +84,23 @@ arc; their Liberty cells hold area and leakage only.
 | `netlist` | optional: the extracted netlist, written as SPICE |
 | `lyp` | optional: the layer properties, default the kit's `sg13g2.lyp` |
 
+Any other `-rd` name is refused with exit 2, so a misspelt `-rd schematc=` cannot skip the
+compare. The folders of `report`, `summary` and `netlist` must exist.
+
 The extraction (`rule_decks/extraction.lvs`) takes every layer by its name in the kit's
 `sg13g2.lyp`. It extracts sg13_lv_nmos and sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos under
 ThickGateOx, with W and L in um as the kit's CDL writes them, and the antenna diodes dantenna
 and dpantenna. Substrate and NWell ties are a class of their own, a source or drain butted
 against a tie is joined to it (the silicide), and nets take their names from Metal labels. Our
 row cells hold no ties, so an NWell with no tie is joined to the cell's VDD and a substrate
-with no tie to its VSS; the summary lists each such join.
+with no tie to its VSS; the summary lists each such join, and its marker covers the well.
+
+The compare is KLayout's netlist compare (parallel devices combined; W, L and a diode's area
+and perimeter within half a database unit or 0.0001 um2; `m` multiplies W, area and perimeter).
+The comparer pairs pins by topology alone, so the runner then pairs every layout pin with the
+schematic pin of the same name: a pin paired under another name (`layout pin A against
+schematic pin Y`), a pin on one side only, or a second net under one label is a mismatch. A pin
+whose net reaches no device on either side (a fill cell's rails) is paired by its name.
 
 | rule | finding |
 |---|---|
@@ -105,7 +115,9 @@ The marker database holds one category per rule; you open it in KLayout's marker
 |---|---|
 | 0 | clean |
 | 1 | findings or compare mismatches |
-| 2 | could not run: a missing input or file, a garbled GDS or schematic, a missing top cell, a shape on a layer the kit's `sg13g2.lyp` does not name, an untied well with no supply net to join; with several cells, the worst cell's status |
+| 2 | could not run: an unknown `-rd` name, a missing input, file or output folder, a garbled GDS, a schematic that cannot be read, has a line the reader ignores, or lacks a judged cell's subcircuit, a missing top cell, a shape on a layer the kit's `sg13g2.lyp` does not name, an untied well with no supply net to join, a net that is the bulk of both NMOS and PMOS; with several cells, the worst cell's status, and within a cell the worst of its findings |
+
+Every exit-2 cause that does not depend on the extraction is found before any cell is judged.
 
 Results:
 
@@ -117,7 +129,8 @@ Results:
 The decks bench (`benches/decks.py`, `[[bench]] decks` in `signoff/wovix.toml`) runs the
 runner on every library cell's GDS (`build/gds/`) and on the routed block's GDS and prints
 `unclassified = N` for the specification's row deck_extraction. A deck run that ends with 2
-makes the bench fail. `signoff` needs a command bench to read the netlist it extracts
+makes the bench fail, and so does a summary line of a kind it does not know, a garbled line, or a
+rule or cell counted twice; each run's old summary and netlist are deleted first. `signoff` needs a command bench to read the netlist it extracts
 (`$SIGNOFF_NETLIST`), so the bench also checks that the decks' extraction of wo_fa14tg_1
 holds the same MOS widths per model and length as that netlist.
 
