@@ -115,10 +115,15 @@ def own_run(tmp_path_factory, cell_gds):
     return Run(tmp_path_factory.mktemp("own"), list(cell_gds.values()), list(CELLS), schematic=schematics)
 
 
-def marker_cells():
-    """(cell, kind, marker) of each gate under a marker of the deck's FOREIGN_MARKERS."""
+def deck_markers():
     source = open(os.path.join(ROOT, "decks", "rule_decks", "common.lvs")).read()
-    markers = re.findall(r'"([^"]+)"', re.search(r"FOREIGN_MARKERS = \[(.*?)\]", source, re.S).group(1))
+    return re.findall(r'"([^"]+)"', re.search(r"FOREIGN_MARKERS = \[(.*?)\]", source, re.S).group(1))
+
+
+def marker_cells():
+    """(cell, kind, marker) of each gate under a marker of markers.txt."""
+    markers = [line.strip() for line in open(os.path.join(CASES, "markers.txt"))
+               if line.strip() and not line.startswith("#")]
     return [(f"marked_{kind}_{marker.replace('.', '_')}", kind, marker) for marker in markers for kind in "np"]
 
 
@@ -426,6 +431,10 @@ def test_every_marker_unclassifies_both_gate_kinds(case_run, cell, kind, marker)
     assert status == 1 and count >= 1, (cell, case_run.lines)
     assert (f"WO.EXT {cell} gate of no known device: under a marker of another device kind "
             f"(1.000, 0.600; 1.130, {top:.3f}) um") in case_run.lines
+
+
+def test_every_deck_marker_has_its_cases():
+    assert sorted(deck_markers()) == sorted({marker for _, _, marker in marker_cells()})
 
 
 def test_salicide_block_leaves_the_butted_source_alone(case_run):

@@ -9,8 +9,7 @@ import klayout.db as db
 PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
 LYP = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 KIT_CDL = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
-COMMON = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "decks", "rule_decks",
-                      "common.lvs")
+MARKERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "markers.txt")
 
 
 def kit_layers(path=LYP):
@@ -24,10 +23,9 @@ def kit_layers(path=LYP):
     return names
 
 
-def foreign_markers(path=COMMON):
-    """The deck's FOREIGN_MARKERS list, read from its Ruby source."""
-    match = re.search(r"FOREIGN_MARKERS = \[(.*?)\]", open(path).read(), re.S)
-    return re.findall(r'"([^"]+)"', match.group(1))
+def markers(path=MARKERS):
+    """The markers of devices the deck does not model, from markers.txt."""
+    return [line.strip() for line in open(path) if line.strip() and not line.startswith("#")]
 
 
 LAYERS = kit_layers()
@@ -209,7 +207,7 @@ def write(folder):
 
     # Markers: an NMOS and a PMOS gate under each marker of the deck's list
     layout = new_layout()
-    for marker in foreign_markers():
+    for marker in markers():
         for kind, width in (("n", 640), ("p", 1000)):
             case = Case(layout, f"marked_{kind}_{marker.replace('.', '_')}")
             case.mos(1000, width, kind=kind, names=("S", "G", "D"))

@@ -18,7 +18,7 @@ names one net. No case cell holds a tie unless it says so.
 | `butted_salblock.gds` | butted_salblock | the same under a SalBlock strip across the butted edge, clear of the gate | the source on a net of its own |
 | `lengths.gds` | nmos_l130, nmos_l131, nmos_l140, nmos_m2 | one NMOS drawn 0.130, 0.131 and 0.140 um long; one drawn 0.64 um wide | against `lengths.spice`: match, mismatch, mismatch; `w=0.32u m=2` matches |
 | `diodes.gds` | dantenna_NAME, dpantenna_NAME | antenna diodes of 0.78 x 0.78 um (0.6084 um2, 3.12 um), each with a tie of its well | against `diodes.spice`: a mismatch just past the area or the perimeter tolerance, a match just inside, and with m=2 |
-| `markers.gds` | marked_n_MARKER, marked_p_MARKER | an NMOS and a PMOS gate under each marker of the deck's `FOREIGN_MARKERS` (read from `decks/rule_decks/common.lvs`) | each gate unclassified, under a marker |
+| `markers.gds` | marked_n_MARKER, marked_p_MARKER | an NMOS and a PMOS gate under each marker of `markers.txt`, which a test holds equal to the deck's `FOREIGN_MARKERS` | each gate unclassified, under a marker |
 | `joined.gds` | joined | an untied NMOS and PMOS | two joins, each marker at its well's shape |
 | `bulk_both.gds` | bulk_both | a substrate tie and an NWell tie in the PMOS's well joined by unlabelled Metal1 | exit 2, one net the bulk of both kinds |
 | `no_vss_gate.gds` | no_vss_gate | an untied NMOS with no VSS label and a gate in NWell with no pSD | cell status 2 with one WO.EXT finding |
