@@ -123,8 +123,8 @@ Results:
 
 | run | result |
 |---|---|
-| `make deck-kit`, commit 4d69c26 | all 84 kit cells equal the kit's CDL (`reports/deck-extraction-vs-kit.md`, which `tests/test_deck_kit.py` holds equal to a fresh run); WO.EXT lists the Activ and GatPoly of the four sg13g2_fill cells; 4.25 s on one core |
-| `make decks`, commit 4d69c26 | every own cell equals its schematic, 0 WO.EXT findings on the own cells and the routed block |
+| `make deck-kit`, commit fe7a6fc | all 84 kit cells equal the kit's CDL, pins paired by name (`reports/deck-extraction-vs-kit.md`, which `tests/test_deck_kit.py` holds equal to a fresh run); WO.EXT lists the Activ and GatPoly of the four sg13g2_fill cells; 3.75 s on one core (3.62 to 3.81, 3 runs, `taskset -c 7`) |
+| `make decks`, commit fe7a6fc | every own cell equals its schematic, pins paired by name; 0 WO.EXT findings on the own cells and the routed block |
 
 The decks bench (`benches/decks.py`, `[[bench]] decks` in `signoff/wovix.toml`) runs the
 runner on every library cell's GDS (`build/gds/`) and on the routed block's GDS and prints
