@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import fa_states  # noqa: E402
 from char import ngspice  # noqa: E402
+from workspace import shared_build  # noqa: E402
 
 CONFIG = "signoff/wovix.toml"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -36,15 +37,15 @@ def corner(name):
             "temp": float(found[0]["temp"])}
 
 
-def simulate(root, name):
-    """signoff sim of fa_states at one corner in root: its figures and the run folder."""
-    proc = subprocess.run(["signoff", "sim", CONFIG, "fa_states", "--corner", name], cwd=root,
-                          capture_output=True, text=True, timeout=600)
+def simulate(root, name, out):
+    """signoff sim of fa_states at one corner in root, logs in out: its figures and the run folder."""
+    proc = subprocess.run(["signoff", "sim", CONFIG, "fa_states", "--corner", name, "--out", str(out)],
+                          cwd=root, capture_output=True, text=True, timeout=600)
     # A missed row makes the exit status 1, so the figures line is what tells a run from a failure.
     found = {c: text for c, text in FIGURE.findall(proc.stdout)}
     assert name in found and "=" in found[name], f"signoff sim failed:\n{proc.stdout}{proc.stderr}"
     figures = {k: float(v) for k, v in (pair.split("=") for pair in found[name].split(", "))}
-    return figures, pathlib.Path(root) / "build/signoff/wovix.sim.fa_states/spec/fa_states" / name
+    return figures, pathlib.Path(out) / "spec/fa_states" / name
 
 
 def reads(folder, vdd, state):
@@ -58,9 +59,17 @@ def reads(folder, vdd, state):
 
 # A delay of the bench beside ngspice's own .meas on a deck of its own.
 
-def meas_deck(point):
-    cells = "\n".join(f".include {ROOT / 'build/extracted' / cell}.spice"
-                      for cell in ("wo_mux2tg_1", "wo_inv_1", "wo_fa14tg_1"))
+def extracted(cells, folder):
+    """Copies of the cells' netlists in build/extracted, taken while no other worker writes them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with shared_build("extracted"):
+        for cell in cells:
+            shutil.copy(ROOT / "build/extracted" / f"{cell}.spice", folder)
+    return folder
+
+
+def meas_deck(point, netlists):
+    cells = "\n".join(f".include {netlists / cell}.spice" for cell in ("wo_mux2tg_1", "wo_inv_1", "wo_fa14tg_1"))
     half = point["vdd"] / 2
     lines = ["* CI to CO, second simulation", *ngspice.model_lines(point), cells,
              f".param vdd={point['vdd']}", "VDD vdd 0 {vdd}",
@@ -80,8 +89,9 @@ def meas_deck(point):
 
 def test_cin_cout_against_meas(tmp_path):
     point = corner("typ_1p20V_25C")
-    figures, folder = simulate(ROOT, point["name"])
-    text = ngspice.run(tmp_path / "meas", meas_deck(point), [])
+    figures, folder = simulate(ROOT, point["name"], tmp_path / "sim")
+    netlists = extracted(("wo_mux2tg_1", "wo_inv_1", "wo_fa14tg_1"), tmp_path / "extracted")
+    text = ngspice.run(tmp_path / "meas", meas_deck(point, netlists), [])
     measured = {m.group(1): float(m.group(2)) * 1e12
                 for m in re.finditer(r"^(\w+_a\d+b\d+)\s*=\s*([-+0-9.e]+)", text, re.M)}
     assert len(measured) == 4, text[-2000:]
@@ -151,7 +161,7 @@ def test_keeper_removed_copy_has_13_devices(faulted):
 @pytest.mark.parametrize("name", CORNERS)
 def test_keeper_removed_copy_settles_low(faulted, name, tmp_path):
     point = corner(name)
-    figures, folder = simulate(faulted, name)
+    figures, folder = simulate(faulted, name, tmp_path / "sim")
     assert figures["settle_mv"] > 50
     # Entering A = B = 1 with P = 1, P floats high; PB sits at an NMOS-passed 1 and S follows it.
     estimate = pass_level(point, tmp_path)

@@ -7,6 +7,8 @@ from collections import Counter
 
 import pytest
 
+from workspace import shared_build
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STREAM = os.path.join(ROOT, "block", "stream.py")
 CASES = os.path.join(ROOT, "tests", "cases", "stream")
@@ -53,8 +55,9 @@ print(json.dumps(summary))
 def cell_gds():
     """The cells' GDS, built by Magic."""
     targets = [f"build/gds/{name}.gds" for name in CELLS]
-    proc = subprocess.run(["make", "-C", ROOT] + targets, capture_output=True, text=True,
-                          timeout=600)
+    with shared_build("gds"):
+        proc = subprocess.run(["make", "-C", ROOT] + targets, capture_output=True, text=True,
+                              timeout=600)
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr
     return {name: os.path.join(ROOT, target) for name, target in zip(CELLS, targets)}
 

@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 from block_tree import copy_tree
+from workspace import shared_build
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "decks", "tap_distance.py")
@@ -22,8 +23,9 @@ ROW = re.compile(r"^row (\S+) y (\S+) (?:worst_um (\S+) at (\S+) \((\S+)\) (pmos
 @pytest.fixture(scope="session", autouse=True)
 def cell_gds():
     # Build the cells' GDS
-    proc = subprocess.run(["make"] + [f"build/gds/{c}.gds" for c in CELLS], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
+    with shared_build("gds"):
+        proc = subprocess.run(["make"] + [f"build/gds/{c}.gds" for c in CELLS], cwd=ROOT,
+                              capture_output=True, text=True, timeout=600)
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
 
 
