@@ -92,8 +92,10 @@ check-props:
 	@for c in $(CELLS); do diff -u cells/$$c/$$c.mag build/props/$$c.mag \
 	  || { echo "cells/$$c/$$c.mag: template properties are stale (run make props)"; exit 1; }; done
 
+# Run the unit tests on one pytest-xdist worker a core, a test file to a worker: a module's
+# fixtures, such as the adder's keeper-removed copy, then run once.
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(NPROC) --dist loadfile tests
 
 # Every CORE MACRO flips in x and y; every signal pin has a landing clear of the rails.
 # The adder's states and delays at both corners (reports/fa14tg_states.md).
