@@ -1,6 +1,5 @@
 """Pin capacitance tests"""
 import pathlib
-import subprocess
 import sys
 
 import pytest
@@ -8,14 +7,12 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from char import combinational, libread, setup  # noqa: E402
+from test_char_second import extracted  # noqa: E402
 
 
 @pytest.fixture(scope="module")
 def buffer():
-    netlist = ROOT / "build/extracted/wo_buf_2.spice"
-    if not netlist.is_file():
-        subprocess.run(["signoff", "extract", "signoff/wovix.toml", "wo_buf_2"], cwd=ROOT, check=True,
-                       capture_output=True)
+    netlist = extracted("wo_buf_2")
     cells, common = setup.cells()
     return cells["wo_buf_2"], common, netlist
 

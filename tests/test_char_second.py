@@ -12,6 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from char import libread, ngspice  # noqa: E402
+from workspace import shared_build, work  # noqa: E402
 
 CELL = "wo_inv_1"
 LIBERTY = {"typ_1p20V_25C": ROOT / "lib/wovix_typ_1p20V_25C.lib",
@@ -38,14 +39,18 @@ def models(point):
 
 
 def extracted(cell):
-    """The cell's extracted netlist, extracted first if it is missing."""
+    """A copy of the cell's extracted netlist in this worker's folder, extracted first if it is missing."""
     path = ROOT / "build/extracted" / f"{cell}.spice"
-    if not path.is_file():
-        result = subprocess.run(["signoff", "extract", "signoff/wovix.toml", cell], cwd=ROOT,
-                                capture_output=True, text=True)
-        assert result.returncode == 0, f"signoff extract failed:\n{result.stdout}{result.stderr}"
-    assert path.is_file(), f"signoff extract wrote no {path}"
-    return path
+    # Extract and copy under the lock, since another worker may be writing build/extracted.
+    with shared_build("extracted"):
+        if not path.is_file():
+            result = subprocess.run(["signoff", "extract", "signoff/wovix.toml", cell], cwd=ROOT,
+                                    capture_output=True, text=True)
+            assert result.returncode == 0, f"signoff extract failed:\n{result.stdout}{result.stderr}"
+        assert path.is_file(), f"signoff extract wrote no {path}"
+        copy = work("extracted") / path.name
+        shutil.copy(path, copy)
+    return copy
 
 
 @pytest.fixture(scope="module")
