@@ -137,7 +137,7 @@ def case_run(tmp_path_factory, layouts):
     return Run(tmp_path_factory.mktemp("cases"), inputs, cells)
 
 
-COMPARED = ("widths", "thick_oxide", "lengths", "diodes")
+COMPARED = ("widths", "thick_oxide", "lengths", "diodes", "labels")
 
 
 @pytest.fixture(scope="module")
@@ -412,6 +412,12 @@ def test_compare_holds_the_diode_area_and_perimeter(compare_run, cell, result):
     assert compare_run.cell(cell) == (0 if result == "match" else 1, 0)
 
 
+def test_label_split_over_two_nets(compare_run):
+    line = compare_run.compare("split_label")
+    assert line == ("compare split_label mismatch devices 1 nets 3: "
+                    "layout pin VSS is a second net labelled VSS, with no schematic pin"), line
+
+
 def test_multiplier_matches_one_wide_device(compare_run):
     assert compare_run.compare("nmos_m2").startswith("compare nmos_m2 match devices 1 nets 3")
 
@@ -420,8 +426,8 @@ def test_compare_counts_every_mismatch(compare_run):
     mismatched = [line.split()[1] for line in compare_run.lines if re.match(r"compare \S+ mismatch", line)]
     assert sorted(mismatched) == sorted(["nmos_641", "nmos_645", "nmos_l131", "nmos_l140", "dantenna_area_past",
                                          "dantenna_perimeter_past", "dpantenna_area_past",
-                                         "dpantenna_perimeter_past"])
-    assert compare_run.count("compare") == 8
+                                         "dpantenna_perimeter_past", "split_label"])
+    assert compare_run.count("compare") == 9
 
 
 @pytest.mark.parametrize("cell, kind, marker", marker_cells())

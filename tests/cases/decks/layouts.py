@@ -189,6 +189,13 @@ def write(folder):
     inverter_pair(layout, "nmos_m2", 640)
     layout.write(os.path.join(folder, "lengths.gds"))
 
+    # A label split over two nets: a second VSS on a Metal1 island
+    layout = new_layout()
+    case = inverter_pair(layout, "split_label", 640)
+    case.box("Metal1.drawing", 1800, 2000, 2200, 2400)
+    case.label("VSS", 2000, 2200)
+    layout.write(os.path.join(folder, "labels.gds"))
+
     # Antenna diodes, 0.78 x 0.78 um, each with a tie of its well
     layout = new_layout()
     for name in ("exact", "area_past", "area_inside", "perimeter_past", "perimeter_inside", "m2"):

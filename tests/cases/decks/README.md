@@ -17,6 +17,7 @@ names one net. No case cell holds a tie unless it says so.
 | `butted_tie.gds` | butted_tie | a PMOS whose source has no contact and abuts an NWell tie on VDD | the source on VDD, no join |
 | `butted_salblock.gds` | butted_salblock | the same under a SalBlock strip across the butted edge, clear of the gate | the source on a net of its own |
 | `lengths.gds` | nmos_l130, nmos_l131, nmos_l140, nmos_m2 | one NMOS drawn 0.130, 0.131 and 0.140 um long; one drawn 0.64 um wide | against `lengths.spice`: match, mismatch, mismatch; `w=0.32u m=2` matches |
+| `labels.gds` | split_label | one NMOS whose VSS label also names a Metal1 island | against `labels.spice`: mismatch, a second net labelled VSS |
 | `diodes.gds` | dantenna_NAME, dpantenna_NAME | antenna diodes of 0.78 x 0.78 um (0.6084 um2, 3.12 um), each with a tie of its well | against `diodes.spice`: a mismatch just past the area or the perimeter tolerance, a match just inside, and with m=2 |
 | `markers.gds` | marked_n_MARKER, marked_p_MARKER | an NMOS and a PMOS gate under each marker of `markers.txt`, which a test holds equal to the deck's `FOREIGN_MARKERS` | each gate unclassified, under a marker |
 | `joined.gds` | joined | an untied NMOS and PMOS | two joins, each marker at its well's shape |
@@ -38,7 +39,7 @@ The SPICE files:
 | `nmos_640_w6409.spice`, `nmos_640_w6411.spice`, `nmos_640_w6389.spice` | the same, 0.6409, 0.6411 and 0.6389 um wide: either side of the bench's 0.001 um, wider and narrower |
 | `nmos_640_ng2.spice`, `nmos_640_m2.spice` | the same 0.64 um as two fingers (`w=0.64u ng=2`, w the total as the kit's model takes it) and as `w=0.32u m=2` |
 | `nmos_640_extra_pmos.spice`, `nmos_640_no_device.spice`, `nmos_640_hv.spice` | a model on one side only: an extra PMOS, no device, and the thick-oxide model |
-| `lengths.spice`, `diodes.spice` | schematics of the length, multiplier and diode cases |
+| `lengths.spice`, `diodes.spice`, `labels.spice` | schematics of the length, multiplier, diode and split-label cases |
 | `summary_good.txt` | a deck summary of each kind of line, which the bench's reader tests change one line at a time |
 
 The stub decks (`stub_*.lvs`) stand in for `decks/wovix.lvs` in the bench tests: a summary with
