@@ -200,9 +200,14 @@ cell's function and table indices.
 All three are generated and committed; `make` rebuilds them in `build/` and `signoff`'s rebuilt
 check holds them equal. Units are the kit's: 1 ns, 1 pF, 1 pW, energy in pJ.
 
+The Liberty, the Verilog delays and the adder benches are for typ_1p20V_25C and slow_1p08V_125C
+only; no other supply, temperature or process corner is characterised. wo_fa14tg_1's A and B
+edges into A = B are finished by the keepers and slow down as temperature falls, so the slow
+Liberty does not bound them below 125 C (Adder benches gives the cause).
+
 | figure | how it is measured |
 |---|---|
-| delay, transition | 7 x 7 tables per arc: input transition by output load, with the indices of the kit cell that `char/cells.toml` names as `like`. The input is a straight ramp whose 20-80 % time is the index; delay from 50 % to 50 %, transition 20-80 % of the output's last edge, which must settle within 2 % of its rail |
+| delay, transition | 7 x 7 tables per arc: input transition by output load, with the indices of the kit cell that `char/cells.toml` names as `like`. The input is a straight ramp whose 20-80 % time is the index; delay from 50 % to 50 %, transition 20-80 % of the output's last edge, which must settle within 2 % of its rail; an output that is not timed carries its min_capacitance |
 | unbuffered outputs | wo_fa14tg_1's S and CO: max_capacitance is wo_inv_1's A at that corner (its restoring cell) plus 1.2 fF of wire (`[unbuffered.wo_fa14tg_1]`, design review DR-19; a straight 3.78 um Metal2 run to the restoring cell took 0.86 fF between neighbouring wires in the routed block); its 7 x 3 tables take the kit's transitions and three loads, that input alone (min_capacitance), plus half the wire, plus all of it. Each run lasts at least 1 ns past the ramp, since the keepers finish the swing slowly, with steps of at most 4 ps |
 | adder arcs | 18: A, B and CI to S, each in its four side states with `when` (two of each sense) and one `non_unate` arc with the slowest; A, B and CI to CO, one `positive_unate` arc each with the slower of its two side states |
 | side states | every side state that lets the pin move the output. Where all have one sense, one arc keeps the slowest state at each table entry; where those states are exactly the ones some literals allow (wo_mux2tg_1's A0 moves X only while !S, A1 only while S), a second arc with the same tables carries those literals as its `when`. Where the senses differ (wo_xnor2tg_1 A and B, wo_mux2tg_1 S), each state gets its own arc with `when` and `sdf_cond`, and a `non_unate` arc without `when` keeps the slowest, as the kit writes `sg13g2_xnor2_1` and the S arc of `sg13g2_mux2_1`. A side state that is missing, repeated, garbled or of the wrong sense fails the run, and so does a leakage list without each input state once |
@@ -283,8 +288,15 @@ while you work.
 Figures from `signoff run signoff/wovix.toml` at commit be5c5a9, with 1.2 fF of wire on S and
 CO. The slowest A to S edges enter A = B, where a pass device takes P or PB only to a threshold of
 its rail and the keepers finish the swing; the other A edges take 285 to 330 ps at the typical
-corner (`reports/fa14tg_states.md`), since the pass devices must first overturn the keepers. CI to CO passes one TG. `make report-fa` writes `reports/fa14tg_states.md`, the level
-of S and CO after every edge and each timed edge's delay, at both corners.
+corner (`reports/fa14tg_states.md`), since the pass devices must first overturn the keepers. CI
+to CO passes one TG. `make report-fa` writes `reports/fa14tg_states.md`, the level of S and CO
+after every edge and each timed edge's delay, at both corners.
+
+The keeper that finishes such an edge is gated by the node left a threshold from its rail (PB
+below VDD entering A = B = 1, P above VSS entering A = B = 0), so it works with little
+overdrive, and its threshold rises as temperature falls. The A and B edges into A = B therefore
+slow down as temperature falls: the slow Liberty does not bound them below 125 C, and the bench
+at its 1 ns read fails on slow silicon at 1.08 V and 25 C.
 
 `tests/test_fa_bench.py` checks the bench against simulations of its own:
 
